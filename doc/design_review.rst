@@ -1,0 +1,239 @@
+Design review
+=============
+
+Three reviews were made of the first plan. Each one started afresh from the
+requirements and the plan alone. One followed the ordinary flow from end to
+end, one looked at limits, errors and mode changes, and one checked the
+budgets. Each worked through concrete cases, and those findings are R1 to R11.
+A second set of cases, S1 to S5, was taken from the plan and the specification
+without any simulation. The simulations quoted under S2 and S5 are the
+project's own runs, named where they appear.
+
+The tables show the state of the project on 2026-12-19. The repository, CI
+and three cells are built: es_xor2m_1, es_and2m_1 and es_muxg2_1. Each has a
+hand-written CDL sized in ngspice and a layout drawn by our gdstk generator,
+which routes on a small li1/met1 grid. LEF comes from Magic, and signoff runs
+the levels bench on the extracted netlists. Nothing else is built yet:
+es_fah10r_1, es_fah10_1, es_xnor2m_1, es_or2m_1, es_fatg_1, the slices, both
+datapaths, es_block, hd_adder8, the characteriser and Liberty, the comparison
+and the PDP study. Every part marked "not built yet" below stays in
+signoff/pending until it is built, together with the test that will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - pdngen's followpins lay VDD on rails that carry VGND, because
+       OpenROAD adds slice rows on every second unithd row, alternating R0
+       and MX.
+     - high
+     - The slice rows are deleted just before pdngen and recreated
+       afterwards with the same origin, orientation and count.
+     - Not built yet (es_block). This will be covered by the rail-net test
+       on es_block's final database (every met1 rail carries the net of the
+       unithd row edge under it) and by the routed LVS.
+   * - R2
+     - lclayout reads every ``sky130_fd_pr__`` device as a pfet and takes VPB
+       and VNB for signal pins, so its own LVS fails and it writes no GDS.
+     - high
+     - lclayout is given a netlist derived from the CDL in build/, with the
+       models renamed and the body ports dropped. Post-processing puts the
+       VPB and VNB labels back. The CDL remains the LVS schematic.
+     - The three built cells are drawn by the gdstk generator. The lclayout
+       attempt on es_xor2m_1 is recorded in the closing note of the first
+       issue. Each cell's datasheet will name the path that drew it.
+   * - R3
+     - An input that reaches the output through a pass device has a pin
+       capacitance that grows with the load (3.8 fF at 0.5 fF, 12.1 fF at
+       8.8 fF), so a figure taken at the middle load fails signoff's arcs
+       check.
+     - high
+     - Liberty gives pin capacitance at the lightest table load. The
+       load-dependent part goes into max_capacitance and the datasheet's
+       drive note.
+     - Not built yet (no characteriser or Liberty). This will be covered by
+       the arcs check on es_xor2m_1 and a unit test of the measurement.
+   * - R4
+     - A GDI or pass node is not restored by one inverter at ss, and at ss
+       -40 C the GDI mux reads the wrong value.
+     - high
+     - Every rail row and both chain rows also hold at -40 C. Each cell
+       keeps the structure its name promises, and a row it cannot meet stays
+       pending with its attempts. A variant that meets every row becomes a
+       cell of its own. The slices use restoration that meets every row.
+     - The levels bench reads every ordered pair of input vectors at tt and
+       ss, and at -40 C on both. es_muxg2_1 misses rail_muxg2_cold (figures
+       under S5), and that row stays pending with its three attempts.
+   * - R5
+     - A carry through one 0.42 um nfet per bit takes 16.6 ns over 8 bits
+       at ss, which is more than the 5 ns vector.
+     - high
+     - The chain rows allow 20 ns at every corner, and both datapath cells
+       set step_ns = 20. The carry passes through a transmission gate or a
+       wide pass device with a skewed inverter.
+     - Not built yet (datapaths). This will be covered by the carry_ripple
+       and carry_skip rows and their cold rows.
+   * - R6
+     - The plan's own 2-core budget came to 74 minutes against 60, and
+       probing every side state at every table point would alone take 76
+       minutes.
+     - high
+     - Each input edge is characterised once, with side states probed only
+       for the slowest. The energy bench runs at tt with a step cap checked
+       against a 10 ps run. The first issue measures CI on 2 cores with
+       ``taskset -c 0,1``.
+     - CI time is measured at each landing. The first 2-core figure is
+       given in the closing note of the first issue.
+   * - R7
+     - es_muxg2_1 inverts, so a skip mux copied from it returns the
+       complement of the block carry (0x0F + 0x00 + 1 gave 0x00, not 0x10).
+     - medium
+     - The skip path takes complemented data or adds an inverter after the
+       mux. The slice netlist is proved equal to the RTL before layout.
+     - Not built yet (slices). This will be covered by the equivalence proof
+       and the tiled logic check.
+   * - R8
+     - repair_design swaps ``es_`` cells for kit cells of the same function
+       under a 150 fF load.
+     - medium
+     - set_dont_touch is applied to every ``es_`` instance before the
+       floorplan.
+     - Not built yet (es_block). This will be covered by a test that counts
+       the ``es_`` masters in the final database.
+   * - R9
+     - es_fah10_1's outputs settle between about 40 % and 55 % of VDD, so
+       they never cross the 20 % and 80 % slew thresholds.
+     - medium
+     - Pins with stated levels are timed against their own settled levels,
+       as signoff's arcs check allows, and the datasheet says so.
+     - Not built yet (es_fah10_1). This will be covered by unit tests with a
+       40 % to 55 % edge that must give a finite slew and an edge with no
+       crossing that must fail.
+   * - R10
+     - For an lclayout cell the CDL is both the layout source and the
+       schematic, so cutting the XOR node there leaves LVS matching.
+     - medium
+     - The fault's build step removes the node's li1 or mcon piece from the
+       built GDS at a labelled point, or es_fah10r_1 is drawn with gdstk and
+       the patch cuts that source.
+     - Not built yet (es_fah10r_1). This will be covered by the
+       fah10r_cut_xor fault in signoff's faults check.
+   * - R11
+     - The datapaths' bounding box was compared with the hd block's cell
+       area and also with its core area, and the ranking changed depending
+       on which column was read.
+     - medium
+     - Both sides are reported on the same two definitions, cell area and
+       routed core area from the same flow.
+     - Not built yet (comparison). This will be covered by the comparison
+       report.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 55 15
+
+   * - id
+     - case
+     - outcome
+     - open, listed in
+   * - S1
+     - The cold skip row can pass with a broken ripple carry, and none of
+       the cold rows checks the datapath sums.
+     - Not built yet (datapaths). The rule to add when they are built: the
+       chain figures must also find every S bit and CO correct and within
+       2 % of the rail. This applies to carries that are generated, killed
+       and propagated from bit 0, on both edges and at every temperature of
+       the rows.
+     - signoff/pending
+   * - S2
+     - Applying each vector only once can hide a threshold loss.
+     - Handled for the three built cells. The levels bench walks every
+       ordered pair of input vectors (12 transitions for two inputs). Each
+       level is read 5 ns after its edge, and the first vector, which comes
+       from the operating point, is never read. A schematic simulation shows
+       the effect. With its ground-restoring device removed, es_xor2m_1 at
+       ss -40 C reads X at A = B = 0 as 26.5 % of VDD when that vector is
+       the first of a counting-order walk and comes from the operating point.
+       When A = B = 0 is reached from 1 0 or 0 1, it reads 49.6 % (ngspice
+       on the schematic, 2026-12-19). Not built yet for es_fah10r_1 and the
+       error rows, which will need all 56 ordered pairs of three inputs.
+     - signoff/pending (es_fah10r_1, error rows)
+   * - S3
+     - A user's flow can swap the restored adder for the unrestored one.
+     - Not built yet. The rule: es_fah10_1 is marked dont_use in every
+       Liberty file, and a test checks that repair without set_dont_touch
+       never inserts it.
+     - signoff/pending
+   * - S4
+     - The datapath macros have no Liberty.
+     - Not built yet. The rule: both macros get Liberty at each corner,
+       checked against the extracted datapath, and es_block places one of
+       each macro between registers.
+     - signoff/pending
+   * - S5
+     - Two cells cannot meet their cold rows as they are structured.
+     - The case holds for es_muxg2_1 and is still open. Its 2-transistor
+       GDI mux with one output inverter misses rail_muxg2_cold after three
+       sizing attempts (table below). A variant with complementary pass
+       pairs is proposed as a cell of its own, and rail_muxg2_cold stays
+       pending with the three attempts. Not built
+       yet for es_fah10_1.
+     - signoff/pending (rail_muxg2_cold, es_fah10_1)
+
+es_muxg2_1 at the cold rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figure is the worst distance of Y from its rail in % of VDD, taken on the
+schematic with ``signoff sim signoff/eslice.toml levels --schematic --corner
+tt,ss`` on 2026-12-19. Widths are in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - attempt
+     - tt 25 C
+     - ss 100 C
+     - tt -40 C
+     - ss -40 C
+   * - 1, least pass devices, balanced inverter
+     - 0.94
+     - 10.54
+     - 23.92
+     - 99.00
+   * - 2, wide pass devices, inverter skewed high
+     - 0.89
+     - 3.26
+     - 5.62
+     - 94.70
+   * - 3, best found and now in the CDL (pass pfet 1.26, pass nfet 0.84,
+       inverter 0.66/0.42)
+     - 0.32
+     - 1.17
+     - 8.93
+     - 96.75
+
+With the sizing of attempt 3 at ss -40 C, the internal node sits at 50.8 %
+of VDD for a 0 and at 53.5 % for a 1. No inverter can separate two levels
+that close. A variant replaces each pass device with a complementary pair
+and adds a select inverter, 8 transistors in all. Simulated in study/ at ss
+-40 C only, it read 0.02 % (``python3 study/muxg2_variants.py``,
+2026-12-19). It is proposed as a cell of its own.
+
+Note that ``signoff help spec`` allows a row to carry ``out_of_reach`` with
+three attempts' records, and such a row may then stand at a release. The
+rail_muxg2_cold rows are in signoff/eslice.limits.toml, which is locked and
+cannot be edited by the project. For this project the rows therefore stay
+open.

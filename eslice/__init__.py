@@ -1,0 +1,1 @@
+"""eslice: SKY130 cells built around hybrid GDI and pass-transistor adders."""

@@ -1,0 +1,348 @@
+"""Our own gdstk generator for single-height cells on the kit's unithd row."""
+
+import itertools
+import re
+from pathlib import Path
+
+import gdstk
+
+from eslice.layout import router as grid
+
+# kit layers (layer, datatype)
+NWELL = (64, 20)
+NWELL_LABEL = (64, 5)
+PWELL_LABEL = (64, 59)
+NWELL_PIN = (64, 16)
+PWELL_PIN = (122, 16)
+DIFF = (65, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+LI_PIN = (67, 16)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+AREAID_SC = (81, 4)
+BOUNDARY = (235, 4)
+
+# row template
+SITE_WIDTH = 0.46
+ROW_HEIGHT = 2.72
+RAIL_HALF = 0.24
+LI_RAIL_HALF = 0.085
+NWELL_Y = (1.305, 2.91)
+NSDM_Y = (-0.19, 1.015)
+PSDM_Y = (1.355, 2.91)
+NPC_Y = (0.975, 1.345)
+
+# ndiff stands on this bottom edge, pdiff hangs from this top edge
+NDIFF_BOTTOM = 0.235
+PDIFF_TOP = 2.485
+NDIFF_MAX = 0.65
+PDIFF_MAX = 1.0
+
+# gate and contact slots alternate on this step
+SLOT = 0.23
+POLY_WIDTH = 0.15
+POLY_ENDCAP = 0.13
+CONTACT = 0.17
+DIFF_CONTACT_END = 0.06
+CONTACT_PITCH = 0.34
+LI_WIDTH = 0.17
+LI_CONTACT_END = 0.09
+POLY_CONTACT_Y = 1.16
+MET1_MCON_SIDE = 0.03
+MET1_MCON_END = 0.06
+MET1_WIDTH = 0.23
+
+DEVICE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
+
+
+class LayoutError(Exception):
+    pass
+
+
+def read_devices(cdl_path):
+    """Devices of the cell's CDL by name: drain, gate, source, body, model, w, l."""
+    devices = {}
+    for number, line in enumerate(Path(cdl_path).read_text().splitlines(), 1):
+        text = line.strip()
+        if not text.upper().startswith("X"):
+            continue
+        match = DEVICE.match(text)
+        if not match:
+            raise LayoutError(f"{cdl_path}:{number}: not a device this generator draws: {text}")
+        name, drain, gate, source, body, model, rest = match.groups()
+        params = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", rest))
+        try:
+            width = float(params["w"])
+            length = float(params["l"])
+        except KeyError as missing:
+            raise LayoutError(f"{cdl_path}:{number}: device {name} has no {missing.args[0]}") from None
+        devices["X" + name] = dict(drain=drain, gate=gate, source=source, body=body,
+                                   model=model, w=width, l=length)
+    if not devices:
+        raise LayoutError(f"{cdl_path}: no devices")
+    return devices
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Cell:
+    """A single-height cell drawn on the kit's grid."""
+
+    def __init__(self, name, sites, devices, fingers=None):
+        """fingers: {device: count} for devices drawn as parallel gates of equal width."""
+        self.name = name
+        self.fingers = dict(fingers or {})
+        self.drawn = {}
+        self.width = sites * SITE_WIDTH
+        self.devices = devices
+        self.cell = gdstk.Cell(name)
+        self.used_devices = set()
+        self.pieces = {}
+        self.pins = []
+        self.failures = []
+        self._frame()
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise LayoutError(f"{self.name}: empty rectangle on {layer}")
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+    def _frame(self):
+        width = self.width
+        for y, net in ((0.0, "VGND"), (ROW_HEIGHT, "VPWR")):
+            self.rect(MET1, 0, y - RAIL_HALF, width, y + RAIL_HALF)
+            self.rect(MET1_PIN, 0, y - RAIL_HALF, width, y + RAIL_HALF)
+            self.rect(LI, 0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF)
+            self.piece(net, (0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF))
+            for index in range(int(round(width / SITE_WIDTH))):
+                x = SITE_WIDTH / 2 + index * SITE_WIDTH
+                self.rect(MCON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+            self.label(MET1_LABEL, net, SITE_WIDTH / 2, y)
+        self.rect(NWELL, -0.19, NWELL_Y[0], width + 0.19, NWELL_Y[1])
+        half = CONTACT / 2
+        x = SITE_WIDTH / 2
+        self.rect(NWELL_PIN, x - half, ROW_HEIGHT - half, x + half, ROW_HEIGHT + half)
+        self.label(NWELL_LABEL, "VPB", x, ROW_HEIGHT)
+        self.rect(PWELL_PIN, x - half, -half, x + half, half)
+        self.label(PWELL_LABEL, "VNB", x, 0)
+        self.rect(NSDM, 0, NSDM_Y[0], width, NSDM_Y[1])
+        self.rect(PSDM, 0, PSDM_Y[0], width, PSDM_Y[1])
+        self.rect(AREAID_SC, 0, 0, width, ROW_HEIGHT)
+        self.rect(BOUNDARY, 0, 0, width, ROW_HEIGHT)
+
+    # devices
+
+    def piece(self, net, rect):
+        self.pieces.setdefault(net, []).append(rect)
+
+    def strip(self, kind, items, contacts=None):
+        """A diffusion strip: items are (slot, name) pairs that alternate terminal and gate.
+
+        A terminal is a net; (slot, net, False) leaves it without contacts. A gate is a
+        device of the CDL. All devices of a strip have one width, the CDL's.
+        """
+        if len(items) % 2 == 0:
+            raise LayoutError(f"{self.name}: a strip must start and end on a terminal")
+        slots = [item[0] for item in items]
+        if slots != sorted(set(slots)):
+            raise LayoutError(f"{self.name}: strip slots must increase: {slots}")
+        terminals = items[0::2]
+        gates = items[1::2]
+        widths = set()
+        for _, gate in gates:
+            device = self.device(gate)
+            if ("nfet" in device["model"]) != (kind == "n"):
+                raise LayoutError(f"{self.name}: {gate} is not a {kind}fet")
+            widths.add(round(device["w"] / self.fingers.get(gate, 1), 4))
+        if len(widths) != 1:
+            raise LayoutError(f"{self.name}: strip of {[g for _, g in gates]} mixes widths {sorted(widths)}")
+        width = widths.pop()
+        limit = NDIFF_MAX if kind == "n" else PDIFF_MAX
+        if width > limit + 1e-9:
+            raise LayoutError(f"{self.name}: {kind}fet width {width} over {limit}")
+        if kind == "n":
+            y0, y1 = NDIFF_BOTTOM, NDIFF_BOTTOM + width
+        else:
+            y0, y1 = PDIFF_TOP - width, PDIFF_TOP
+        half = CONTACT / 2 + DIFF_CONTACT_END
+        self.rect(DIFF, slots[0] * SLOT - half, y0, slots[-1] * SLOT + half, y1)
+        for index, (slot, gate) in enumerate(gates):
+            x = slot * SLOT
+            device = self.device(gate)
+            left, right = terminals[index][1], terminals[index + 1][1]
+            if {left, right} != {device["drain"], device["source"]}:
+                raise LayoutError(f"{self.name}: {gate} sits between {left} and {right}, "
+                                  f"not {device['drain']} and {device['source']}")
+            self.drawn[gate] = self.drawn.get(gate, 0) + 1
+            if self.drawn[gate] > self.fingers.get(gate, 1):
+                raise LayoutError(f"{self.name}: {gate} drawn more often than its {self.fingers.get(gate, 1)} fingers")
+            self.rect(POLY, x - POLY_WIDTH / 2, y0 - POLY_ENDCAP, x + POLY_WIDTH / 2, y1 + POLY_ENDCAP)
+            self.used_devices.add(gate)
+        for terminal in terminals:
+            if len(terminal) > 2 and not terminal[2]:
+                continue
+            self.diff_contacts(terminal[1], terminal[0] * SLOT, y0, y1, contacts)
+        return y0, y1
+
+    def device(self, name):
+        if name not in self.devices:
+            raise LayoutError(f"{self.name}: no device {name} in the schematic")
+        return self.devices[name]
+
+    def diff_contacts(self, net, x, y0, y1, count=None):
+        most = max(1, int((y1 - y0 - 2 * DIFF_CONTACT_END + (CONTACT_PITCH - CONTACT)) // CONTACT_PITCH))
+        count = most if count is None else min(count, most)
+        span = count * CONTACT + (count - 1) * (CONTACT_PITCH - CONTACT)
+        bottom = snap((y0 + y1) / 2 - span / 2)
+        for index in range(count):
+            yc = bottom + index * CONTACT_PITCH
+            self.rect(LICON, x - CONTACT / 2, yc, x + CONTACT / 2, yc + CONTACT)
+        rect = (x - LI_WIDTH / 2, bottom - LI_CONTACT_END, x + LI_WIDTH / 2, bottom + span + LI_CONTACT_END)
+        self.rect(LI, *rect)
+        self.piece(net, rect)
+
+    def poly(self, x0, y0, x1, y1):
+        self.rect(POLY, x0, y0, x1, y1)
+
+    def gate_to(self, slot, y0, y1):
+        """Runs a gate's poly, POLY_WIDTH wide at its slot, from y0 to y1."""
+        x = slot * SLOT
+        self.rect(POLY, x - POLY_WIDTH / 2, y0, x + POLY_WIDTH / 2, y1)
+
+    def poly_contact(self, net, x, y=POLY_CONTACT_Y, gate_slot=None, poly_long="y", li_long="y"):
+        """Licon on a poly pad with li over it, joined by poly to the gate at gate_slot.
+
+        The pad and the li each reach 0.08 past the licon along their long axis.
+        """
+        half = CONTACT / 2
+        self.rect(LICON, x - half, y - half, x + half, y + half)
+        ex, ey = (0.05, 0.08) if poly_long == "y" else (0.08, 0.05)
+        pad = (x - half - ex, y - half - ey, x + half + ex, y + half + ey)
+        self.rect(POLY, *pad)
+        if gate_slot is not None:
+            gx = gate_slot * SLOT
+            self.rect(POLY, min(gx - POLY_WIDTH / 2, pad[0]), pad[1],
+                      max(gx + POLY_WIDTH / 2, pad[2]), pad[3])
+        lx, ly = (0, 0.08) if li_long == "y" else (0.08, 0)
+        rect = (x - half - lx, y - half - ly, x + half + lx, y + half + ly)
+        self.rect(LI, *rect)
+        self.piece(net, rect)
+        if not (NPC_Y[0] + 0.1 - 1e-9 <= y - half and y + half <= NPC_Y[1] - 0.1 + 1e-9):
+            self.rect(NPC, x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+
+    def npc_band(self):
+        self.rect(NPC, 0, NPC_Y[0], self.width, NPC_Y[1])
+
+    def pin(self, net, x, y):
+        """Li pin square on a piece of the net; met1 keeps off it so the block router can reach it."""
+        half = CONTACT / 2
+        square = (x - half, y - half, x + half, y + half)
+        if not any(_inside(square, rect) for rect in self.pieces.get(net, [])):
+            raise LayoutError(f"{self.name}: pin {net} at ({x}, {y}) is not on a piece of {net}")
+        self.rect(LI_PIN, *square)
+        self.label(LI_LABEL, net, x, y)
+        self.pins.append((net, square))
+
+    # wiring
+
+    def route(self, order, tries=120):
+        """Joins the pieces of each net with li1 and met1.
+
+        Nets are routed one by one in `order`; when one fails, the next permutation is
+        tried, up to `tries` orders, so a cell always gets the same wiring.
+        """
+        missing = [net for net in self.pieces if net not in order]
+        if missing:
+            raise LayoutError(f"{self.name}: nets left out of the routing order: {missing}")
+        failures = []
+        for attempt, permutation in enumerate(itertools.permutations(order)):
+            if attempt >= tries:
+                break
+            router, failures = self._route_once(list(permutation))
+            if not failures:
+                break
+        self.failures = failures
+        self._draw_routes(router)
+        return router
+
+    def _route_once(self, order):
+        xs = {snap(0.0575 * i) for i in range(int(self.width / 0.0575) + 1)}
+        ys = {snap(0.04 * j) for j in range(int(ROW_HEIGHT / 0.04) + 1)}
+        for rects in self.pieces.values():
+            for rect in rects:
+                xs.add(snap((rect[0] + rect[2]) / 2))
+                ys.add(snap((rect[1] + rect[3]) / 2))
+        keepout = {grid.LI: (0.085, -LI_RAIL_HALF, self.width - 0.085, ROW_HEIGHT + LI_RAIL_HALF),
+                   grid.MET1: (0.07, -RAIL_HALF, self.width - 0.07, ROW_HEIGHT + RAIL_HALF)}
+        router = grid.Router(self.width, ROW_HEIGHT, sorted(xs), sorted(ys), keepout)
+        for net, rects in self.pieces.items():
+            for rect in rects:
+                router.add_shape(grid.LI, net, rect)
+        for net, y in (("VGND", 0.0), ("VPWR", ROW_HEIGHT)):
+            router.add_shape(grid.MET1, net, (0, y - RAIL_HALF, self.width, y + RAIL_HALF))
+        for net, square in self.pins:
+            router.block(grid.MET1, square)
+        failures = []
+        for net in order:
+            try:
+                router.route(net, [(grid.LI, rect) for rect in self.pieces[net]])
+            except grid.RoutingError as error:
+                failures.append(str(error))
+        return router, failures
+
+    def _draw_routes(self, router):
+        merged = {}
+        for layer, net, rect in router.result:
+            if layer == "mcon":
+                self.rect(MCON, *rect)
+                continue
+            target = LI if layer == grid.LI else MET1
+            merged.setdefault((target, net), []).append(gdstk.rectangle(rect[:2], rect[2:]))
+        # close each net's notches narrower than the spacing rule, which a same-net wire
+        # beside a via pad leaves and which the decks flag like any spacing
+        for (layer, net), shapes in sorted(merged.items()):
+            if layer == LI:
+                shapes += [gdstk.rectangle(rect[:2], rect[2:]) for rect in self.pieces.get(net, [])]
+            gap = grid.SPACE[grid.LI if layer == LI else grid.MET1] / 2
+            grown = gdstk.offset(shapes, gap, join="miter", precision=1e-4)
+            for polygon in gdstk.offset(grown, -gap, join="miter", precision=1e-4,
+                                        layer=layer[0], datatype=layer[1]):
+                self.cell.add(polygon)
+
+    def finish(self):
+        if self.failures:
+            raise LayoutError(f"{self.name}: " + "; ".join(self.failures))
+        short = [gate for gate, count in self.fingers.items() if self.drawn.get(gate, 0) != count]
+        if short:
+            raise LayoutError(f"{self.name}: fingers not all drawn for {short}")
+        missing = set(self.devices) - self.used_devices
+        if missing:
+            raise LayoutError(f"{self.name}: devices of the schematic not drawn: {sorted(missing)}")
+        return self.cell
+
+
+def _inside(inner, outer):
+    return (outer[0] - 1e-9 <= inner[0] and outer[1] - 1e-9 <= inner[1]
+            and inner[2] <= outer[2] + 1e-9 and inner[3] <= outer[3] + 1e-9)
+
+
+def write(cell, path):
+    library = gdstk.Library("eslice", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
