@@ -1,0 +1,118 @@
+import pytest
+
+from eslice.layout import gdscell
+from eslice.layout.gdscell import Cell, LayoutError, read_devices
+from eslice.layout import router as grid
+
+CDL = """.SUBCKT cut A Y VGND VNB VPB VPWR
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "cut.cdl"
+    path.write_text(text)
+    return path
+
+
+def inverter(tmp_path):
+    devices = read_devices(write(tmp_path, CDL))
+    cell = Cell("cut", 3, devices)
+    cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y")])
+    cell.strip("n", [(2, "VGND"), (3, "XMN"), (4, "Y")])
+    cell.gate_to(3, 0.785, 1.515)
+    cell.poly_contact("A", 0.46, gate_slot=3)
+    cell.npc_band()
+    return cell
+
+
+def test_reads_widths(tmp_path):
+    devices = read_devices(write(tmp_path, CDL))
+    assert devices["XMP"]["w"] == 0.84
+    assert devices["XMN"]["gate"] == "A"
+
+
+def test_unknown_device_fails(tmp_path):
+    with pytest.raises(LayoutError, match="not a device"):
+        read_devices(write(tmp_path, CDL.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet")))
+
+
+def test_missing_width_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no w"):
+        read_devices(write(tmp_path, CDL.replace("w=0.42 ", "")))
+
+
+def test_empty_schematic_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no devices"):
+        read_devices(write(tmp_path, ".SUBCKT cut A\n.ENDS\n"))
+
+
+def test_strip_checks_terminals(tmp_path):
+    devices = read_devices(write(tmp_path, CDL))
+    cell = Cell("cut", 3, devices)
+    with pytest.raises(LayoutError, match="sits between"):
+        cell.strip("n", [(2, "VPWR"), (3, "XMN"), (4, "Y")])
+
+
+def test_strip_refuses_mixed_widths(tmp_path):
+    text = CDL.replace("XMN Y A VGND", "XMN Y A M").replace(".ENDS", "XMN2 M A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ENDS")
+    devices = read_devices(write(tmp_path, text))
+    cell = Cell("cut", 4, devices)
+    with pytest.raises(LayoutError, match="mixes widths"):
+        cell.strip("n", [(2, "Y"), (3, "XMN"), (4, "M"), (5, "XMN2"), (6, "VGND")])
+
+
+def test_pfet_just_past_the_row_fails(tmp_path):
+    devices = read_devices(write(tmp_path, CDL.replace("w=0.84", "w=1.005")))
+    cell = Cell("cut", 3, devices)
+    with pytest.raises(LayoutError, match="over 1.0"):
+        cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y")])
+
+
+def test_pin_off_its_net_fails(tmp_path):
+    cell = inverter(tmp_path)
+    with pytest.raises(LayoutError, match="not on a piece"):
+        cell.pin("A", 0.92, 0.445)
+
+
+def test_undrawn_device_fails(tmp_path):
+    devices = read_devices(write(tmp_path, CDL))
+    cell = Cell("cut", 3, devices)
+    cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y")])
+    with pytest.raises(LayoutError, match="not drawn"):
+        cell.finish()
+
+
+def test_inverter_routes_and_keeps_spacing(tmp_path):
+    cell = inverter(tmp_path)
+    cell.pin("A", 0.46, 1.16)
+    router = cell.route(["Y", "A", "VGND", "VPWR"])
+    assert cell.failures == []
+    for layer in (grid.LI, grid.MET1):
+        shapes = router.shapes[layer]
+        for index, (net_a, a) in enumerate(shapes):
+            for net_b, b in shapes[index + 1:]:
+                if net_a != net_b:
+                    assert grid._gap(a, b) >= grid.SPACE[layer] - 1e-9
+    cell.finish()
+
+
+def test_unroutable_net_is_reported():
+    # another net's li and met1 across the whole cell cut Y's two contacts apart
+    width = 1.38
+    router = grid.Router(width, 2.72, [0.92], [0.445, 1.0, 1.5, 2.0, 2.06], {
+        grid.LI: (0, 0, width, 2.72), grid.MET1: (0, 0.3, width, 2.4)})
+    router.add_shape(grid.LI, "WALL", (0.0, 1.4, width, 1.6))
+    router.add_shape(grid.MET1, "WALL", (0.0, 0.3, width, 2.4))
+    with pytest.raises(grid.RoutingError, match="no route"):
+        router.route("Y", [(grid.LI, (0.835, 0.27, 1.005, 0.62)), (grid.LI, (0.835, 1.89, 1.005, 2.24))])
+
+
+def test_gap_in_both_orders():
+    a = (0, 0, 1, 1)
+    b = (1.2, 0, 2, 1)
+    assert grid._gap(a, b) == pytest.approx(0.2)
+    assert grid._gap(b, a) == pytest.approx(0.2)
+    assert grid._gap(a, (0.5, 0.5, 2, 2)) < 0

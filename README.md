@@ -1,0 +1,38 @@
+# eslice
+
+eslice is a small standard-cell library for SKY130 (sky130A) built around hybrid GDI and
+pass-transistor adder cells. It will grow into an 8-bit adder datapath tiled from
+double-height slices of those cells. Every cell is drawn on the kit's unithd row, so it
+abuts sky130_fd_sc_hd cells and is placed by the same flow.
+
+The cells available today:
+
+| cell | function | structure |
+|---|---|---|
+| es_xor2m_1 | X = A ^ B | modified GDI XOR, 6 transistors with two restoring devices |
+| es_and2m_1 | X = A & B | modified GDI AND, 6 transistors, full swing |
+| es_muxg2_1 | Y = !(S ? A1 : A0) | 2-transistor GDI mux with an output inverter |
+
+Each cell has one folder, `cells/CELL/`, holding its hand-written schematic (`CELL.cdl`),
+its layout source (`layout.py`, drawn by our gdstk generator in `eslice/layout`), and
+its committed LEF and Verilog views. The measured levels and the open rows of the
+specification are in `doc/spec.md` and `signoff/pending`.
+
+## Setting up
+
+The build needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice and KLayout,
+and the sign-off command `signoff`, which judges what the build makes. Only a run whose
+last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is
+listed in `signoff/pending`.
+
+On a fresh machine:
+
+    python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]"
+    make          # every cell's GDS, LEF, Verilog model and the levels bench, from source
+    make test     # unit tests, the build, and signoff run on signoff/eslice.toml
+
+`.ci/run` does the same from a clean clone, installing any missing Debian package, and
+prints the wall time of each step and the pending list.
+
+After changing a cell, `make views` copies the rebuilt LEF and Verilog over the
+committed ones. Sign-off fails when a committed view differs from the one just built.
