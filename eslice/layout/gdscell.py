@@ -1,5 +1,6 @@
 """Our own gdstk generator for single-height cells on the kit's unithd row."""
 
+import datetime
 import itertools
 import re
 from pathlib import Path
@@ -345,4 +346,5 @@ def write(cell, path):
     library = gdstk.Library("eslice", unit=1e-6, precision=1e-9)
     library.add(cell)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    # a fixed date keeps the file identical from build to build
+    library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))

@@ -130,7 +130,8 @@ class Router:
         counter = itertools.count()
         heap = []
         best = {}
-        for node in sources:
+        # sorted, so that ties break the same way in every process
+        for node in sorted(sources):
             state = (node, None)
             best[state] = 0.0
             heapq.heappush(heap, (0.0, next(counter), node, None, None))
