@@ -39,6 +39,19 @@ Measured on the schematics with `signoff sim signoff/eslice.toml levels --schema
 
 es_xor2m_1 and es_and2m_1 meet every row by a wide margin, so their widths are unchanged from the first schematics. es_muxg2_1 meets rail_muxg2 and misses rail_muxg2_cold at both corners.
 
+## Levels after extraction
+
+The same bench on the netlists that `signoff extract` writes from the drawn layouts, with `signoff sim signoff/eslice.toml levels --corner tt,ss` on 2026-12-19 (23:20 UTC); the whole `signoff run signoff/eslice.toml` of the same build gave the same figures. es_and2m_1 was drawn with XMPG at 0.84 µm so that its pfets share one diffusion strip; the schematic figures above were taken with 0.42 µm.
+
+| cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|---|
+| es_xor2m_1 | xor2m_rail_pct | 0.0050 | 0.0021 | 0.0060 | 0.0027 |
+| es_xor2m_1 | xor2m_low00_pct | 0.0034 | 0.0005 | 0.0035 | 0.0027 |
+| es_and2m_1 | and2m_rail_pct | 0.0032 | 0.0012 | 0.0046 | 0.0024 |
+| es_muxg2_1 | muxg2_rail_pct | 0.5719 | 4.7762 | 8.8169 | 97.849 |
+
+Extraction costs es_muxg2_1 its margin at ss 100 C: the wiring on M and the two-finger pass devices add capacitance and the node has not settled within 5 ns. rail_muxg2 therefore stands in signoff/pending beside rail_muxg2_cold.
+
 ## es_muxg2_1 sizing
 
 The widths may move within the layout bounds (nfet 0.42 to 0.84 µm, pfet 0.42 to 1.26 µm). Three attempts were run with the same command on 2026-12-19, each with its widths written into the CDL.
