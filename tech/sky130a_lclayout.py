@@ -61,13 +61,16 @@ routing_grid_pitch_x = 230 * nm
 routing_grid_pitch_y = 170 * nm
 grid_offset_x = 0
 grid_offset_y = 0
-grid_ys = list(range(0, unit_cell_height + 1, routing_grid_pitch_y))
+# The tracks at 0.34 um from each rail are left out: a contact there would
+# bring its li1 within li.3 of the li1 rail.
+grid_ys = [y for y in range(0, unit_cell_height + 1, routing_grid_pitch_y) if y not in (340, unit_cell_height - 340)]
 
 # devices
 gate_length = 150 * nm  # poly.1a
 gate_extension = 130 * nm  # poly.8
-# 0.13 um gate end cap plus half of poly.2 to the next row
-transistor_offset_y = 235 * nm
+# Diffusion starts 0.30 um from each rail, so the first contact row (0.145 um
+# in) and its li1 stay li.3 clear of the li1 rails.
+transistor_offset_y = 300 * nm
 minimum_gate_width_nfet = 420 * nm
 minimum_gate_width_pfet = 420 * nm
 minimum_pin_width = 170 * nm
@@ -95,16 +98,23 @@ min_spacing = {
     (l_poly, l_poly): 210 * nm,  # poly.2
     (l_poly, l_ndiff_contact): 55 * nm,  # licon.11
     (l_poly, l_pdiff_contact): 55 * nm,
-    (l_ndiff_contact, l_ndiff_contact): 170 * nm,  # licon.2
-    (l_pdiff_contact, l_pdiff_contact): 170 * nm,
-    (l_ndiff_contact, l_pdiff_contact): 170 * nm,
-    (l_poly_contact, l_ndiff_contact): 170 * nm,
-    (l_poly_contact, l_pdiff_contact): 170 * nm,
-    # poly.2 between the 0.08 um poly enclosures of two contacts
-    (l_poly_contact, l_poly_contact): 370 * nm,
+    # Contact nodes are compared centre to centre in a square window, so
+    # each contact rule below is the kit's spacing plus one contact width.
+    (l_ndiff_contact, l_ndiff_contact): 290 * nm,  # licon.2
+    (l_pdiff_contact, l_pdiff_contact): 290 * nm,
+    (l_ndiff_contact, l_pdiff_contact): 290 * nm,
+    (l_poly_contact, l_ndiff_contact): 290 * nm,
+    (l_poly_contact, l_pdiff_contact): 290 * nm,
+    # poly.2 between the 0.33 um poly pads of two contacts
+    (l_poly_contact, l_poly_contact): 550 * nm,
+    # Room for the 0.08 um li1 end caps that the post-processing adds above
+    # and below every licon (li.5, li.6).
+    (l_metal1, l_ndiff_contact): 260 * nm,
+    (l_metal1, l_pdiff_contact): 260 * nm,
+    (l_metal1, l_poly_contact): 260 * nm,
     (l_metal1, l_metal1): 170 * nm,  # li.3
     (l_metal2, l_metal2): 140 * nm,  # m1.2
-    (l_via1, l_via1): 190 * nm,  # ct.2
+    (l_via1, l_via1): 350 * nm,  # ct.2 plus one mcon width
     (l_nwell, l_nwell): 1270 * nm,  # nwell.2a
     (l_nwell, l_pwell): 0,
     (l_pwell, l_pwell): 0,
@@ -112,7 +122,8 @@ min_spacing = {
     # (0.085 um either side of each rail's centre line) and 0.085 um off the sides.
     (l_metal1, l_border_vertical): 250 * nm,
     (l_metal1, l_border_horizontal): 85 * nm,
-    (l_via1, l_border_vertical): 250 * nm,
+    # keeps the 0.29 um met1 pad of a signal mcon m1.2 clear of the met1 rails
+    (l_via1, l_border_vertical): 430 * nm,
     (l_metal2, l_border_horizontal): 70 * nm,
 }
 

@@ -21,9 +21,10 @@ MODELS = {
 }
 BODY_PORTS = {"nmos": ("VNB", "VGND"), "pmos": ("VPB", "VPWR")}
 
-# Widest finger that fits the unithd row: an nfet's diffusion must stay
-# 0.34 um below the n-well at 1.305 um, a pfet's 0.18 um inside it.
-MAX_FINGER_UM = {"nmos": 0.73, "pmos": 1.0}
+# Widest finger that fits the unithd row with lclayout's diffusion 0.30 um
+# from the rails: an nfet must stay 0.34 um below the n-well at 1.305 um, a
+# pfet 0.18 um inside it.
+MAX_FINGER_UM = {"nmos": 0.665, "pmos": 0.935}
 
 
 class NetlistError(Exception):

@@ -55,6 +55,7 @@ TRACK_Y = (170, 340)
 
 # rules, nm
 LI_SPACE = 170  # li.3
+LI_CAP = 80  # li.5
 MCON_SPACE = 190  # ct.2
 IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5a
 NWELL_PDIFF = 180  # difftap.8
@@ -153,6 +154,24 @@ def finish(raw_gds, cdl, cell_name):
     missing = [p for p in signals if p not in raw_labels]
     if missing:
         raise PostprocessError(f"{raw_gds}: no li1 label for port {', '.join(missing)}")
+
+    # li1 end caps: lclayout encloses a licon with li1 equally on all sides,
+    # which cannot meet li.5 at a 0.46 um gate pitch, so it draws none and
+    # each licon gets 0.08 um of li1 on two opposite sides here, vertically
+    # where that keeps li.3, else horizontally.
+    for contact in shapes[LICON].each():
+        box = contact.bbox()
+        for cap in (
+            db.Box(box.left, box.bottom - LI_CAP, box.right, box.top + LI_CAP),
+            db.Box(box.left - LI_CAP, box.bottom, box.right + LI_CAP, box.top),
+        ):
+            own = shapes[LI].interacting(db.Region(contact))
+            others = shapes[LI] - own
+            if not others.interacting(db.Region(cap).sized(LI_SPACE - 1)).count():
+                shapes[LI] = (shapes[LI] + db.Region(cap)).merged()
+                break
+        else:
+            raise PostprocessError(f"{cell_name}: no room for the li1 end caps of the licon at {_where(db.Region(contact))}")
 
     li = shapes[LI]
     rails = {}

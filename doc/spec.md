@@ -50,7 +50,7 @@ The same bench on the netlists that `signoff extract` writes from the drawn layo
 | es_and2m_1 | and2m_rail_pct | 0.0032 | 0.0012 | 0.0046 | 0.0024 |
 | es_muxg2_1 | muxg2_rail_pct | 0.5719 | 4.7762 | 8.8169 | 97.849 |
 
-Extraction costs es_muxg2_1 its margin at ss 100 C: the wiring on M and the two-finger pass devices add capacitance and the node has not settled within 5 ns. rail_muxg2 therefore stands in signoff/pending beside rail_muxg2_cold.
+Extraction costs es_muxg2_1 its margin at ss 100 C (1.17 % on the schematic, 4.78 % extracted). Whether the extra wiring on M slows the node or moves its settled level was not looked into in this run. rail_muxg2 therefore stands in signoff/pending beside rail_muxg2_cold.
 
 ## es_muxg2_1 sizing
 
