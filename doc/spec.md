@@ -41,7 +41,7 @@ es_xor2m_1 and es_and2m_1 meet every row by a wide margin, so their widths are u
 
 ## Levels after extraction
 
-The same bench on the netlists that `signoff extract` writes from the drawn layouts, with `signoff sim signoff/eslice.toml levels --corner tt,ss` on 2026-12-19 (23:20 UTC); the whole `signoff run signoff/eslice.toml` of the same build gave the same figures. es_and2m_1 was drawn with XMPG at 0.84 µm so that its pfets share one diffusion strip; the schematic figures above were taken with 0.42 µm.
+The same bench on the netlists that `signoff extract` writes from the drawn layouts, with `signoff sim signoff/eslice.toml levels --corner tt,ss` on 2026-12-19 (19:57 UTC); the whole `signoff run signoff/eslice.toml` of the same build gave the same figures. es_and2m_1 was drawn with XMPG at 0.84 µm so that its pfets share one diffusion strip; the schematic figures above were taken with 0.42 µm.
 
 | cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|
