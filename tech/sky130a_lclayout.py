@@ -107,14 +107,11 @@ min_spacing = {
     (l_poly_contact, l_pdiff_contact): 290 * nm,
     # poly.2 between the 0.33 um poly pads of two contacts
     (l_poly_contact, l_poly_contact): 550 * nm,
-    # Room for the 0.08 um li1 end caps that the post-processing adds above
-    # and below every licon (li.5, li.6).
-    (l_metal1, l_ndiff_contact): 260 * nm,
-    (l_metal1, l_pdiff_contact): 260 * nm,
-    (l_metal1, l_poly_contact): 260 * nm,
     (l_metal1, l_metal1): 170 * nm,  # li.3
     (l_metal2, l_metal2): 140 * nm,  # m1.2
     (l_via1, l_via1): 350 * nm,  # ct.2 plus one mcon width
+    # keeps the 0.29 um met1 pad of an mcon m1.2 clear of the met1 rails
+    (l_via1, l_metal2): 200 * nm,
     (l_nwell, l_nwell): 1270 * nm,  # nwell.2a
     (l_nwell, l_pwell): 0,
     (l_pwell, l_pwell): 0,
@@ -122,8 +119,7 @@ min_spacing = {
     # (0.085 um either side of each rail's centre line) and 0.085 um off the sides.
     (l_metal1, l_border_vertical): 250 * nm,
     (l_metal1, l_border_horizontal): 85 * nm,
-    # keeps the 0.29 um met1 pad of a signal mcon m1.2 clear of the met1 rails
-    (l_via1, l_border_vertical): 430 * nm,
+    (l_via1, l_border_vertical): 250 * nm,
     (l_metal2, l_border_horizontal): 70 * nm,
 }
 

@@ -20,8 +20,8 @@ def draw(name, devices):
     cell.gate_to(8, n_top, p_bottom)
 
     # the restoring pair's gates split to two pads on the right, BN's run below B's pad
-    cell.gate_to(10, 1.245, p_bottom)
-    cell.poly_contact("B", 2.74, 1.245, gate_slot=10, poly_long="x")
+    cell.gate_to(10, 1.24, p_bottom)
+    cell.poly_contact("B", 2.74, 1.24, gate_slot=10, poly_long="x")
     jog = n_diff_top + 0.075
     cell.gate_to(10, n_top - 0.01, jog + 0.15)
     cell.poly(10 * SLOT - 0.075, jog, 3.29, jog + 0.15)

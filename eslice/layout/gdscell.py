@@ -28,6 +28,7 @@ MET1_PIN = (68, 16)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+HVTP = (78, 44)
 AREAID_SC = (81, 4)
 BOUNDARY = (235, 4)
 
@@ -40,12 +41,13 @@ NWELL_Y = (1.305, 2.91)
 NSDM_Y = (-0.19, 1.015)
 PSDM_Y = (1.355, 2.91)
 NPC_Y = (0.975, 1.345)
+HVTP_Y = (2.34, 2.72)
 
-# ndiff stands on this bottom edge, pdiff hangs from this top edge
+# ndiff stands on this bottom edge, pdiff hangs from this top edge, 0.18 under the hvtp band
 NDIFF_BOTTOM = 0.235
-PDIFF_TOP = 2.485
+PDIFF_TOP = 2.16
 NDIFF_MAX = 0.65
-PDIFF_MAX = 1.0
+PDIFF_MAX = 0.675
 
 # gate and contact slots alternate on this step
 SLOT = 0.23
@@ -143,6 +145,10 @@ class Cell:
         self.label(PWELL_LABEL, "VNB", x, 0)
         self.rect(NSDM, 0, NSDM_Y[0], width, NSDM_Y[1])
         self.rect(PSDM, 0, PSDM_Y[0], width, PSDM_Y[1])
+        # Every kit cell carries hvtp over its pfet half up to the VPWR edge. Our pfets are
+        # plain, so we carry only a full-width band along that edge, 0.18 above our gates
+        # (hvtp.4). The row's hvtp then stays joined along the rail, with no corner contacts.
+        self.rect(HVTP, 0, HVTP_Y[0], width, HVTP_Y[1])
         self.rect(AREAID_SC, 0, 0, width, ROW_HEIGHT)
         self.rect(BOUNDARY, 0, 0, width, ROW_HEIGHT)
 
@@ -296,6 +302,9 @@ class Cell:
                 router.add_shape(grid.LI, net, rect)
         for net, y in (("VGND", 0.0), ("VPWR", ROW_HEIGHT)):
             router.add_shape(grid.MET1, net, (0, y - RAIL_HALF, self.width, y + RAIL_HALF))
+            for index in range(int(round(self.width / SITE_WIDTH))):
+                x = SITE_WIDTH / 2 + index * SITE_WIDTH
+                router.add_mcon(net, (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
         for net, square in self.pins:
             router.block(grid.MET1, square)
         failures = []

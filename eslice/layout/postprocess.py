@@ -57,6 +57,8 @@ TRACK_Y = (170, 340)
 LI_SPACE = 170  # li.3
 LI_CAP = 80  # li.5
 MCON_SPACE = 190  # ct.2
+POLY_SPACE = 210  # poly.2
+POLY_DIFF = 75  # poly.4
 IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5a
 NWELL_PDIFF = 180  # difftap.8
 NWELL_NDIFF = 340  # difftap.9
@@ -98,6 +100,60 @@ def _box(x0, y0, x1, y1):
 def _where(region):
     box = region.bbox()
     return f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um"
+
+
+def _snap(box, grid=5):
+    return db.Box(
+        box.left // grid * grid, box.bottom // grid * grid,
+        -(-box.right // grid) * grid, -(-box.top // grid) * grid,
+    )
+
+
+def _pieces(shapes, mcon):
+    """Union-find over the poly, li1 and met1 pieces joined by licon on poly and by mcon."""
+    nodes = []
+    for layer in (POLY, LI, MET1):
+        nodes += [(layer, db.Region(polygon)) for polygon in shapes[layer].merged().each()]
+    parent = list(range(len(nodes)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def join(cut, lower, upper):
+        for contact in cut.each():
+            touching = [
+                i for i, (layer, region) in enumerate(nodes)
+                if layer in (lower, upper) and region.interacting(db.Region(contact)).count()
+            ]
+            for other in touching[1:]:
+                parent[find(other)] = find(touching[0])
+
+    poly_contacts = shapes[LICON].interacting(shapes[POLY]).not_interacting(shapes[DIFF])
+    join(poly_contacts, POLY, LI)
+    join(mcon, LI, MET1)
+    return nodes, find
+
+
+def _net_of(nodes, find, layer, region):
+    found = {find(i) for i, (piece_layer, piece) in enumerate(nodes) if piece_layer == layer and piece.interacting(region).count()}
+    return found
+
+
+def _same_net(shapes, first, second):
+    nodes, find = _pieces(shapes, shapes[MCON])
+    a = _net_of(nodes, find, POLY, first)
+    b = _net_of(nodes, find, POLY, second)
+    return len(a) == 1 and a == b
+
+
+def _joined_without(shapes, remaining, contact):
+    nodes, find = _pieces(shapes, remaining)
+    li_net = _net_of(nodes, find, LI, contact)
+    met1_net = _net_of(nodes, find, MET1, contact)
+    return len(li_net) == 1 and li_net == met1_net
 
 
 def _pin_point(li, x, y):
@@ -173,7 +229,32 @@ def finish(raw_gds, cdl, cell_name):
         else:
             raise PostprocessError(f"{cell_name}: no room for the li1 end caps of the licon at {_where(db.Region(contact))}")
 
+    # lclayout keeps spacing only between different nets, so two mcons or two
+    # poly pieces of one net can come closer than the kit allows. An mcon
+    # whose li1 and met1 stay joined without it goes, and poly pieces of one
+    # net are bridged, away from diffusion.
     li = shapes[LI]
+    poly = shapes[POLY]
+    for pair in poly.space_check(POLY_SPACE).each():
+        first = poly.interacting(db.Edges([pair.first]))
+        second = poly.interacting(db.Edges([pair.second]))
+        if first.count() != 1 or second.count() != 1 or (first ^ second).is_empty():
+            continue
+        if not _same_net(shapes, first, second):
+            continue
+        bridge = db.Region(_snap(pair.bbox()))
+        if bridge.interacting(shapes[DIFF].sized(POLY_DIFF - 1)).count():
+            continue
+        notes.append(f"bridged poly of one net at {_where(bridge)}")
+        shapes[POLY] = (shapes[POLY] + bridge).merged()
+
+    for contact in sorted(shapes[MCON].each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        single = db.Region(contact)
+        others = shapes[MCON] - single
+        if others.interacting(single.sized(MCON_SPACE - 1)).count() and _joined_without(shapes, others, single):
+            notes.append(f"dropped the mcon at {_where(single)}, its li1 and met1 stay joined")
+            shapes[MCON] = others
+
     rails = {}
     for net, y in (("VGND", 0), ("VPWR", HEIGHT)):
         rail = _box(0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF)

@@ -74,9 +74,14 @@ class Router:
             return False
         cut = _square(x, y, MCON / 2)
         for other, shape in self.mcons:
-            if _gap(cut, shape) < MCON_SPACE - 1e-9 and _gap(cut, shape) >= 0:
+            same = all(abs(a - b) < 1e-9 for a, b in zip(cut, shape))
+            if not same and _gap(cut, shape) < MCON_SPACE - 1e-9:
                 return False
         return True
+
+    def add_mcon(self, net, rect):
+        """An mcon drawn before routing, such as those on the rails."""
+        self.mcons.append((net, rect))
 
     def _nodes_in(self, layer, rect):
         half = WIDTH[layer] / 2

@@ -28,29 +28,29 @@ The deck writes one file per cell (levels_KEY.txt, with VDD, the inputs and the 
 
 ## Measured levels
 
-Measured on the schematics with `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss` on 2026-12-19 (19:44 UTC), with the widths now in the CDL files. Figures are in % of VDD.
+Measured on the schematics with `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss` on 2026-12-19 (20:03 UTC), with the widths now in the CDL files. Figures are in % of VDD.
 
 | cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|
-| es_xor2m_1 | xor2m_rail_pct | 0.0117 | 0.0073 | 0.0111 | 0.0056 |
-| es_xor2m_1 | xor2m_low00_pct | 0.0035 | 0.0047 | 0.0027 | 0.0009 |
-| es_and2m_1 | and2m_rail_pct | 0.0086 | 0.0097 | 0.0091 | 0.0062 |
-| es_muxg2_1 | muxg2_rail_pct | 0.3237 | 1.1746 | 8.9317 | 96.7538 |
+| es_xor2m_1 | xor2m_rail_pct | 0.0136 | 0.0096 | 0.0148 | 0.0073 |
+| es_xor2m_1 | xor2m_low00_pct | 0.0034 | 0.0048 | 0.0042 | 0.0017 |
+| es_and2m_1 | and2m_rail_pct | 0.0049 | 0.0064 | 0.0054 | 0.0045 |
+| es_muxg2_1 | muxg2_rail_pct | 0.3238 | 1.1746 | 8.9042 | 96.754 |
 
-es_xor2m_1 and es_and2m_1 meet every row by a wide margin, so their widths are unchanged from the first schematics. es_muxg2_1 meets rail_muxg2 and misses rail_muxg2_cold at both corners.
+es_xor2m_1 and es_and2m_1 meet every row by a wide margin. Their pfets were first sized at 0.84 µm and gave figures of the same order (the largest was 0.0117 %). They are now 0.60 µm, because the row template keeps every pfet 0.18 µm under the hvtp band along the VPWR edge, which leaves 0.675 µm of pdiff in one finger; es_and2m_1's GDI pfet XMPG went up from 0.42 µm to the same 0.60 µm so that its two pfets share one diffusion strip. es_muxg2_1 meets rail_muxg2 on the schematic and misses rail_muxg2_cold at both corners.
 
 ## Levels after extraction
 
-The same bench on the netlists that `signoff extract` writes from the drawn layouts, with `signoff sim signoff/eslice.toml levels --corner tt,ss` on 2026-12-19 (19:57 UTC); the whole `signoff run signoff/eslice.toml` of the same build gave the same figures. es_and2m_1 was drawn with XMPG at 0.84 µm so that its pfets share one diffusion strip; the schematic figures above were taken with 0.42 µm.
+The same bench on the netlists that `signoff extract` writes from the drawn layouts, with `signoff sim signoff/eslice.toml levels --corner tt,ss` on 2026-12-19 (20:03 UTC); `signoff run signoff/eslice.toml` on the same build gave the same figures for the rows.
 
 | cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|
-| es_xor2m_1 | xor2m_rail_pct | 0.0050 | 0.0021 | 0.0060 | 0.0027 |
-| es_xor2m_1 | xor2m_low00_pct | 0.0034 | 0.0005 | 0.0035 | 0.0027 |
-| es_and2m_1 | and2m_rail_pct | 0.0032 | 0.0012 | 0.0046 | 0.0024 |
-| es_muxg2_1 | muxg2_rail_pct | 0.5719 | 4.7762 | 8.8169 | 97.849 |
+| es_xor2m_1 | xor2m_rail_pct | 0.0055 | 0.0024 | 0.0054 | 0.0031 |
+| es_xor2m_1 | xor2m_low00_pct | 0.0038 | 0.0012 | 0.0043 | 0.0015 |
+| es_and2m_1 | and2m_rail_pct | 0.0031 | 0.0011 | 0.0041 | 0.0011 |
+| es_muxg2_1 | muxg2_rail_pct | 0.563 | 4.5891 | 8.0619 | 97.694 |
 
-Extraction costs es_muxg2_1 its margin at ss 100 C (1.17 % on the schematic, 4.78 % extracted). Whether the extra wiring on M slows the node or moves its settled level was not looked into in this run. rail_muxg2 therefore stands in signoff/pending beside rail_muxg2_cold.
+Extraction costs es_muxg2_1 its margin at ss 100 C (1.17 % on the schematic, 4.59 % extracted). Whether the extra wiring on M slows the node or moves its settled level was not looked into in this run. rail_muxg2 therefore stands in signoff/pending beside rail_muxg2_cold.
 
 ## es_muxg2_1 sizing
 
