@@ -5,7 +5,7 @@ from eslice.layout.gdscell import Cell, LayoutError, read_devices
 from eslice.layout import router as grid
 
 CDL = """.SUBCKT cut A Y VGND VNB VPB VPWR
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.60 l=0.15
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ENDS
 """
@@ -22,7 +22,7 @@ def inverter(tmp_path):
     cell = Cell("cut", 3, devices)
     cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y")])
     cell.strip("n", [(2, "VGND"), (3, "XMN"), (4, "Y")])
-    cell.gate_to(3, 0.785, 1.515)
+    cell.gate_to(3, 0.785, 1.43)
     cell.poly_contact("A", 0.46, gate_slot=3)
     cell.npc_band()
     return cell
@@ -30,7 +30,7 @@ def inverter(tmp_path):
 
 def test_reads_widths(tmp_path):
     devices = read_devices(write(tmp_path, CDL))
-    assert devices["XMP"]["w"] == 0.84
+    assert devices["XMP"]["w"] == 0.60
     assert devices["XMN"]["gate"] == "A"
 
 
@@ -65,10 +65,16 @@ def test_strip_refuses_mixed_widths(tmp_path):
 
 
 def test_pfet_just_past_the_row_fails(tmp_path):
-    devices = read_devices(write(tmp_path, CDL.replace("w=0.84", "w=1.005")))
+    devices = read_devices(write(tmp_path, CDL.replace("w=0.60", "w=0.68")))
     cell = Cell("cut", 3, devices)
-    with pytest.raises(LayoutError, match="over 1.0"):
+    with pytest.raises(LayoutError, match="over 0.675"):
         cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y")])
+
+
+def test_pfet_at_the_limit_draws(tmp_path):
+    devices = read_devices(write(tmp_path, CDL.replace("w=0.60", "w=0.675")))
+    cell = Cell("cut", 3, devices)
+    cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y")])
 
 
 def test_pin_off_its_net_fails(tmp_path):
