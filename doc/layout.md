@@ -1,0 +1,66 @@
+# Layout
+
+Every cell sits on the kit's unithd row and is drawn by our own generator,
+`eslice/layout/gdscell.py`, from the cell's `layout.py`. The layout source places the
+diffusion strips, gates and poly contacts by hand; a small grid router
+(`eslice/layout/router.py`) then joins the pieces of each net on li1 and met1. The
+generator reads every device width from the cell's CDL, so the schematic is the one
+place where a size is set, and it refuses a strip whose gates do not sit between the
+drain and source the CDL gives them.
+
+## Row template
+
+| item | value |
+|---|---|
+| row height | 2.72 um, width a multiple of the 0.46 um site |
+| rails | met1 0.48 um wide centred on y = 0 (VGND) and 2.72 (VPWR), li1 0.17 um under them, an mcon every 0.46 um |
+| n-well | y = 1.305 to 2.91, 0.19 um past both sides, as in the kit |
+| ndiff | from y = 0.235, at most 0.65 um per finger |
+| pdiff | down from y = 2.16, at most 0.675 um per finger |
+| poly contacts | a band at y = 1.16 with npc from 0.975 to 1.345 |
+| hvtp | a band over the whole width from y = 2.34 to 2.72 |
+| gates and contacts | alternate on a 0.23 um slot, so adjacent gates are 0.46 um apart |
+
+The hvtp band needs a word. Every sky130_fd_sc_hd cell, fill and tap cells too,
+carries hvtp over its pfets up to the VPWR edge, because the kit's pfets are hvt. Ours
+are plain pfet_01v8, so they must stay out of hvtp and 0.18 um from it (hvtp.4). A cell
+with no hvtp at all fails hvtp.1 and hvtp.2 in a placed row wherever two kit cells meet
+only at its corner, one below and one above in the flipped row; the abutment array of
+signoff showed this with dfxtp_1. Strips of hvtp along the cell's sides fixed the corner
+but left necks 0.30 um wide where strips of two rows overlapped. The full-width band
+along the rail keeps the row's hvtp joined along the whole VPWR edge, and the band of
+the flipped row above adds to it. The price is pdiff: it ends at y = 2.16, so one pfet
+finger is at most 0.675 um and wider pfets are drawn as parallel fingers.
+
+## Router
+
+The router works on a grid of 0.0575 um in x and 0.04 um in y, finer than any width,
+plus the centre lines of every piece. A grid point is open to a net when a minimum-width
+wire square around it keeps the spacing rule to every other net's shapes; a via needs
+room for its li1 square and its 0.23 x 0.29 um met1 pad and 0.19 um to any other mcon.
+Each net is grown from its first piece to the nearest remaining one with Dijkstra's
+search, with a cost for bends and vias and li1 steps cheaper than met1, so met1 is used
+only to cross. When a net finds no path, the next permutation of the nets is tried, up
+to 120 orders, and the first order that routes every net is kept. The search breaks
+ties in sorted order and the GDS carries a fixed date, so a cell builds to the same
+file every time.
+
+After routing, each net's li1 and met1 are grown by half the spacing rule and shrunk
+back, which closes notches between a wire and its own via pad that the decks would
+flag like any spacing.
+
+Met1 is kept off the pin squares so that the block router can reach each pin from
+above.
+
+## The cells
+
+| cell | sites | width | the kit's peer | peer width | drawn by |
+|---|---|---|---|---|---|
+| es_xor2m_1 | 8 | 3.68 um | sky130_fd_sc_hd__xor2_1 | 3.22 um | gdstk generator |
+| es_and2m_1 | 7 | 3.22 um | sky130_fd_sc_hd__and2_1 | 2.30 um | gdstk generator |
+| es_muxg2_1 | 7 | 3.22 um | sky130_fd_sc_hd__mux2i_1 | 3.68 um | gdstk generator |
+
+Widths are the LEF sizes written by `make lef` on 2026-12-19. es_xor2m_1's restoring pair
+has gates on different nets (B on the pfet, BN on the nfet), so its two poly halves split
+and leave to two pads on the right, which costs a site. es_muxg2_1 draws its pass devices
+as two fingers each, 0.63 um pfets and 0.42 um nfets either side of the shared node M.
