@@ -5,6 +5,8 @@
 # n-well, npc, standard-cell marker or li1 rails: eslice.layout.postprocess adds
 # them. Rule names in the comments are those of the kit's DRC decks.
 
+import os
+
 from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
@@ -49,15 +51,22 @@ output_map = {
 output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 
 # row template
-unit_cell_width = 460 * nm
+# The gate pitch is one site unless a cell's placement asks for 1.5 sites
+# (ESLICE_GATE_PITCH_NM=690): at one site lclayout cannot contact two
+# neighbouring gates of different nets, because its 0.33 um poly pads would
+# break poly.2.
+unit_cell_width = int(os.environ.get("ESLICE_GATE_PITCH_NM", "460")) * nm
+if unit_cell_width not in (460, 690):
+    raise ValueError(f"ESLICE_GATE_PITCH_NM={unit_cell_width}: the gate pitch must be 460 or 690 nm")
 unit_cell_height = 2720 * nm
 power_rail_width = 480 * nm
 power_layer = [l_metal2]
 pin_layer = l_metal1
 
-# Gates sit on multiples of 0.46 um and diffusion contacts halfway between,
-# so the x grid is half a site. The y grid is half the kit's li1 track pitch.
-routing_grid_pitch_x = 230 * nm
+# Gates sit on multiples of the gate pitch and diffusion contacts halfway
+# between, so the x grid is half the pitch. The y grid is half the kit's li1
+# track pitch.
+routing_grid_pitch_x = unit_cell_width // 2
 routing_grid_pitch_y = 170 * nm
 grid_offset_x = 0
 grid_offset_y = 0
@@ -98,8 +107,10 @@ min_spacing = {
     (l_poly, l_poly): 210 * nm,  # poly.2
     (l_poly, l_ndiff_contact): 55 * nm,  # licon.11
     (l_poly, l_pdiff_contact): 55 * nm,
-    # Contact nodes are compared centre to centre in a square window, so
-    # each contact rule below is the kit's spacing plus one contact width.
+    # Contact nodes are compared centre to centre in a square window. 0.29 um
+    # keeps contacts of two nets off neighbouring 0.17 um rows (licon.2) and
+    # still lets lclayout use the outer contact columns, which its abutment
+    # margin of half the largest rule would otherwise block.
     (l_ndiff_contact, l_ndiff_contact): 290 * nm,  # licon.2
     (l_pdiff_contact, l_pdiff_contact): 290 * nm,
     (l_ndiff_contact, l_pdiff_contact): 290 * nm,
@@ -109,7 +120,7 @@ min_spacing = {
     (l_poly_contact, l_poly_contact): 550 * nm,
     (l_metal1, l_metal1): 170 * nm,  # li.3
     (l_metal2, l_metal2): 140 * nm,  # m1.2
-    (l_via1, l_via1): 350 * nm,  # ct.2 plus one mcon width
+    (l_via1, l_via1): 350 * nm,  # ct.2: keeps mcons of two nets two rows apart
     # keeps the 0.29 um met1 pad of an mcon m1.2 clear of the met1 rails
     (l_via1, l_metal2): 200 * nm,
     (l_nwell, l_nwell): 1270 * nm,  # nwell.2a
@@ -186,10 +197,11 @@ min_area = {
     l_metal2: 83000,  # m1.6, 0.083 um2 in nm2
 }
 
-# Routing costs follow the kit's sheet resistances (ohm/square) and contact
-# resistances (ohm). They are kept small because lclayout joins the pieces of
-# a pin net through a virtual node of fixed cost 1e7, and a route that is
-# cheaper through that node leaves the net open in the layout.
+# Routing costs follow the kit's sheet resistances in ohm/square (poly ten
+# times over, to keep routes off it) and rough contact resistances in ohm.
+# They are kept small because lclayout joins the pieces of a pin net through
+# a virtual node of fixed cost 1e7, and a route that is cheaper through that
+# node leaves the net open in the layout.
 orientation_change_penalty = 1000
 weights_horizontal = {
     l_ndiffusion: 120,
@@ -211,3 +223,11 @@ multi_via = {
     (l_metal1, l_poly): 1,
     (l_metal1, l_metal2): 1,
 }
+
+# At 1.5 sites other nets' li1 is kept clear of the 0.08 um li1 end caps that
+# the post-processing adds above and below every licon (li.5, li.6). The
+# square window of 0.343 um blocks li1 one track (0.34 um) above or below a
+# contact and still allows it in the next column, 0.345 um to the side.
+if unit_cell_width == 690:
+    for contact in (l_ndiff_contact, l_pdiff_contact, l_poly_contact):
+        min_spacing[(l_metal1, contact)] = 258 * nm

@@ -11,7 +11,7 @@ XM2 VPWR A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 """
 
 
-def raw_cell(tmp_path, extra=(), label=True, ndiff_top=720, pdiff=(1580, 2420), pin_top=1360):
+def raw_cell(tmp_path, extra=(), label=True, ndiff_top=720, pdiff=(1580, 2420), pin_top=1360, diff_x=(85, 835)):
     """A two-site cell as lclayout writes it, in nm."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -21,8 +21,8 @@ def raw_cell(tmp_path, extra=(), label=True, ndiff_top=720, pdiff=(1580, 2420), 
         cell.shapes(layout.layer(*layer)).insert(db.Box(*coords))
 
     box(postprocess.BOUNDARY, 0, 0, 920, 2720)
-    box(postprocess.DIFF, 85, 300, 835, ndiff_top)
-    box(postprocess.DIFF, 85, pdiff[0], 835, pdiff[1])
+    box(postprocess.DIFF, diff_x[0], 300, diff_x[1], ndiff_top)
+    box(postprocess.DIFF, diff_x[0], pdiff[0], diff_x[1], pdiff[1])
     box(postprocess.POLY, 385, 170, 535, 2550)
     box(postprocess.POLY, 295, 935, 625, 1265)
     box(postprocess.LICON, 375, 1015, 545, 1185)
@@ -64,6 +64,12 @@ def test_row_template_added(tmp_path):
     assert li.interacting(db.Region(db.Box(0, -85, 1380, 85))).count() == 1
     rail_mcons = region(layout, postprocess.MCON).interacting(db.Region(db.Box(0, -85, 1380, 85)))
     assert rail_mcons.count() == 3
+
+
+@pytest.mark.parametrize("edge, width", [(134, 1380), (135, 920)])
+def test_pad_only_where_diffusion_is_near_the_side(tmp_path, edge, width):
+    layout, _ = finish(*raw_cell(tmp_path, diff_x=(edge, 920 - edge)), "demo")
+    assert region(layout, postprocess.BOUNDARY).bbox().width() == width
 
 
 def test_labels_on_rails_wells_and_pins(tmp_path):
@@ -169,3 +175,48 @@ def test_cli(tmp_path, capsys):
     raw, cdl = raw_cell(tmp_path, label=False)
     assert postprocess.main([str(raw), str(cdl), "demo", str(out)]) == 1
     assert "no li1 label for port A" in capsys.readouterr().err
+
+
+def test_same_net_li1_gap_is_closed(tmp_path):
+    # a second piece of A's li1, 0.10 um above the pin piece and joined to it through met1
+    extra = [
+        (postprocess.LI, (375, 1460, 545, 1700)),
+        (postprocess.MCON, (375, 1190, 545, 1360)),
+        (postprocess.MCON, (375, 1530, 545, 1700)),
+        (postprocess.MET1, (345, 1160, 575, 1730)),
+    ]
+    layout, notes = finish(*raw_cell(tmp_path, extra=extra), "demo")
+    li = region(layout, postprocess.LI)
+    assert li.space_check(170).count() == 0
+    assert any(note.startswith("bridged li1 of one net") for note in notes)
+
+
+def test_li1_of_two_nets_is_left_apart(tmp_path):
+    extra = [(postprocess.LI, (375, 1500, 545, 1700))]
+    layout, _ = finish(*raw_cell(tmp_path, extra=extra), "demo")
+    assert region(layout, postprocess.LI).space_check(170).count() == 1
+
+
+def test_parallel_mcon_dropped(tmp_path):
+    extra = [
+        (postprocess.MCON, (375, 1190, 545, 1360)),
+        (postprocess.MCON, (375, 1020, 545, 1190)),
+        (postprocess.MET1, (345, 990, 575, 1390)),
+    ]
+    layout, notes = finish(*raw_cell(tmp_path, extra=extra), "demo")
+    inner = region(layout, postprocess.MCON).interacting(db.Region(db.Box(600, 900, 780, 1400)))
+    assert inner.count() == 1
+    assert any(note.startswith("dropped the mcon") for note in notes)
+
+
+def test_only_mcon_of_a_net_stays(tmp_path):
+    # two mcons 0.17 um apart on different li1 pieces: neither is parallel to the other
+    extra = [
+        (postprocess.LI, (375, 1530, 545, 1800)),
+        (postprocess.MCON, (375, 1190, 545, 1360)),
+        (postprocess.MCON, (375, 1530, 545, 1700)),
+        (postprocess.MET1, (345, 1160, 575, 1730)),
+    ]
+    layout, _ = finish(*raw_cell(tmp_path, extra=extra), "demo")
+    inner = region(layout, postprocess.MCON).interacting(db.Region(db.Box(600, 1100, 780, 1800)))
+    assert inner.count() == 2

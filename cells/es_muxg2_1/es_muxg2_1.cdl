@@ -5,6 +5,6 @@
 XMPG M S A0 VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMNG M S A1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 * output inverter
-XMPO Y M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.15
-XMNO Y M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPO Y M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.15
+XMNO Y M VGND VNB sky130_fd_pr__nfet_01v8 w=0.45 l=0.15
 .ENDS

@@ -1,10 +1,10 @@
 """Finish an lclayout cell for the unithd row.
 
 lclayout draws diffusion, poly, contacts, li1 and met1 only. This step pads
-the cell by half a site on each side (lclayout puts the outer diffusion
-0.085 um from its edge, and difftap.3 needs 0.135 um to any neighbour), then
-adds the n-well, implants, npc, li1 rails and rail contacts, the marker and
-boundary, and the labels, in the kit's conventions.
+the cell by half a site on each side where lclayout's outer diffusion is
+closer than 0.135 um to the edge (half of difftap.3), then adds the n-well,
+implants, npc, li1 rails and rail contacts, the marker and boundary, and the
+labels, in the kit's conventions.
 """
 
 import argparse
@@ -37,7 +37,7 @@ AREAID_SC = (81, 4)
 BOUNDARY = (235, 4)
 
 DRAWN = (DIFF, POLY, LICON, LI, MCON, MET1)
-DROPPED = (LI_LABEL, LI_PIN, MET1_LABEL, MET1_PIN, BOUNDARY)
+LAYER_NAMES = {POLY: "poly", LI: "li1", MET1: "met1"}
 
 # row template, nm
 SITE = 460
@@ -54,9 +54,11 @@ TRACK_X = (230, 460)
 TRACK_Y = (170, 340)
 
 # rules, nm
+DIFF_EDGE = 135  # half of difftap.3, to the cell side
 LI_SPACE = 170  # li.3
 LI_CAP = 80  # li.5
 MCON_SPACE = 190  # ct.2
+MET1_SPACE = 140  # m1.2
 POLY_SPACE = 210  # poly.2
 POLY_DIFF = 75  # poly.4
 IMPLANT_ENCLOSURE = 125  # nsd.5a, psd.5a
@@ -71,11 +73,12 @@ class PostprocessError(Exception):
     pass
 
 
-def _region(cell, layout, layer):
+def _region(cell, layout, layer, merged=True):
     index = layout.find_layer(*layer)
     if index is None:
         return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+    region = db.Region(cell.begin_shapes_rec(index))
+    return region.merged() if merged else region
 
 
 def _texts(cell, layout, layer):
@@ -100,13 +103,6 @@ def _box(x0, y0, x1, y1):
 def _where(region):
     box = region.bbox()
     return f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um"
-
-
-def _snap(box, grid=5):
-    return db.Box(
-        box.left // grid * grid, box.bottom // grid * grid,
-        -(-box.right // grid) * grid, -(-box.top // grid) * grid,
-    )
 
 
 def _pieces(shapes, mcon):
@@ -138,14 +134,19 @@ def _pieces(shapes, mcon):
 
 
 def _net_of(nodes, find, layer, region):
-    found = {find(i) for i, (piece_layer, piece) in enumerate(nodes) if piece_layer == layer and piece.interacting(region).count()}
-    return found
+    return {find(i) for i, (piece_layer, piece) in enumerate(nodes) if piece_layer == layer and piece.interacting(region).count()}
 
 
-def _same_net(shapes, first, second):
+def _facing(box, piece):
+    """True when a piece overlaps the box in x or in y, so closing can join them."""
+    other = piece.bbox()
+    return (other.left < box.right and box.left < other.right) or (other.bottom < box.top and box.bottom < other.top)
+
+
+def _same_net(shapes, layer, first, second):
     nodes, find = _pieces(shapes, shapes[MCON])
-    a = _net_of(nodes, find, POLY, first)
-    b = _net_of(nodes, find, POLY, second)
+    a = _net_of(nodes, find, layer, first)
+    b = _net_of(nodes, find, layer, second)
     return len(a) == 1 and a == b
 
 
@@ -196,16 +197,24 @@ def finish(raw_gds, cdl, cell_name):
     boundary = _region(raw, source, BOUNDARY).bbox()
     if boundary.empty() or boundary.bottom != 0 or boundary.top != HEIGHT or boundary.left != 0:
         raise PostprocessError(f"{raw_gds}: boundary {boundary} is not a unithd row from the origin")
-    if boundary.width() % SITE:
-        raise PostprocessError(f"{raw_gds}: width {boundary.width()} nm is not a multiple of the site")
-    width = boundary.width() + 2 * PAD
-    shift = db.Trans(PAD, 0)
+    raw_diff = _region(raw, source, DIFF).bbox()
+    pad = 0
+    if not raw_diff.empty() and min(raw_diff.left, boundary.right - raw_diff.right) < DIFF_EDGE:
+        pad = PAD
+    width = boundary.width() + 2 * pad
+    if width % SITE:
+        raise PostprocessError(f"{raw_gds}: width {width} nm is not a multiple of the site")
+    shift = db.Trans(pad, 0)
 
-    shapes = {layer: _region(raw, source, layer).transformed(shift) for layer in DRAWN}
-    raw_labels = {name: (x + PAD, y) for name, x, y in _texts(raw, source, LI_LABEL)}
+    # Cuts stay single: merged, two touching mcons would read as one long one.
+    shapes = {
+        layer: _region(raw, source, layer, merged=layer not in (LICON, MCON)).transformed(shift)
+        for layer in DRAWN
+    }
+    raw_labels = {name: (x + pad, y) for name, x, y in _texts(raw, source, LI_LABEL)}
     notes = []
 
-    # supplies
+    # ports
     signals = [p for p in ports if p not in ("VPWR", "VGND", "VPB", "VNB")]
     missing = [p for p in signals if p not in raw_labels]
     if missing:
@@ -214,7 +223,8 @@ def finish(raw_gds, cdl, cell_name):
     # li1 end caps: lclayout encloses a licon with li1 equally on all sides,
     # which cannot meet li.5 at a 0.46 um gate pitch, so it draws none and
     # each licon gets 0.08 um of li1 on two opposite sides here, vertically
-    # where that keeps li.3, else horizontally.
+    # where that keeps li.3, else horizontally. A cap may come close to li1
+    # of its own net only face to face, where the closing below fills the gap.
     for contact in shapes[LICON].each():
         box = contact.bbox()
         for cap in (
@@ -222,31 +232,34 @@ def finish(raw_gds, cdl, cell_name):
             db.Box(box.left - LI_CAP, box.bottom, box.right + LI_CAP, box.top),
         ):
             own = shapes[LI].interacting(db.Region(contact))
-            others = shapes[LI] - own
-            if not others.interacting(db.Region(cap).sized(LI_SPACE - 1)).count():
+            near = (shapes[LI] - own).interacting(db.Region(cap).sized(LI_SPACE - 1))
+            if all(_facing(cap, piece) and _same_net(shapes, LI, own, db.Region(piece)) for piece in near.each()):
                 shapes[LI] = (shapes[LI] + db.Region(cap)).merged()
                 break
         else:
             raise PostprocessError(f"{cell_name}: no room for the li1 end caps of the licon at {_where(db.Region(contact))}")
 
-    # lclayout keeps spacing only between different nets, so two mcons or two
-    # poly pieces of one net can come closer than the kit allows. An mcon
-    # whose li1 and met1 stay joined without it goes, and poly pieces of one
-    # net are bridged, away from diffusion.
+    # lclayout keeps spacing only between different nets, so two cuts or two
+    # pieces of one net can come closer than the kit allows. Each net's poly,
+    # li1 and met1 is closed over gaps narrower than the spacing rule (poly
+    # only away from diffusion), and an mcon whose li1 and met1 stay joined
+    # without it goes.
+    for layer, space in ((POLY, POLY_SPACE), (LI, LI_SPACE), (MET1, MET1_SPACE)):
+        nodes, find = _pieces(shapes, shapes[MCON])
+        nets = {}
+        for index, (piece_layer, piece) in enumerate(nodes):
+            if piece_layer == layer:
+                nets.setdefault(find(index), db.Region())
+                nets[find(index)] += piece
+        for net in nets.values():
+            half = (space - 1) // 2
+            fill = net.sized(half).sized(-half) - net
+            if layer == POLY and fill.interacting(shapes[DIFF].sized(POLY_DIFF - 1)).count():
+                continue
+            for bridge in fill.merged().each():
+                notes.append(f"bridged {LAYER_NAMES[layer]} of one net at {_where(db.Region(bridge))}")
+            shapes[layer] = (shapes[layer] + fill).merged()
     li = shapes[LI]
-    poly = shapes[POLY]
-    for pair in poly.space_check(POLY_SPACE).each():
-        first = poly.interacting(db.Edges([pair.first]))
-        second = poly.interacting(db.Edges([pair.second]))
-        if first.count() != 1 or second.count() != 1 or (first ^ second).is_empty():
-            continue
-        if not _same_net(shapes, first, second):
-            continue
-        bridge = db.Region(_snap(pair.bbox()))
-        if bridge.interacting(shapes[DIFF].sized(POLY_DIFF - 1)).count():
-            continue
-        notes.append(f"bridged poly of one net at {_where(bridge)}")
-        shapes[POLY] = (shapes[POLY] + bridge).merged()
 
     for contact in sorted(shapes[MCON].each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
         single = db.Region(contact)
@@ -316,7 +329,7 @@ def finish(raw_gds, cdl, cell_name):
         top.shapes(layout.layer(*layer)).insert(region)
 
     for layer in DRAWN:
-        put(layer, shapes[layer].merged())
+        put(layer, shapes[layer] if layer in (LICON, MCON) else shapes[layer].merged())
     put(NWELL, nwell)
     put(NSDM, nsdm)
     put(PSDM, psdm)

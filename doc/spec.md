@@ -28,54 +28,60 @@ The deck writes one file per cell (levels_KEY.txt, with VDD, the inputs and the 
 
 ## Measured levels
 
-Measured on the schematics with `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss` on 2026-12-19 (20:03 UTC), with the widths now in the CDL files. Figures are in % of VDD.
+Measured on the schematics with `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss` on 2026-12-19 (20:36 UTC), with the widths now in the CDL files. Figures are in % of VDD.
 
 | cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|
-| es_xor2m_1 | xor2m_rail_pct | 0.0136 | 0.0096 | 0.0148 | 0.0073 |
+| es_xor2m_1 | xor2m_rail_pct | 0.0138 | 0.0096 | 0.0148 | 0.0073 |
 | es_xor2m_1 | xor2m_low00_pct | 0.0034 | 0.0048 | 0.0042 | 0.0017 |
 | es_and2m_1 | and2m_rail_pct | 0.0049 | 0.0064 | 0.0054 | 0.0045 |
-| es_muxg2_1 | muxg2_rail_pct | 0.3238 | 1.1746 | 8.9042 | 96.754 |
+| es_muxg2_1 | muxg2_rail_pct | 0.399 | 0.5013 | 22.439 | 99.1 |
 
-es_xor2m_1 and es_and2m_1 meet every row by a wide margin. Their pfets were first sized at 0.84 µm and gave figures of the same order (the largest was 0.0117 %). They are now 0.60 µm, because the row template keeps every pfet 0.18 µm under the hvtp band along the VPWR edge, which leaves 0.675 µm of pdiff in one finger; es_and2m_1's GDI pfet XMPG went up from 0.42 µm to the same 0.60 µm so that its two pfets share one diffusion strip. es_muxg2_1 meets rail_muxg2 on the schematic and misses rail_muxg2_cold at both corners.
+es_xor2m_1 and es_and2m_1 meet every row by a wide margin. Their pfets were first sized at 0.84 µm and gave figures of the same order (the largest was 0.0117 %). They are now 0.60 µm, because the row template keeps every pfet 0.18 µm under the hvtp band along the VPWR edge, which leaves 0.675 µm of pdiff in one finger (doc/layout.md). es_and2m_1's GDI pfet XMPG went up from 0.42 µm to the same 0.60 µm so that its two pfets share one diffusion strip.
 
 ## Levels after extraction
 
-The same bench on the netlists that `signoff extract` writes from the drawn layouts, with `signoff sim signoff/eslice.toml levels --corner tt,ss` on 2026-12-19 (20:03 UTC); `signoff run signoff/eslice.toml` on the same build gave the same figures for the rows.
+The same bench on the netlists that `signoff extract` writes from the drawn layouts, with `signoff sim signoff/eslice.toml levels --corner tt,ss` on 2026-12-19 (20:36 UTC). `signoff run signoff/eslice.toml` on the same build gave the same figures for the rows.
 
 | cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|
 | es_xor2m_1 | xor2m_rail_pct | 0.0055 | 0.0024 | 0.0054 | 0.0031 |
 | es_xor2m_1 | xor2m_low00_pct | 0.0038 | 0.0012 | 0.0043 | 0.0015 |
 | es_and2m_1 | and2m_rail_pct | 0.0031 | 0.0011 | 0.0041 | 0.0011 |
-| es_muxg2_1 | muxg2_rail_pct | 0.563 | 4.5891 | 8.0619 | 97.694 |
+| es_muxg2_1 | muxg2_rail_pct | 0.4275 | 1.715 | 21.606 | 99.328 |
 
-Extraction costs es_muxg2_1 its margin at ss 100 C (1.17 % on the schematic, 4.59 % extracted). Whether the extra wiring on M slows the node or moves its settled level was not looked into in this run. rail_muxg2 therefore stands in signoff/pending beside rail_muxg2_cold.
+es_xor2m_1 and es_and2m_1 meet every row. es_muxg2_1 meets rail_muxg2 and misses rail_muxg2_cold at both corners, which stays in signoff/pending.
 
 ## es_muxg2_1 sizing
 
-The widths may move within the layout bounds (nfet 0.42 to 0.84 µm, pfet 0.42 to 1.26 µm). Three attempts were run with the same command on 2026-12-19, each with its widths written into the CDL.
+Three attempts were first made on the schematic, with the same deck and post-processing, each with its widths written into the CDL (2026-12-19, pfets up to 1.26 µm, nfets up to 0.84 µm).
 
 | attempt | XMPG | XMNG | XMPO | XMNO | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|---|---|---|
 | first schematic | 0.84 | 0.84 | 0.84 | 0.42 | 0.5289 | 1.8266 | 7.5494 | 95.5973 |
 | 1, least pass devices, balanced inverter | 0.42 | 0.42 | 0.84 | 0.42 | 0.9417 | 10.5353 | 23.9188 | 99.0015 |
 | 2, wide pass devices, inverter skewed high | 1.26 | 0.84 | 1.26 | 0.42 | 0.8869 | 3.2620 | 5.6158 | 94.6986 |
-| 3, best found, now in the CDL | 1.26 | 0.84 | 0.66 | 0.42 | 0.3237 | 1.1746 | 8.9317 | 96.7538 |
+| 3, best of a sweep of 111 sizings | 1.26 | 0.84 | 0.66 | 0.42 | 0.3237 | 1.1746 | 8.9317 | 96.7538 |
 
-Widths are in µm. Attempt 3 came from a sweep of 111 sizings over the bounds, run with the same deck and post-processing. No sizing met 2% at tt -40 C (the least was 5.3%) or at ss -40 C (the least was 94.0%, a wrong output). Wide pass devices help at every point. A stronger inverter pfet helps cold and costs margin at ss 100 C, as attempt 2 shows. With 0.66 µm the readings at ss 25 C and ss 100 C come out about equal (1.07% and 1.17%), which gives the widest temperature range below.
+Widths are in µm. No sizing of the sweep met 2 % at tt -40 C (the least was 5.3 %) or at ss -40 C (the least was 94.0 %, a wrong output). Wide pass devices help at every point, and a stronger inverter pfet helps cold and costs margin at ss 100 C, as attempt 2 shows.
 
-The cause is the threshold loss. At ss, -40 C the worst level of M over the walk is 50.8% of VDD for a 0 and 53.5% for a 1 (attempt 3). The study deck described below, run on copies of the CDL, gave 51.3% and 53.4% with the first schematic's widths, and 53.1% and 49.2% with those of attempt 1, where the two levels overlap. No inverter can restore a window of two or three percent.
+The cause is the threshold loss. At ss, -40 C the worst level of M over the walk is 50.8 % of VDD for a 0 and 53.5 % for a 1 (attempt 3). The study deck described below, run on copies of the CDL, gave 51.3 % and 53.4 % with the first schematic's widths, and 53.1 % and 49.2 % with those of attempt 1, where the two levels overlap. No inverter can restore a window of two or three percent.
 
-With attempt 3, the temperature sweep `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss --at temp=-20,-10,0,10,25,40` (and `--corner ss --at temp=55,70,85`) gave:
+Attempt 3 missed rail_muxg2 after extraction: 4.59 % at ss 100 C, where the worst readings were Y low with A1 = 1 passed by the nfet, the inverter pfet still partly on. The inverter was therefore sized again on the extracted netlist. A sweep of XMNO over 0.42 to 0.52 µm and XMPO over 0.50 to 0.66 µm, run with ngspice on copies of the extracted netlist at tt 0 C and 25 C and ss 25, 40, 55 and 100 C, found no sizing within 2 % at ss 25 C (the least was 4.1 %). A stronger nfet helps the hot rows and costs the warm ss points, so attempt 4 takes the sizing with the most margin on the rows that stays within 2 % from 40 C up at ss.
 
-| temperature | -20 C | -10 C | 0 C | 10 C | 25 C | 40 C | 55 C | 70 C | 85 C |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.0498 | 1.2292 | 0.7755 | 0.5038 | 0.3237 | 0.4086 | | | |
-| ss | 72.4968 | 55.5498 | 32.4175 | 8.1492 | 1.0703 | 0.6196 | 0.7331 | 0.8641 | 1.0121 |
+| attempt | XMPG | XMNG | XMPO | XMNO | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|---|---|---|---|
+| 4, inverter skewed low, now in the CDL (extracted) | 1.26 | 0.84 | 0.50 | 0.45 | 0.4275 | 1.715 | 21.606 | 99.328 |
 
-At the temperatures run, es_muxg2_1 therefore works from 25 C to 100 C at both corners, and rail_muxg2_cold stays pending with the three attempts above.
+With attempt 4 drawn and extracted, `signoff sim signoff/eslice.toml levels --corner tt,ss --at temp=-40,-20,0,10,25,40,55,70,85,100` on 2026-12-19 (20:36 UTC) gave:
+
+| temperature | -40 C | -20 C | 0 C | 10 C | 25 C | 40 C | 55 C | 70 C | 85 C | 100 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 21.606 | 3.2588 | 1.176 | 0.7667 | 0.4275 | 0.303 | 0.369 | 0.442 | 0.5214 | 0.6068 |
+| ss | 99.328 | 92.292 | 64.473 | 49.651 | 12.546 | 1.6049 | 1.5279 | 1.5472 | 1.6157 | 1.715 |
+
+At the temperatures run, es_muxg2_1 therefore settles within 2 % of the rails from 0 C to 100 C at tt and from 40 C to 100 C at ss. Below that it degrades, and at ss it reads wrong from about 10 C down. Its datasheet must give this range. rail_muxg2_cold stays pending with the four attempts above.
 
 ## A variant for the cold rows
 
-Replacing each pass device by a complementary pair removes the threshold loss, so this variant is expected to meet every row. The variant has a select inverter, a transmission gate from A0 (on while S is low) and one from A1 (on while S is high) onto M, and the same output inverter, 8 transistors in all with 0.42 µm pass devices and a 0.84/0.42 µm inverter. It is a study schematic in study/muxg2_variants.py, which writes study/muxg2_variants.sp and runs it beside the library cell. Run with `python3 study/muxg2_variants.py` on 2026-12-19 at ss, 1.60 V, -40 C only, it read 0.0201% of VDD over all 56 transitions, with M at 0.0% for a 0 and 100.0% for a 1. The library cell in the same run read 96.7538%, the same as the signoff run. The variant was not run at the other three points. A keeper on M would also pull the weak levels to the rails, but it has to overpower a pass device that is barely on when cold, so the transmission gate is the safer variant. If it is added to the library, it becomes a cell of its own.
+Replacing each pass device by a complementary pair removes the threshold loss, so this variant is expected to meet every row. The variant has a select inverter, a transmission gate from A0 (on while S is low) and one from A1 (on while S is high) onto M, and the same output inverter, 8 transistors in all with 0.42 µm pass devices and a 0.84/0.42 µm inverter. It is a study schematic in study/muxg2_variants.py, which writes study/muxg2_variants.sp and runs it beside the library cell. Run with `python3 study/muxg2_variants.py` on 2026-12-19 at ss, 1.60 V, -40 C only, it read 0.0201% of VDD over all 56 transitions, with M at 0.0% for a 0 and 100.0% for a 1. The library cell in the same run, with the widths of attempt 3, read 96.7538%, the same as the signoff run of that sizing. The variant was not run at the other three points. A keeper on M would also pull the weak levels to the rails, but it has to overpower a pass device that is barely on when cold, so the transmission gate is the safer variant. If it is added to the library, it becomes a cell of its own.
