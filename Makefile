@@ -8,7 +8,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 VERILOG = $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef verilog views unit build test signoff clean
+.PHONY: all gds lef verilog views unit build test signoff clean lclayout-try
 .SECONDEXPANSION:
 
 all: gds lef verilog build/benches/levels.sp
@@ -52,6 +52,32 @@ signoff: build
 	echo "time signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: unit signoff
+
+# The recorded lclayout attempt (doc/layout.md). Not part of the build: lclayout repeats a
+# route only with its placement's hash seed and address randomisation off, and it needs
+# klayout below 0.30, so it has an environment of its own. It rewrites the placement file
+# it is given, so it gets a copy.
+LCLAYOUT_VENV = build/venv-lclayout
+LCLAYOUT_CELLS = $(CELLS:%=build/lclayout/%.gds)
+
+$(LCLAYOUT_VENV)/bin/lclayout:
+	python3 -m venv $(LCLAYOUT_VENV)
+	$(LCLAYOUT_VENV)/bin/pip install --no-cache-dir --quiet lclayout==0.0.18 "klayout<0.30"
+
+lclayout-try: $(LCLAYOUT_VENV)/bin/lclayout
+	-$(MAKE) --no-print-directory -k $(LCLAYOUT_CELLS)
+
+build/lclayout/%.gds: cells/$$*/$$*.cdl cells/$$*/placement.json tech/sky130a_lclayout.py eslice/layout/postprocess.py
+	@mkdir -p build/lclayout/raw
+	$(PYTHON) -m eslice.layout.lclayout_netlist cells/$*/$*.cdl $* build/lclayout/$*.sp
+	cp cells/$*/placement.json build/lclayout/$*.placement.json
+	seed=$$($(PYTHON) -c "import json; print(json.load(open('cells/$*/placement.json'))['hash_seed'])"); \
+	pitch=$$($(PYTHON) -c "import json; print(json.load(open('cells/$*/placement.json'))['gate_pitch_nm'])"); \
+	PYTHONHASHSEED=$$seed ESLICE_GATE_PITCH_NM=$$pitch setarch $$(uname -m) -R \
+	$(LCLAYOUT_VENV)/bin/lclayout --cell $* --netlist build/lclayout/$*.sp --tech tech/sky130a_lclayout.py \
+	    --output-dir build/lclayout/raw --placement-file build/lclayout/$*.placement.json --route-max-iter 1000 \
+	    > build/lclayout/$*.log 2>&1
+	$(PYTHON) -m eslice.layout.postprocess build/lclayout/raw/$*.gds cells/$*/$*.cdl $* $@
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/benches build/signoff build/extracted

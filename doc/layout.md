@@ -64,3 +64,37 @@ Widths are the LEF sizes written by `make lef` on 2026-12-19. es_xor2m_1's resto
 has gates on different nets (B on the pfet, BN on the nfet), so its two poly halves split
 and leave to two pads on the right, which costs a site. es_muxg2_1 draws its pass devices
 as two fingers each, 0.63 um pfets and 0.42 um nfets either side of the shared node M.
+
+## The lclayout attempt
+
+lclayout was tried first on every cell, as the plan asks. `make lclayout-try` repeats the
+attempt: it derives lclayout's netlist from the CDL (`eslice/layout/lclayout_netlist.py`:
+models renamed so that lclayout tells nfets from pfets, body ports dropped), runs
+lclayout 0.0.18 with the technology file `tech/sky130a_lclayout.py` and the committed
+placement `cells/CELL/placement.json`, and finishes the GDS in klayout.db
+(`eslice/layout/postprocess.py`: implants, npc, n-well, the standard-cell marker, li1
+rails and end caps on every licon, same-net gaps filled, rail mcons and the pin labels,
+VPB and VNB among them).
+
+| cell | lclayout | signoff drc and lvs on the result | the cell is drawn by |
+|---|---|---|---|
+| es_xor2m_1 | made it at a 0.69 um gate pitch, 9 sites | both pass | gdstk: our layout is a site narrower |
+| es_and2m_1 | routed, then its own LVS failed: A and X each came out in two pieces, joined only through lclayout's virtual pin node; 12 seeds on the committed placement and 4 on a second one gave no clean result within 300 routing iterations | no GDS | gdstk |
+| es_muxg2_1 | made it at 0.46 um, 7 sites | both pass | gdstk: the same width, and a build that repeats |
+
+The results were taken with `make lclayout-try` and
+`signoff run build/lclayout/lclayout-try.toml --only drc,lvs` (a private configuration
+that points at build/lclayout) on 2026-12-19 at 20:40 UTC. Abutment, lef and pex were not
+run on the lclayout cells, and they carry no hvtp band, so they would not abut kit cells
+in every arrangement as drawn.
+
+Two findings decided against lclayout for the cells it did make. Its routes repeat only
+with the placement's hash seed in PYTHONHASHSEED and address randomisation turned off
+(`setarch -R`), because lclayout 0.0.18 hashes tuples that hold None, which under Python
+3.11 depend on memory addresses; six runs of es_xor2m_1 with the same seed took from 25 to
+over 180 routing iterations and passed or failed at random. A committed LEF that must equal
+the rebuilt one cannot rest on that. lclayout also needs klayout below 0.30, which crashes
+it in notch filling, so it runs in an environment of its own. A one-site gate pitch cannot
+work for es_and2m_1 or es_xor2m_1 in lclayout: it puts each gate contact straight over its
+gate with a 0.33 um poly pad, so two neighbouring contacts of different nets sit 0.13 um
+apart against poly.2's 0.21 um.

@@ -80,7 +80,7 @@ With attempt 4 drawn and extracted, `signoff sim signoff/eslice.toml levels --co
 | tt | 21.606 | 3.2588 | 1.176 | 0.7667 | 0.4275 | 0.303 | 0.369 | 0.442 | 0.5214 | 0.6068 |
 | ss | 99.328 | 92.292 | 64.473 | 49.651 | 12.546 | 1.6049 | 1.5279 | 1.5472 | 1.6157 | 1.715 |
 
-At the temperatures run, es_muxg2_1 therefore settles within 2 % of the rails from 0 C to 100 C at tt and from 40 C to 100 C at ss. Below that it degrades, and at ss it reads wrong from about 10 C down. Its datasheet must give this range. rail_muxg2_cold stays pending with the four attempts above.
+At the temperatures run, es_muxg2_1 therefore settles within 2 % of the rails from 0 C to 100 C at tt and from 40 C to 100 C at ss. Below that it degrades: at ss it reads 49.7 % at 10 C and a wrong output at 0 C and colder. Its datasheet must give this range. rail_muxg2_cold stays pending with the four attempts above.
 
 ## A variant for the cold rows
 
