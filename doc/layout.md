@@ -79,7 +79,7 @@ VPB and VNB among them).
 | cell | lclayout | signoff drc and lvs on the result | the cell is drawn by |
 |---|---|---|---|
 | es_xor2m_1 | made it at a 0.69 um gate pitch, 9 sites | both pass | gdstk: our layout is a site narrower |
-| es_and2m_1 | routed, then its own LVS failed: A and X each came out in two pieces, joined only through lclayout's virtual pin node; 12 seeds on the committed placement and 4 on a second one gave no clean result within 300 routing iterations | no GDS | gdstk |
+| es_and2m_1 | routed, then its own LVS failed: A and X each came out in two pieces, joined only through lclayout's virtual pin node; 12 seeds on the committed placement and 4 on a second one gave no clean result within 250 to 300 routing iterations | no GDS | gdstk |
 | es_muxg2_1 | made it at 0.46 um, 7 sites | both pass | gdstk: the same width, and a build that repeats |
 
 The results were taken with `make lclayout-try` and
