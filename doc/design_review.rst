@@ -48,9 +48,13 @@ First review
      - lclayout is given a netlist derived from the CDL in build/, with the
        models renamed and the body ports dropped. Post-processing puts the
        VPB and VNB labels back. The CDL remains the LVS schematic.
-     - The three built cells are drawn by the gdstk generator. The lclayout
-       attempt on es_xor2m_1 is recorded in the closing note of the first
-       issue. Each cell's datasheet will name the path that drew it.
+     - ``make lclayout-try`` derives the netlist and runs lclayout on all
+       three cells. It made es_xor2m_1 and es_muxg2_1, both clean in
+       signoff's drc and lvs; es_and2m_1 failed lclayout's own LVS. All three
+       library cells are drawn by the gdstk generator, for the reasons given
+       in doc/layout.md (lclayout's routes repeat only with a fixed hash seed
+       and address randomisation off). Each cell's datasheet will name the
+       path that drew it.
    * - R3
      - An input that reaches the output through a pass device has a pin
        capacitance that grows with the load (3.8 fF at 0.5 fF, 12.1 fF at
@@ -72,7 +76,7 @@ First review
        cell of its own. The slices use restoration that meets every row.
      - The levels bench reads every ordered pair of input vectors at tt and
        ss, and at -40 C on both. es_muxg2_1 misses rail_muxg2_cold (figures
-       under S5), and that row stays pending with its three attempts.
+       under S5), and that row stays pending with its four attempts.
    * - R5
      - A carry through one 0.42 um nfet per bit takes 16.6 ns over 8 bits
        at ss, which is more than the 5 ns vector.
@@ -185,19 +189,21 @@ Second review
    * - S5
      - Two cells cannot meet their cold rows as they are structured.
      - The case holds for es_muxg2_1 and is still open. Its 2-transistor
-       GDI mux with one output inverter misses rail_muxg2_cold after three
+       GDI mux with one output inverter misses rail_muxg2_cold after four
        sizing attempts (table below). A variant with complementary pass
        pairs is proposed as a cell of its own, and rail_muxg2_cold stays
-       pending with the three attempts. Not built
+       pending with the four attempts. Not built
        yet for es_fah10_1.
      - signoff/pending (rail_muxg2_cold, es_fah10_1)
 
 es_muxg2_1 at the cold rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figure is the worst distance of Y from its rail in % of VDD, taken on the
-schematic with ``signoff sim signoff/eslice.toml levels --schematic --corner
-tt,ss`` on 2026-12-19. Widths are in um.
+The figure is the worst distance of Y from its rail in % of VDD, taken with
+``signoff sim signoff/eslice.toml levels --schematic --corner tt,ss`` on the
+schematic for attempts 1 to 3, and without ``--schematic`` on the extracted
+layout for attempt 4, on 2026-12-19. Widths are in um. doc/spec.md gives the
+temperature sweep of attempt 4.
 
 .. list-table::
    :header-rows: 1
@@ -218,12 +224,18 @@ tt,ss`` on 2026-12-19. Widths are in um.
      - 3.26
      - 5.62
      - 94.70
-   * - 3, best found and now in the CDL (pass pfet 1.26, pass nfet 0.84,
+   * - 3, best of a sweep of 111 sizings (pass pfet 1.26, pass nfet 0.84,
        inverter 0.66/0.42)
      - 0.32
      - 1.17
      - 8.93
      - 96.75
+   * - 4, inverter 0.50/0.45, sized on the extracted netlist and now in the
+       CDL (figures after extraction)
+     - 0.43
+     - 1.72
+     - 21.61
+     - 99.33
 
 With the sizing of attempt 3 at ss -40 C, the internal node sits at 50.8 %
 of VDD for a 0 and at 53.5 % for a 1. No inverter can separate two levels
