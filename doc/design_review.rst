@@ -249,3 +249,66 @@ three attempts' records, and such a row may then stand at a release. The
 rail_muxg2_cold rows are in signoff/eslice.limits.toml, which is locked and
 cannot be edited by the project. For this project the rows therefore stay
 open.
+
+Changes made while building the first cells
+-------------------------------------------
+
+Two changes to the plan were made while the first three cells were drawn, and
+one fresh review was run on them, as on the plan. The reviewer had only the
+requirements and the change, built arrangements of our cells and kit cells in
+klayout.db, and ran the kit's KLayout deck (sky130A_mr.drc, with hvtp.3 to
+hvtp.5 taken from sky130A.lydrc) and Magic's full rules on them, on
+2026-12-19.
+
+The first change is an hvtp band. Every sky130_fd_sc_hd cell carries hvtp
+over its pfets up to the VPWR edge; ours are plain pfet_01v8. Without any hvtp,
+signoff's abutment array failed hvtp.1 and hvtp.2 where a kit cell below and a
+kit cell in the flipped row above met only at the corner of es_xor2m_1 (with
+dfxtp_1). Strips along the cell's sides left necks 0.30 um wide. The change
+draws a full-width band from y = 2.34 to 2.72 and keeps every pdiff under
+y = 2.16, so one pfet finger is at most 0.675 um (doc/layout.md). The second
+change is the choice of the gdstk generator over lclayout for cells that
+lclayout also made (doc/layout.md, The lclayout attempt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - id
+     - case the review showed
+     - outcome
+     - open, listed in
+   * - C1
+     - es_xor2m_1's low poly contact had its own npc box 0.205 um from the
+       cell's right side, so a decap_3 (and 15 other kit cells with npc at
+       their side) to the right failed npc.2 (0.27 um); 40 of 10,320 single
+       row pairs failed. Magic's rules do not flag it.
+     - Fixed: the generator refuses an npc box within 0.27 um of either side
+       (a unit test just past the limit), and es_xor2m_1's BN contact moved
+       left. The reviewer's arrangements with decap_3, decap_4, decap_8 and
+       conb_1 beside all three cells are clean in the KLayout deck after the
+       fix.
+     - 
+   * - C2
+     - The lclayout path still draws no band, and its pfets reach y = 2.42,
+       so lclayout's es_muxg2_1 fails hvtp.1 and hvtp.2 at a corner with
+       dfxtp_1. lclayout uses one vertical offset for both rows, so pdiff
+       ending at 2.16 would put a 0.42 um nfet 0.325 um from the n-well
+       against 0.34 um.
+     - Still open. No library cell is drawn by lclayout; the slices, which
+       the plan draws by lclayout, must either solve this or be drawn by the
+       generator.
+     - signoff/pending (plan:layout:lclayout_band)
+   * - C3
+     - A pfet between 0.675 and 0.84 um drew as two fingers under 0.42 um
+       without an error, and LVS merges parallel devices, so it would not
+       catch it either.
+     - Fixed: the generator refuses a finger under 0.42 um (a unit test just
+       past the limit).
+     - 
+
+For the band itself the review found no fault: over 15,480 vertical pairs,
+random legal rows, empty sites, unflipped rows and a double-height stack, the
+rule counts matched the same arrangements with kit cells alone. Two notes stand:
+hvtp.4 holds with no margin (gates end exactly 0.18 um under the band), and a
+one-site cell of ours would fail hvtp.5 alone (none is planned).

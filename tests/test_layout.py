@@ -77,6 +77,21 @@ def test_pfet_at_the_limit_draws(tmp_path):
     cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y")])
 
 
+def test_finger_just_under_the_least_width_fails(tmp_path):
+    devices = read_devices(write(tmp_path, CDL.replace("w=0.60", "w=0.83")))
+    cell = Cell("cut", 5, devices, fingers={"XMP": 2})
+    with pytest.raises(LayoutError, match="under 0.42"):
+        cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y"), (5, "XMP"), (6, "VPWR")])
+
+
+def test_npc_tab_near_the_side_fails(tmp_path):
+    cell = inverter(tmp_path)
+    # a low contact's own npc reaches 0.1 past its licon; 0.27 must stay to the side
+    with pytest.raises(LayoutError, match="npc around the contact"):
+        cell.poly_contact("A", cell.width - 0.454, 0.93)
+    cell.poly_contact("A", cell.width - 0.455, 0.93)
+
+
 def test_pin_off_its_net_fails(tmp_path):
     cell = inverter(tmp_path)
     with pytest.raises(LayoutError, match="not on a piece"):

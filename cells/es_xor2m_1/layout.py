@@ -21,12 +21,12 @@ def draw(name, devices):
 
     # the restoring pair's gates split to two pads on the right, BN's run below B's pad
     cell.gate_to(10, 1.24, p_bottom)
-    cell.poly_contact("B", 2.74, 1.24, gate_slot=10, poly_long="x")
+    cell.poly_contact("B", 2.70, 1.24, gate_slot=10, poly_long="x")
     jog = n_diff_top + 0.075
     cell.gate_to(10, n_top - 0.01, jog + 0.15)
-    cell.poly(10 * SLOT - 0.075, jog, 3.29, jog + 0.15)
-    cell.poly_contact("BN", 3.29, 0.93, poly_long="y")
-    cell.poly(3.29 - 0.135, jog, 3.29 + 0.135, 0.93)
+    cell.poly(10 * SLOT - 0.075, jog, 3.22, jog + 0.15)
+    cell.poly_contact("BN", 3.22, 0.93, poly_long="y")
+    cell.poly(3.22 - 0.135, jog, 3.22 + 0.135, 0.93)
 
     cell.poly_contact("B", 0.575, gate_slot=3)
     cell.poly_contact("A", 1.725, gate_slot=8)

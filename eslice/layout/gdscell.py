@@ -33,6 +33,7 @@ AREAID_SC = (81, 4)
 BOUNDARY = (235, 4)
 
 # row template
+HVTP_Y = (2.34, 2.72)
 SITE_WIDTH = 0.46
 ROW_HEIGHT = 2.72
 RAIL_HALF = 0.24
@@ -41,13 +42,15 @@ NWELL_Y = (1.305, 2.91)
 NSDM_Y = (-0.19, 1.015)
 PSDM_Y = (1.355, 2.91)
 NPC_Y = (0.975, 1.345)
-HVTP_Y = (2.34, 2.72)
 
 # ndiff stands on this bottom edge, pdiff hangs from this top edge, 0.18 under the hvtp band
 NDIFF_BOTTOM = 0.235
-PDIFF_TOP = 2.16
+PDIFF_TOP = HVTP_Y[0] - 0.18
 NDIFF_MAX = 0.65
 PDIFF_MAX = 0.675
+FINGER_MIN = 0.42
+# npc of another cell may reach our side, so our own npc tabs stay this far inside
+NPC_SPACE = 0.27
 
 # gate and contact slots alternate on this step
 SLOT = 0.23
@@ -182,6 +185,8 @@ class Cell:
         limit = NDIFF_MAX if kind == "n" else PDIFF_MAX
         if width > limit + 1e-9:
             raise LayoutError(f"{self.name}: {kind}fet width {width} over {limit}")
+        if width < FINGER_MIN - 1e-9:
+            raise LayoutError(f"{self.name}: {kind}fet finger {width} under {FINGER_MIN}")
         if kind == "n":
             y0, y1 = NDIFF_BOTTOM, NDIFF_BOTTOM + width
         else:
@@ -250,7 +255,11 @@ class Cell:
         self.rect(LI, *rect)
         self.piece(net, rect)
         if not (NPC_Y[0] + 0.1 - 1e-9 <= y - half and y + half <= NPC_Y[1] - 0.1 + 1e-9):
-            self.rect(NPC, x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+            box = (x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+            if box[0] < NPC_SPACE - 1e-9 or box[2] > self.width - NPC_SPACE + 1e-9:
+                raise LayoutError(f"{self.name}: npc around the contact at ({x}, {y}) comes within "
+                                  f"{NPC_SPACE} of the cell's side")
+            self.rect(NPC, *box)
 
     def npc_band(self):
         self.rect(NPC, 0, NPC_Y[0], self.width, NPC_Y[1])
