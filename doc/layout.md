@@ -17,7 +17,8 @@ drain and source the CDL gives them.
 | n-well | y = 1.305 to 2.91, 0.19 um past both sides, as in the kit |
 | ndiff | from y = 0.235, at most 0.65 um per finger |
 | pdiff | down from y = 2.16, at most 0.675 um per finger |
-| poly contacts | a band at y = 1.16 with npc from 0.975 to 1.345 |
+| least finger | 0.42 um for both nfets and pfets |
+| poly contacts | a band at y = 1.16 with npc from 0.975 to 1.345; a contact off the band gets its own npc, kept 0.27 um from both sides |
 | hvtp | a band over the whole width from y = 2.34 to 2.72 |
 | gates and contacts | alternate on a 0.23 um slot, so adjacent gates are 0.46 um apart |
 
