@@ -95,8 +95,11 @@ First review
        for the slowest. The energy bench runs at tt with a step cap checked
        against a 10 ps run. The first issue measures CI on 2 cores with
        ``taskset -c 0,1``.
-     - CI time is measured at each landing. The first 2-core figure is
-       given in the closing note of the first issue.
+     - CI time is measured at each landing. With the three first cells,
+       ``.ci/run`` on a clean clone with an empty HOME took 65 s under
+       ``taskset -c 0,1`` and 52 s on 8 cores (2026-12-19, 20:57 UTC):
+       install 19 s, unit tests 2 s, build 6 s, signoff with both faults
+       38 s on 2 cores.
    * - R7
      - es_muxg2_1 inverts, so a skip mux copied from it returns the
        complement of the block carry (0x0F + 0x00 + 1 gave 0x00, not 0x10).
