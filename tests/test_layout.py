@@ -123,7 +123,7 @@ def test_inverter_routes_and_keeps_spacing(tmp_path):
 def test_unroutable_net_is_reported():
     # another net's li and met1 across the whole cell cut Y's two contacts apart
     width = 1.38
-    router = grid.Router(width, 2.72, [0.92], [0.445, 1.0, 1.5, 2.0, 2.06], {
+    router = grid.Router([0.92], [0.445, 1.0, 1.5, 2.0, 2.06], {
         grid.LI: (0, 0, width, 2.72), grid.MET1: (0, 0.3, width, 2.4)})
     router.add_shape(grid.LI, "WALL", (0.0, 1.4, width, 1.6))
     router.add_shape(grid.MET1, "WALL", (0.0, 0.3, width, 2.4))

@@ -62,9 +62,6 @@ CONTACT_PITCH = 0.34
 LI_WIDTH = 0.17
 LI_CONTACT_END = 0.09
 POLY_CONTACT_Y = 1.16
-MET1_MCON_SIDE = 0.03
-MET1_MCON_END = 0.06
-MET1_WIDTH = 0.23
 
 DEVICE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
 
@@ -303,9 +300,10 @@ class Cell:
             for rect in rects:
                 xs.add(snap((rect[0] + rect[2]) / 2))
                 ys.add(snap((rect[1] + rect[3]) / 2))
-        keepout = {grid.LI: (0.085, -LI_RAIL_HALF, self.width - 0.085, ROW_HEIGHT + LI_RAIL_HALF),
-                   grid.MET1: (0.07, -RAIL_HALF, self.width - 0.07, ROW_HEIGHT + RAIL_HALF)}
-        router = grid.Router(self.width, ROW_HEIGHT, sorted(xs), sorted(ys), keepout)
+        # wires keep half a spacing from the sides, where a neighbour's may come as close
+        area = {grid.LI: (0.085, -LI_RAIL_HALF, self.width - 0.085, ROW_HEIGHT + LI_RAIL_HALF),
+                grid.MET1: (0.07, -RAIL_HALF, self.width - 0.07, ROW_HEIGHT + RAIL_HALF)}
+        router = grid.Router(sorted(xs), sorted(ys), area)
         for net, rects in self.pieces.items():
             for rect in rects:
                 router.add_shape(grid.LI, net, rect)

@@ -38,11 +38,11 @@ def _square(x, y, half_x, half_y=None):
 
 
 class Router:
-    def __init__(self, width, height, xs, ys, keepout):
-        """xs, ys: grid coordinates; keepout: {layer: (x0, y0, x1, y1)} area wires may use."""
+    def __init__(self, xs, ys, area):
+        """xs, ys: grid coordinates; area: {layer: (x0, y0, x1, y1)} that wires may use."""
         self.xs = list(xs)
         self.ys = list(ys)
-        self.keepout = keepout
+        self.area = area
         self.shapes = {LI: [], MET1: []}   # (net, rect)
         self.mcons = []                    # (net, rect)
         self.blocked = {LI: [], MET1: []}  # rects no routed wire may touch, any net
@@ -55,7 +55,7 @@ class Router:
         self.blocked[layer].append(rect)
 
     def _legal(self, layer, net, rect):
-        area = self.keepout[layer]
+        area = self.area[layer]
         if rect[0] < area[0] - 1e-9 or rect[1] < area[1] - 1e-9 or rect[2] > area[2] + 1e-9 or rect[3] > area[3] + 1e-9:
             return False
         space = SPACE[layer]
@@ -113,9 +113,7 @@ class Router:
                 via_ok[(i, j)] = self._via_legal(net, self.xs[i], self.ys[j])
             return via_ok[(i, j)]
 
-        tree = set()
-        for layer, rect in terminals[:1]:
-            tree.update(n for n in self._nodes_in(layer, rect))
+        tree = set(self._nodes_in(*terminals[0]))
         if not tree:
             raise RoutingError(f"{net}: no grid point inside its first piece")
         for layer, rect in terminals[1:]:
@@ -167,8 +165,6 @@ class Router:
             if via(i, j):
                 moves.append(((i, j, other), None, VIA_COST))
             for nxt, name, step in moves:
-                if not ok(nxt) and nxt not in targets:
-                    continue
                 if not ok(nxt):
                     continue
                 state = (nxt, name)
