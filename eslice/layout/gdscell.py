@@ -8,29 +8,11 @@ from pathlib import Path
 import gdstk
 
 from eslice.layout import router as grid
-
-# kit layers (layer, datatype)
-NWELL = (64, 20)
-NWELL_LABEL = (64, 5)
-PWELL_LABEL = (64, 59)
-NWELL_PIN = (64, 16)
-PWELL_PIN = (122, 16)
-DIFF = (65, 20)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-LI_LABEL = (67, 5)
-LI_PIN = (67, 16)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-HVTP = (78, 44)
-AREAID_SC = (81, 4)
-BOUNDARY = (235, 4)
+from eslice.layout.kit import (
+    NWELL, NWELL_LABEL, PWELL_LABEL, NWELL_PIN, PWELL_PIN, DIFF,
+    POLY, LICON, LI, LI_LABEL, LI_PIN, MCON,
+    MET1, MET1_LABEL, MET1_PIN, NSDM, PSDM, NPC, HVTP, AREAID_SC, BOUNDARY,
+)
 
 # row template
 HVTP_Y = (2.34, 2.72)
