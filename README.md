@@ -36,3 +36,7 @@ prints the wall time of each step and the pending list.
 
 After changing a cell, `make views` copies the rebuilt LEF and Verilog over the
 committed ones. Sign-off fails when a committed view differs from the one just built.
+
+`make lclayout-try` repeats the recorded attempt to draw the cells with lclayout
+(doc/layout.md). It installs lclayout in an environment of its own and is not part of
+`make` or `make test`.
