@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from eslice import library
+
 DECK = Path("benches/levels.sp")
 COMMAND = "python3 -m eslice.levels deck"
 
@@ -40,12 +42,24 @@ class Figure:
 
 @dataclass(frozen=True)
 class Cell:
+    """A cell of eslice.library with the expected value of each output and its figures."""
+
     key: str
     name: str
-    ports: tuple
-    inputs: tuple
     outputs: dict
     figures: tuple
+
+    def __post_init__(self):
+        if set(self.outputs) != set(library.CELLS[self.name].outputs):
+            raise LevelsError(f"{self.name}: outputs {sorted(self.outputs)} differ from eslice.library's")
+
+    @property
+    def ports(self):
+        return library.ports(self.name)
+
+    @property
+    def inputs(self):
+        return library.CELLS[self.name].inputs
 
     def net(self, port):
         if port == "VPWR" or port == "VPB":
@@ -71,8 +85,6 @@ CELLS = (
     Cell(
         key="xor2m",
         name="es_xor2m_1",
-        ports=("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
-        inputs=("A", "B"),
         outputs={"X": xor2},
         figures=(
             Figure("xor2m_rail_pct", "rail", ("X",)),
@@ -82,16 +94,12 @@ CELLS = (
     Cell(
         key="and2m",
         name="es_and2m_1",
-        ports=("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
-        inputs=("A", "B"),
         outputs={"X": and2},
         figures=(Figure("and2m_rail_pct", "rail", ("X",)),),
     ),
     Cell(
         key="muxg2",
         name="es_muxg2_1",
-        ports=("A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"),
-        inputs=("A0", "A1", "S"),
         outputs={"Y": muxg2},
         figures=(Figure("muxg2_rail_pct", "rail", ("Y",)),),
     ),

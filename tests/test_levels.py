@@ -230,3 +230,8 @@ def test_post_command_prints_every_figure(tmp_path, capsys):
     names = [figure.name for item in CELLS for figure in item.figures]
     assert [line.split(" = ")[0] for line in printed] == names
     assert all(re.fullmatch(r"\w+ = -?\d+\.\d+", line) for line in printed)
+
+
+def test_outputs_must_match_the_library():
+    with pytest.raises(levels.LevelsError, match="differ from eslice.library"):
+        levels.Cell(key="xor2m", name="es_xor2m_1", outputs={"Y": levels.xor2}, figures=())

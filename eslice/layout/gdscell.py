@@ -107,6 +107,12 @@ class Cell:
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
+    def _rail_mcons(self, y):
+        """The rail's mcons, one in the middle of every site."""
+        half = CONTACT / 2
+        return [(x - half, y - half, x + half, y + half)
+                for x in (SITE_WIDTH / 2 + index * SITE_WIDTH for index in range(int(round(self.width / SITE_WIDTH))))]
+
     def _frame(self):
         width = self.width
         for y, net in ((0.0, "VGND"), (ROW_HEIGHT, "VPWR")):
@@ -114,9 +120,8 @@ class Cell:
             self.rect(MET1_PIN, 0, y - RAIL_HALF, width, y + RAIL_HALF)
             self.rect(LI, 0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF)
             self.piece(net, (0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF))
-            for index in range(int(round(width / SITE_WIDTH))):
-                x = SITE_WIDTH / 2 + index * SITE_WIDTH
-                self.rect(MCON, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+            for cut in self._rail_mcons(y):
+                self.rect(MCON, *cut)
             self.label(MET1_LABEL, net, SITE_WIDTH / 2, y)
         self.rect(NWELL, -0.19, NWELL_Y[0], width + 0.19, NWELL_Y[1])
         half = CONTACT / 2
@@ -291,9 +296,8 @@ class Cell:
                 router.add_shape(grid.LI, net, rect)
         for net, y in (("VGND", 0.0), ("VPWR", ROW_HEIGHT)):
             router.add_shape(grid.MET1, net, (0, y - RAIL_HALF, self.width, y + RAIL_HALF))
-            for index in range(int(round(self.width / SITE_WIDTH))):
-                x = SITE_WIDTH / 2 + index * SITE_WIDTH
-                router.add_mcon(net, (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
+            for cut in self._rail_mcons(y):
+                router.add_mcon(net, cut)
         for net, square in self.pins:
             router.block(grid.MET1, square)
         failures = []
