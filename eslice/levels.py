@@ -81,6 +81,14 @@ def muxg2(v):
     return 1 - (v["A1"] if v["S"] else v["A0"])
 
 
+def full_sum(v):
+    return v["A"] ^ v["B"] ^ v["CI"]
+
+
+def full_carry(v):
+    return (v["A"] & v["B"]) | (v["CI"] & (v["A"] ^ v["B"]))
+
+
 CELLS = (
     Cell(
         key="xor2m",
@@ -102,6 +110,12 @@ CELLS = (
         name="es_muxg2_1",
         outputs={"Y": muxg2},
         figures=(Figure("muxg2_rail_pct", "rail", ("Y",)),),
+    ),
+    Cell(
+        key="fah10r",
+        name="es_fah10r_1",
+        outputs={"CO": full_carry, "S": full_sum},
+        figures=(Figure("fah10r_rail_pct", "rail", ("CO", "S")),),
     ),
 )
 
@@ -193,7 +207,7 @@ def deck(cells=CELLS):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=15",
         f"tran 10p {stop:g}n 0 50p",
     ]
     for cell in cells:

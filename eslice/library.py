@@ -18,6 +18,9 @@ CELLS = {
                                  "modified GDI AND"),
     "es_muxg2_1": CellDefinition("es_muxg2_1", ("A0", "A1", "S"), {"Y": "!(S ? A1 : A0)"},
                                  "GDI mux with output inverter"),
+    "es_fah10r_1": CellDefinition("es_fah10r_1", ("A", "B", "CI"),
+                                  {"CO": "(A & B) | (CI & (A ^ B))", "S": "A ^ B ^ CI"},
+                                  "10-transistor hybrid full adder with restoring inverters"),
 }
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")

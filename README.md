@@ -27,8 +27,7 @@ listed in `signoff/pending`.
 
 On a fresh machine:
 
-    python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]"
-    make          # every cell's GDS, LEF, Verilog model and the levels bench, from source
+    make          # a Python environment in build/venv, then every cell's GDS, LEF, Verilog model and bench deck
     make test     # unit tests, the build, and signoff run on signoff/eslice.toml
 
 `.ci/run` does the same from a clean clone, installing any missing Debian package, and
