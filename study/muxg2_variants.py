@@ -37,6 +37,7 @@ CELLS = (
         LIBRARY,
         key="muxtg2",
         name="study_muxtg2",
+        like=LIBRARY.name,
         figures=(levels.Figure("muxtg2_rail_pct", "rail", ("Y",)),),
     ),
 )

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from eslice import levels
+from eslice import levels, library
 from eslice.levels import CELLS, LevelsError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,7 +104,7 @@ def test_every_edge_is_read_before_the_next():
 
 def test_ideal_levels_read_zero(tmp_path):
     figures = run_figures(tmp_path, ideal)
-    assert set(figures) == {"xor2m_rail_pct", "xor2m_low00_pct", "and2m_rail_pct", "muxg2_rail_pct"}
+    assert set(figures) == {"xor2m_rail_pct", "xor2m_low00_pct", "and2m_rail_pct", "muxg2_rail_pct", "fah10r_rail_pct"}
     assert all(value == pytest.approx(0, abs=1e-9) for value in figures.values())
 
 
@@ -235,3 +235,15 @@ def test_post_command_prints_every_figure(tmp_path, capsys):
 def test_outputs_must_match_the_library():
     with pytest.raises(levels.LevelsError, match="differ from eslice.library"):
         levels.Cell(key="xor2m", name="es_xor2m_1", outputs={"Y": levels.xor2}, figures=())
+
+
+def test_study_circuit_takes_ports_of_a_library_cell():
+    study = levels.Cell(key="study", name="study_xor", outputs={"X": levels.xor2}, figures=(), like="es_xor2m_1")
+    assert study.ports == library.ports("es_xor2m_1")
+    assert f"X{study.key} " in "\n".join(levels.cell_lines(study))
+    assert "study_xor" in levels.cell_lines(study)[-2]
+
+
+def test_cell_outside_the_library_fails():
+    with pytest.raises(levels.LevelsError, match="nokit_xor: not a cell of eslice.library"):
+        levels.Cell(key="x", name="nokit_xor", outputs={"X": levels.xor2}, figures=())
