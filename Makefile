@@ -8,11 +8,12 @@ CELLS = es_xor2m_1 es_and2m_1 es_muxg2_1 es_fah10r_1
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 VERILOG = $(CELLS:%=build/verilog/%.v)
+BENCHES = build/benches/levels.sp build/benches/peers.sp
 
 .PHONY: all gds lef verilog views unit build test signoff clean lclayout-try venv
 .SECONDEXPANSION:
 
-all: venv gds lef verilog build/benches/levels.sp
+all: venv gds lef verilog $(BENCHES)
 
 # the package and its test tools, installed once into build/venv
 venv: $(VENV)/installed
@@ -39,14 +40,14 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tech/lef_write.tcl
 build/verilog/%.v: eslice/verilog.py eslice/library.py | venv
 	$(PYTHON) -m eslice.verilog $* $@
 
-build/benches/levels.sp: eslice/levels.py eslice/library.py | venv
+build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py | venv
 	@mkdir -p build/benches
-	$(PYTHON) -m eslice.levels deck $@
+	$(PYTHON) -m eslice.$* deck $@
 
 # copies the built views over the committed ones, to commit after a change
 views: all
 	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
-	cp build/benches/levels.sp benches/levels.sp
+	cp $(BENCHES) benches/
 
 # each step prints its wall time for the CI log
 unit: venv

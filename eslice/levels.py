@@ -127,10 +127,17 @@ def vectors(count):
     return [tuple((index >> (count - 1 - bit)) & 1 for bit in range(count)) for index in range(2 ** count)]
 
 
-def eulerian_walk(count):
-    """A closed walk from the all-zero vector that takes every ordered pair of distinct vectors once."""
+def eulerian_walk(count, allowed=None):
+    """A closed walk from the all-zero vector that takes every ordered pair of distinct vectors once.
+
+    allowed(source, target) narrows the pairs to a graph that must still have such a walk, such as
+    the single-input edges of the input cube.
+    """
     nodes = vectors(count)
-    unused = {node: [other for other in reversed(nodes) if other != node] for node in nodes}
+    unused = {
+        node: [other for other in reversed(nodes) if other != node and (allowed is None or allowed(node, other))]
+        for node in nodes
+    }
     stack = [nodes[0]]
     walk = []
     while stack:

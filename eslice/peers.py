@@ -1,0 +1,353 @@
+"""Worst delay and energy per input edge of the central cells beside their kit peers."""
+
+import argparse
+import bisect
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from eslice import levels
+from eslice.levels import LevelsError
+
+DECK = Path("benches/peers.sp")
+COMMAND = "python3 -m eslice.peers deck"
+
+# stimulus timing, ns (the ramp is levels.RAMP)
+START = 1.0
+STEP = 20.0
+
+# The step is longer than the levels bench's 6 ns because es_muxg2_1 and es_fah10r_1 keep
+# settling at ss: es_muxg2_1 reads a 6% shorter worst delay after a 6 ns step than after 80 ns.
+
+# static current is averaged over the end of each step, ns
+STATIC_WINDOW = 1.0
+
+DRIVER = levels.DRIVER
+LOAD = levels.LOAD
+LOADS = 4
+LOAD_SUPPLY = "vload"
+
+# share of VDD at which input and output edges are timed
+THRESHOLD = 0.5
+
+
+class PeersError(LevelsError):
+    pass
+
+
+@dataclass(frozen=True)
+class Side:
+    """One cell of a pair, with its signal ports named by the function they carry in our cell."""
+
+    label: str
+    name: str
+    ports: tuple
+    pins: dict
+    inputs: tuple
+    outputs: dict
+
+    @property
+    def supply(self):
+        return f"{self.label}_vdd"
+
+    @property
+    def source(self):
+        return f"V{self.supply}"
+
+    def net(self, pin):
+        return f"{self.label}_{pin.lower()}"
+
+    def port_net(self, port):
+        if port in ("VPWR", "VPB"):
+            return self.supply
+        if port in ("VGND", "VNB"):
+            return "0"
+        return self.net(self.pins[port])
+
+
+@dataclass(frozen=True)
+class Pair:
+    key: str
+    peer: str
+    peer_ports: tuple
+    peer_pins: dict
+
+    @property
+    def cell(self):
+        return next(cell for cell in levels.CELLS if cell.key == self.key)
+
+    @property
+    def ours(self):
+        cell = self.cell
+        pins = {port: port for port in (*cell.inputs, *cell.outputs)}
+        return Side(self.key, cell.name, cell.ports, pins, cell.inputs, cell.outputs)
+
+    @property
+    def theirs(self):
+        cell = self.cell
+        if sorted(self.peer_pins.values()) != sorted((*cell.inputs, *cell.outputs)):
+            raise PeersError(f"{self.peer}: its pins {self.peer_pins} do not cover the ports of {cell.name}")
+        return Side(f"{self.key}_peer", self.peer, self.peer_ports, self.peer_pins, cell.inputs, cell.outputs)
+
+    @property
+    def sides(self):
+        return (self.ours, self.theirs)
+
+
+# kit port order as in sky130_fd_sc_hd.spice, and each signal port's function in our cell
+PAIRS = (
+    Pair(
+        "fah10r", "sky130_fd_sc_hd__fa_1",
+        ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"),
+        {"A": "A", "B": "B", "CIN": "CI", "COUT": "CO", "SUM": "S"},
+    ),
+    Pair(
+        "xor2m", "sky130_fd_sc_hd__xor2_1",
+        ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
+        {"A": "A", "B": "B", "X": "X"},
+    ),
+    Pair(
+        "muxg2", "sky130_fd_sc_hd__mux2i_1",
+        ("A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"),
+        {"A0": "A0", "A1": "A1", "S": "S", "Y": "Y"},
+    ),
+    Pair(
+        "and2m", "sky130_fd_sc_hd__and2_1",
+        ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
+        {"A": "A", "B": "B", "X": "X"},
+    ),
+)
+
+
+# vector sequences
+
+def one_input_apart(source, target):
+    return sum(a != b for a, b in zip(source, target)) == 1
+
+
+def schedule(count):
+    """A walk over every single-input edge of `count` inputs, and the time of each edge, ns."""
+    walk = levels.eulerian_walk(count, one_input_apart)
+    edges = [START + STEP * index for index in range(len(walk) - 1)]
+    return walk, edges
+
+
+def stop_time(count):
+    _, edges = schedule(count)
+    return edges[-1] + STEP
+
+
+# deck
+
+def side_lines(pair, side):
+    lines = [f"{side.source} {side.supply} 0 {{vdd}}"]
+    for port in side.inputs:
+        net = side.net(port)
+        lines.append(f"X{net}_buf {pair.key}_{port.lower()}_drive 0 0 {side.supply} {side.supply} {net} {DRIVER}")
+    nets = " ".join(side.port_net(port) for port in side.ports)
+    lines.append(f"X{side.label} {nets} {side.name}")
+    for port in side.outputs:
+        net = side.net(port)
+        for index in range(1, LOADS + 1):
+            lines.append(f"X{net}_load{index} {net} 0 0 {LOAD_SUPPLY} {LOAD_SUPPLY} {net}_load{index} {LOAD}")
+    return lines
+
+
+def pair_lines(pair):
+    cell = pair.cell
+    walk, edges = schedule(len(cell.inputs))
+    lines = [f"* {cell.name} beside {pair.peer}"]
+    for position, port in enumerate(cell.inputs):
+        drive = f"{pair.key}_{port.lower()}_drive"
+        values = [vector[position] for vector in walk]
+        lines.append(f"V{drive} {drive} 0 {levels.pwl(values, edges)}")
+    for side in pair.sides:
+        lines += side_lines(pair, side)
+    return lines
+
+
+def data_file(side):
+    return f"peers_{side.label}.txt"
+
+
+def columns(side):
+    nets = [side.supply] + [side.net(port) for port in (*side.inputs, *side.outputs)]
+    return [f"v({net})" for net in nets] + [f"i({side.source})"]
+
+
+def deck(pairs=PAIRS):
+    stop = max(stop_time(len(pair.cell.inputs)) for pair in pairs) + 0.5
+    lines = [
+        f"* {', '.join(pair.cell.name for pair in pairs)} beside their kit peers, generated by {COMMAND}",
+        "",
+        f"V{LOAD_SUPPLY} {LOAD_SUPPLY} 0 {{vdd}}",
+        "",
+    ]
+    for pair in pairs:
+        lines += pair_lines(pair)
+        lines.append("")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=15",
+        f"tran 10p {stop:g}n 0 50p",
+    ]
+    for pair in pairs:
+        for side in pair.sides:
+            lines.append(f"wrdata {data_file(side)} {' '.join(columns(side))}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# post-processing
+
+def last_crossing(times, values, level, rising, start, stop):
+    """Time of the last crossing of `level` in the given direction within (start, stop], or None."""
+    first = bisect.bisect_right(times, start)
+    last = bisect.bisect_right(times, stop)
+    points = [(start, levels.sample(times, values, start))]
+    points += [(times[index], values[index]) for index in range(first, last)]
+    points.append((stop, levels.sample(times, values, stop)))
+    for (early, low), (late, high) in reversed(list(zip(points, points[1:]))):
+        if late <= early:
+            continue
+        crosses = low < level <= high if rising else low > level >= high
+        if crosses:
+            return early + (level - low) / (high - low) * (late - early)
+    return None
+
+
+def charge(times, current, start, stop):
+    """Integral of `current` over [start, stop] by the trapezoidal rule."""
+    first = bisect.bisect_right(times, start)
+    last = bisect.bisect_left(times, stop)
+    points = [(start, levels.sample(times, current, start))]
+    points += [(times[index], current[index]) for index in range(first, last)]
+    points.append((stop, levels.sample(times, current, stop)))
+    return sum((late - early) * (a + b) / 2 for (early, a), (late, b) in zip(points, points[1:]))
+
+
+@dataclass(frozen=True)
+class Measured:
+    delay: float
+    energy: float
+    static: float
+
+
+def check_inputs(side, data, vdd, vector, at, source):
+    for port, value in zip(side.inputs, vector):
+        level = levels.sample(data["time"], data[f"v({side.net(port)})"], at)
+        if abs(level - value * vdd) > levels.INPUT_TOLERANCE * vdd:
+            raise PeersError(
+                f"{source}: input {port} of {side.name} reads {level:.3f} V at {at * 1e9:g} ns where the walk "
+                f"has {value}; the deck does not match this table, rerun {COMMAND}"
+            )
+
+
+def edge_delays(side, data, vdd, source):
+    """Delay of every output that an edge of the walk moves, s, in walk order."""
+    walk, edges = schedule(len(side.inputs))
+    times = data["time"]
+    delays = []
+    for before, after, edge in zip(walk, walk[1:], edges):
+        start, stop = edge * 1e-9, (edge + STEP) * 1e-9
+        check_inputs(side, data, vdd, after, stop, source)
+        old, new = dict(zip(side.inputs, before)), dict(zip(side.inputs, after))
+        moved = next(port for port in side.inputs if old[port] != new[port])
+        for port, function in side.outputs.items():
+            if function(old) == function(new):
+                continue
+            rising = function(new) == 1
+            values = data[f"v({side.net(port)})"]
+            crossing = last_crossing(times, values, THRESHOLD * vdd, rising, start, stop)
+            final = levels.sample(times, values, stop)
+            if crossing is None or (final > THRESHOLD * vdd) != rising:
+                raise PeersError(
+                    f"{source}: {moved} {'rises' if new[moved] else 'falls'} at {edge:g} ns from {before} and should "
+                    f"move {port} of {side.name} to {function(new)}, but {port} does not cross {THRESHOLD:.0%} of VDD "
+                    f"and stay there by {stop * 1e9:g} ns"
+                )
+            delays.append(crossing - (edge + levels.RAMP * THRESHOLD) * 1e-9)
+    return delays
+
+
+def measure(side, data, source="data"):
+    """Worst delay over the edges that move an output (s), energy per input edge (J) and mean static current (A)."""
+    _, edges = schedule(len(side.inputs))
+    times = data["time"]
+    end = (edges[-1] + STEP) * 1e-9
+    if times[-1] + levels.TIME_TOLERANCE < end:
+        raise PeersError(
+            f"{source}: the run ends at {times[-1] * 1e9:g} ns, before the last step of {side.name} at {end * 1e9:g} ns"
+        )
+    vdd = levels.sample(times, data[f"v({side.supply})"], START * 1e-9)
+    if vdd <= 0:
+        raise PeersError(f"{source}: supply of {side.name} reads {vdd:g} V")
+
+    delays = edge_delays(side, data, vdd, source)
+    if not delays:
+        raise PeersError(f"{source}: no edge of the walk moves an output of {side.name}")
+
+    current = data[f"i({side.source})"]
+    drawn = -charge(times, current, edges[0] * 1e-9, end)
+    if drawn <= 0:
+        raise PeersError(f"{source}: {side.name} draws {drawn:g} C from its supply over the walk")
+    settled = -sum(
+        charge(times, current, (edge + STEP - STATIC_WINDOW) * 1e-9, (edge + STEP) * 1e-9) for edge in edges
+    )
+    return Measured(max(delays), drawn * vdd / len(edges), settled / (len(edges) * STATIC_WINDOW * 1e-9))
+
+
+def post(folder, pairs=PAIRS):
+    folder = Path(folder)
+    figures = {}
+    for pair in pairs:
+        measured = []
+        for side in pair.sides:
+            path = folder / data_file(side)
+            data = levels.read_data(path, columns(side))
+            measured.append(measure(side, data, source=str(path)))
+        ours, theirs = measured
+        figures[f"{pair.key}_delay_ps"] = ours.delay * 1e12
+        figures[f"{pair.key}_peer_delay_ps"] = theirs.delay * 1e12
+        figures[f"{pair.key}_delay_ratio"] = ours.delay / theirs.delay
+        figures[f"{pair.key}_energy_fj"] = ours.energy * 1e15
+        figures[f"{pair.key}_peer_energy_fj"] = theirs.energy * 1e15
+        figures[f"{pair.key}_energy_ratio"] = ours.energy / theirs.energy
+        figures[f"{pair.key}_static_na"] = ours.static * 1e9
+        figures[f"{pair.key}_peer_static_na"] = theirs.static * 1e9
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m eslice.peers")
+    actions = parser.add_subparsers(dest="action", required=True)
+    write = actions.add_parser("deck", help="write the signoff deck")
+    write.add_argument("path", nargs="?", default=str(DECK))
+    read = actions.add_parser("post", help="print the figures of a run")
+    read.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    if arguments.action == "deck":
+        Path(arguments.path).write_text(deck())
+        return 0
+
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("peers post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = post(folder)
+    except LevelsError as error:
+        print(f"peers post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
