@@ -221,13 +221,20 @@ def last_crossing(times, values, level, rising, start, stop):
 
 
 def charge(times, current, start, stop):
-    """Integral of `current` over [start, stop] by the trapezoidal rule."""
-    first = bisect.bisect_right(times, start)
-    last = bisect.bisect_left(times, stop)
-    points = [(start, levels.sample(times, current, start))]
-    points += [(times[index], current[index]) for index in range(first, last)]
-    points.append((stop, levels.sample(times, current, stop)))
-    return sum((late - early) * (a + b) / 2 for (early, a), (late, b) in zip(points, points[1:]))
+    """Integral of `current` by the trapezoidal rule over the data points inside [start, stop], and their span.
+
+    The window ends on data points, never between them. ngspice's trapezoidal method leaves a
+    supply current ringing from point to point about its mean (a few uA here), which the rule
+    integrates to nothing between points but which an interpolated end would pick up.
+    """
+    first = bisect.bisect_left(times, start - levels.TIME_TOLERANCE)
+    last = bisect.bisect_right(times, stop + levels.TIME_TOLERANCE) - 1
+    if last <= first:
+        raise PeersError(f"no two data points between {start * 1e9:g} and {stop * 1e9:g} ns")
+    total = sum(
+        (times[index + 1] - times[index]) * (current[index] + current[index + 1]) / 2 for index in range(first, last)
+    )
+    return total, times[last] - times[first]
 
 
 @dataclass(frozen=True)
@@ -292,13 +299,14 @@ def measure(side, data, source="data"):
         raise PeersError(f"{source}: no edge of the walk moves an output of {side.name}")
 
     current = data[f"i({side.source})"]
-    drawn = -charge(times, current, edges[0] * 1e-9, end)
-    if drawn <= 0:
-        raise PeersError(f"{source}: {side.name} draws {drawn:g} C from its supply over the walk")
-    settled = -sum(
-        charge(times, current, (edge + STEP - STATIC_WINDOW) * 1e-9, (edge + STEP) * 1e-9) for edge in edges
-    )
-    return Measured(max(delays), drawn * vdd / len(edges), settled / (len(edges) * STATIC_WINDOW * 1e-9))
+    drawn, _ = charge(times, current, edges[0] * 1e-9, end)
+    if drawn >= 0:
+        raise PeersError(f"{source}: {side.name} draws {-drawn:g} C from its supply over the walk")
+    static = []
+    for edge in edges:
+        settled, span = charge(times, current, (edge + STEP - STATIC_WINDOW) * 1e-9, (edge + STEP) * 1e-9)
+        static.append(-settled / span)
+    return Measured(max(delays), -drawn * vdd / len(edges), sum(static) / len(static))
 
 
 def post(folder, pairs=PAIRS):

@@ -293,11 +293,24 @@ def test_energy_from_a_known_current(tmp_path):
     assert figures["xor2m_peer_static_na"] == pytest.approx(0, abs=1e-9)
 
 
-def test_charge_between_data_points():
+def test_charge_over_the_points_inside_the_window():
     times = [0.0, 1.0, 2.0, 4.0]
     current = [0.0, 2.0, 2.0, 0.0]
-    assert peers.charge(times, current, 0.0, 4.0) == pytest.approx(5.0)
-    assert peers.charge(times, current, 0.5, 3.0) == pytest.approx(0.75 + 2.0 + 1.5)
+    assert peers.charge(times, current, 0.0, 4.0) == pytest.approx((5.0, 4.0))
+    assert peers.charge(times, current, 0.5, 3.0) == pytest.approx((2.0, 1.0))
+
+
+def test_ringing_current_integrates_to_its_mean():
+    # the trapezoidal method's ringing: 3 uA about a mean of 5 nA, sign flipping at every point
+    times = [index * 50 * PS for index in range(41)]
+    current = [5e-9 + 3e-6 * (-1) ** index for index in range(41)]
+    total, span = peers.charge(times, current, 0.01 * NS, 1.99 * NS)
+    assert total / span == pytest.approx(5e-9, rel=1e-6)
+
+
+def test_window_without_data_points_fails():
+    with pytest.raises(PeersError, match="no two data points"):
+        peers.charge([0.0, 1.0], [0.0, 0.0], 0.2, 0.8)
 
 
 def test_cell_that_gives_charge_back_fails(tmp_path):
