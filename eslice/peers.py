@@ -18,10 +18,15 @@ START = 1.0
 STEP = 20.0
 
 # The step is longer than the levels bench's 6 ns because es_muxg2_1 and es_fah10r_1 keep
-# settling at ss: es_muxg2_1 reads a 6% shorter worst delay after a 6 ns step than after 80 ns.
+# settling for tens of ns at ss. Their worst delays after a 6 ns step are 4 to 5% away from those
+# after an 80 ns step, and 1 to 3% after 20 ns.
 
-# static current is averaged over the end of each step, ns
-STATIC_WINDOW = 1.0
+# the current still drawn at the end of a step is averaged over this window, ns
+END_WINDOW = 1.0
+
+# Largest simulator step, ps. The levels bench's 50 ps moved worst delays by up to 5% against a
+# 2 ps run, and 10 ps keeps within 0.2% of it.
+MAX_STEP = 10
 
 DRIVER = levels.DRIVER
 LOAD = levels.LOAD
@@ -193,7 +198,7 @@ def deck(pairs=PAIRS):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=15",
-        f"tran 10p {stop:g}n 0 50p",
+        f"tran 10p {stop:g}n 0 {MAX_STEP:g}p",
     ]
     for pair in pairs:
         for side in pair.sides:
@@ -241,7 +246,7 @@ def charge(times, current, start, stop):
 class Measured:
     delay: float
     energy: float
-    static: float
+    end_current: float
 
 
 def check_inputs(side, data, vdd, vector, at, source):
@@ -282,7 +287,7 @@ def edge_delays(side, data, vdd, source):
 
 
 def measure(side, data, source="data"):
-    """Worst delay over the edges that move an output (s), energy per input edge (J) and mean static current (A)."""
+    """Worst delay over the edges that move an output (s), energy per input edge (J) and mean current at step ends (A)."""
     _, edges = schedule(len(side.inputs))
     times = data["time"]
     end = (edges[-1] + STEP) * 1e-9
@@ -302,11 +307,11 @@ def measure(side, data, source="data"):
     drawn, _ = charge(times, current, edges[0] * 1e-9, end)
     if drawn >= 0:
         raise PeersError(f"{source}: {side.name} draws {-drawn:g} C from its supply over the walk")
-    static = []
+    ends = []
     for edge in edges:
-        settled, span = charge(times, current, (edge + STEP - STATIC_WINDOW) * 1e-9, (edge + STEP) * 1e-9)
-        static.append(-settled / span)
-    return Measured(max(delays), -drawn * vdd / len(edges), sum(static) / len(static))
+        settled, span = charge(times, current, (edge + STEP - END_WINDOW) * 1e-9, (edge + STEP) * 1e-9)
+        ends.append(-settled / span)
+    return Measured(max(delays), -drawn * vdd / len(edges), sum(ends) / len(ends))
 
 
 def post(folder, pairs=PAIRS):
@@ -325,8 +330,8 @@ def post(folder, pairs=PAIRS):
         figures[f"{pair.key}_energy_fj"] = ours.energy * 1e15
         figures[f"{pair.key}_peer_energy_fj"] = theirs.energy * 1e15
         figures[f"{pair.key}_energy_ratio"] = ours.energy / theirs.energy
-        figures[f"{pair.key}_static_na"] = ours.static * 1e9
-        figures[f"{pair.key}_peer_static_na"] = theirs.static * 1e9
+        figures[f"{pair.key}_end_current_na"] = ours.end_current * 1e9
+        figures[f"{pair.key}_peer_end_current_na"] = theirs.end_current * 1e9
     return figures
 
 

@@ -95,7 +95,7 @@ class Run:
         points = {0.0}
         for step, edge in enumerate(self.edges):
             points.update({edge * NS, (edge + levels.RAMP) * NS, (edge + 0.05) * NS, (edge + 0.1) * NS})
-            points.update({(edge + peers.STEP - peers.STATIC_WINDOW) * NS, (edge + peers.STEP) * NS})
+            points.update({(edge + peers.STEP - peers.END_WINDOW) * NS, (edge + peers.STEP) * NS})
             for port in self.side.outputs:
                 middle = self.edge_middle(step) + self.delay(step, port)
                 points.update({middle - SWING / 2, middle + SWING / 2})
@@ -201,7 +201,7 @@ def test_peer_pins_must_cover_our_ports():
 
 
 def test_every_edge_settles_before_the_next():
-    assert levels.RAMP < peers.STATIC_WINDOW < peers.STEP
+    assert levels.RAMP < peers.END_WINDOW < peers.STEP
 
 
 # figures
@@ -289,8 +289,8 @@ def test_energy_from_a_known_current(tmp_path):
     assert figures["xor2m_energy_fj"] == pytest.approx(expected * 1e15, rel=1e-9)
     assert figures["xor2m_peer_energy_fj"] == pytest.approx(20e-15 * VDD * 1e15, rel=1e-9)
     assert figures["xor2m_energy_ratio"] == pytest.approx(expected / (20e-15 * VDD), rel=1e-9)
-    assert figures["xor2m_static_na"] == pytest.approx(2, rel=1e-9)
-    assert figures["xor2m_peer_static_na"] == pytest.approx(0, abs=1e-9)
+    assert figures["xor2m_end_current_na"] == pytest.approx(2, rel=1e-9)
+    assert figures["xor2m_peer_end_current_na"] == pytest.approx(0, abs=1e-9)
 
 
 def test_charge_over_the_points_inside_the_window():
