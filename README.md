@@ -15,8 +15,8 @@ The cells available today:
 
 Each cell has one folder, `cells/CELL/`, holding its hand-written schematic (`CELL.cdl`),
 its layout source (`layout.py`, drawn by our gdstk generator in `eslice/layout`), and
-its committed LEF and Verilog views. The measured levels and the open rows of the
-specification are in `doc/spec.md` and `signoff/pending`.
+its committed LEF and Verilog views. The measured levels, the comparison with the kit's
+peer cells and the open rows of the specification are in `doc/spec.md` and `signoff/pending`.
 
 ## Setting up
 
