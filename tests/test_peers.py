@@ -38,7 +38,7 @@ def moving_steps(side, port):
 
 
 class Run:
-    """Waveforms of one cell over the walk, as straight segments written at every corner."""
+    """Waveforms of one cell over the walk, straight segments written at each breakpoint."""
 
     def __init__(self, side, delay=100 * PS, static=0.0, pulse=10e-15):
         self.side = side
