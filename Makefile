@@ -8,11 +8,10 @@ CELLS = es_xor2m_1 es_and2m_1 es_muxg2_1 es_fah10r_1
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 VERILOG = $(CELLS:%=build/verilog/%.v)
+BENCHES = build/benches/levels.sp build/benches/adders.sp build/benches/peers.sp
 
 .PHONY: all gds lef verilog views unit build test signoff clean lclayout-try venv
 .SECONDEXPANSION:
-
-BENCHES = build/benches/levels.sp build/benches/adders.sp
 
 all: venv gds lef verilog $(BENCHES)
 
