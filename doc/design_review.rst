@@ -315,3 +315,72 @@ random legal rows, empty sites, unflipped rows and a double-height stack, the
 rule counts matched the same arrangements with kit cells alone. Two notes stand:
 hvtp.4 holds with no margin (gates end exactly 0.18 um under the band), and a
 one-site cell of ours would fail hvtp.5 alone (none is planned).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - In the 10-transistor adder the two carry devices form CO = XOR ? CI : A.
+       Gated by the GDI XOR node itself, they read a wrong CO at tt 25 C. On
+       (1,0,1) to (0,0,1) the node holds the weak 0 that its pfet passes from
+       B = 0, at 37 % of VDD, which half-opens the carry nfet against the pfet
+       that passes A = 0, and the carry node settled at 69 % of VDD.
+     - high
+     - The carry devices are gated by the core inverter's restored output,
+       CO = XNOR ? A : CI, which uses the same ten devices.
+     - The adders bench (errors_fah10r) and the levels bench (rail_fah10r)
+       on the extracted cell, and the probe table below.
+
+The probe and the cell were run with ``python3 study/fah10r_attempts.py
+probe`` (2026-12-19, 22:08 UTC) on copies of the schematic, through the 56
+transitions of the levels walk with each level read 5 ns after its edge.
+Each entry gives the worst distance of S or CO from its rail in % of VDD, then
+the number of the 56 readings with S or CO on the wrong side of VDD/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - carry gate, widths
+     - tt 25 C
+     - ss 100 C
+     - tt -40 C
+     - ss -40 C
+   * - GDI node X, all devices 0.42 um
+     - 100 / 3
+     - 100 / 3
+     - 100 / 10
+     - 100 / 24
+   * - restored XN, all devices 0.42 um
+     - 0.02 / 0
+     - 88 / 1
+     - 100 / 9
+     - 100 / 27
+   * - restored XN, 0.84 um pass devices
+     - 0.024 / 0
+     - 0.20 / 0
+     - 100 / 6
+     - 100 / 21
+   * - restored XN, the widths of the cell
+     - 0.029 / 0
+     - 0.022 / 0
+     - 100 / 6
+     - 100 / 19
+
+The review's own probe counted S and CO apart, 112 readings in all, and gave
+2 and 36 errors at -40 C. Ours counts a reading once when either output is
+wrong, as the adders bench does, so the figures are close but not the same.
+The cold errors come from the GDI XOR node, not from the carry gate. With
+B = 0 the node is passed by one device in either state, a pfet for a 0 and an
+nfet for a 1, and at ss -40 C both weak levels sit near half of VDD (45 % to
+55 %), so the XNOR inverter cannot tell them apart (doc/spec.md gives the
+attempts).

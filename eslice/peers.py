@@ -1,8 +1,6 @@
 """Worst delay and energy per input edge of the central cells beside their kit peers."""
 
-import argparse
 import bisect
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -336,30 +334,7 @@ def post(folder, pairs=PAIRS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m eslice.peers")
-    actions = parser.add_subparsers(dest="action", required=True)
-    write = actions.add_parser("deck", help="write the signoff deck")
-    write.add_argument("path", nargs="?", default=str(DECK))
-    read = actions.add_parser("post", help="print the figures of a run")
-    read.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-
-    if arguments.action == "deck":
-        Path(arguments.path).write_text(deck())
-        return 0
-
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("peers post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = post(folder)
-    except LevelsError as error:
-        print(f"peers post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return levels.command_line("eslice.peers", deck, post, DECK, argv)
 
 
 if __name__ == "__main__":
