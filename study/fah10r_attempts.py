@@ -1,7 +1,7 @@
 """Sizing attempts of es_fah10r_1 on the schematic, through the levels walk of all 56 transitions.
 
 Run from the project's root with PDK_ROOT set:
-python3 study/fah10r_attempts.py [probe|sizing|sweep|skew|keeper|range ...] [--workers N]
+python3 study/fah10r_attempts.py [probe|sweep|polarity|skew|keeper|range ...] [--workers N]
 Each variant is a copy of the cell's circuit with its own widths, in its own run folder under
 build/study/fah10r. The tables print rail_pct (worst distance of S or CO from its rail, % of VDD)
 and errors (readings of 56 with S or CO on the wrong side of VDD/2).
@@ -30,11 +30,12 @@ CELL = dict(pi=0.42, ni=0.65, pg=0.675, ng=0.65, px=0.42, nx=0.65, ps=0.675, ns=
 LEAST = {name: 0.42 for name in CELL}
 
 
-def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15):
+def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15, inverted_sum=False):
     """The core, sum and carry pass pairs and two restoring inverters on each output.
 
     gate: the node on the carry pass pair's gates, XN (the restored XNOR) or X (the GDI node).
     keeper: "n", "p" or "np" adds feedback devices from each first inverter's output to its input.
+    inverted_sum: the sum pair passes the complement of S, and one inverter (p1, n1) restores it.
     """
     w = widths
     lines = [
@@ -45,8 +46,8 @@ def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15):
         f"XMNG X A BN VNB sky130_fd_pr__nfet_01v8 w={w['ng']} l=0.15",
         f"XMPX XN X VPWR VPB sky130_fd_pr__pfet_01v8 w={w['px']} l=0.15",
         f"XMNX XN X VGND VNB sky130_fd_pr__nfet_01v8 w={w['nx']} l=0.15",
-        f"XMPS SM CI X VPB sky130_fd_pr__pfet_01v8 w={w['ps']} l=0.15",
-        f"XMNS SM CI XN VNB sky130_fd_pr__nfet_01v8 w={w['ns']} l=0.15",
+        f"XMPS SM CI {'XN' if inverted_sum else 'X'} VPB sky130_fd_pr__pfet_01v8 w={w['ps']} l=0.15",
+        f"XMNS SM CI {'X' if inverted_sum else 'XN'} VNB sky130_fd_pr__nfet_01v8 w={w['ns']} l=0.15",
     ]
     if gate == "XN":
         lines += [f"XMPC CM XN CI VPB sky130_fd_pr__pfet_01v8 w={w['pc']} l=0.15",
@@ -55,6 +56,10 @@ def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15):
         lines += [f"XMPC CM X A VPB sky130_fd_pr__pfet_01v8 w={w['pc']} l=0.15",
                   f"XMNC CM X CI VNB sky130_fd_pr__nfet_01v8 w={w['nc']} l=0.15"]
     for node, inverted, out in (("SM", "SN", "S"), ("CM", "CN", "CO")):
+        if out == "S" and inverted_sum:
+            lines += [f"XMPSR S SM VPWR VPB sky130_fd_pr__pfet_01v8 w={w['p1']} l=0.15",
+                      f"XMNSR S SM VGND VNB sky130_fd_pr__nfet_01v8 w={w['n1']} l=0.15"]
+            continue
         lines += [
             f"XMP{out}R {inverted} {node} VPWR VPB sky130_fd_pr__pfet_01v8 w={w['p1']} l=0.15",
             f"XMN{out}R {inverted} {node} VGND VNB sky130_fd_pr__nfet_01v8 w={w['n1']} l=0.15",
@@ -152,6 +157,12 @@ def skew():
             for px, p1 in itertools.product([0.675, 1.35, 2.0], [1.35, 2.0, 2.7, 3.4])}
 
 
+def polarity():
+    """The sum pair passes !S and one inverter restores it."""
+    return {f"one sum inverter {p} / {n}": dict(widths=dict(CELL, p1=p, n1=n), inverted_sum=True)
+            for p, n in itertools.product([0.42, 0.55, 0.675, 1.0], [0.42, 0.53, 0.65])}
+
+
 def keeper():
     """Feedback devices from each first inverter's output to its input, 0.42 um wide."""
     return {f"{kind} keeper, l = {length}": dict(widths=CELL, keeper=kind, keeper_length=length)
@@ -169,6 +180,8 @@ def main(argv):
             run_table(table, "Carry gate and the cell, rail_pct / errors", probe(), POINTS, arguments.workers)
         elif table == "sweep":
             run_table(table, "Attempt 1, sizing sweep", sweep(), (("ss", 55), ("tt", -20)), arguments.workers)
+        elif table == "polarity":
+            run_table(table, "Sum of the other polarity", polarity(), (("ss", 55), ("tt", -20)), arguments.workers)
         elif table == "skew":
             run_table(table, "Attempt 2, skewed restoring inverters", skew(), POINTS, arguments.workers)
         elif table == "keeper":
