@@ -84,6 +84,72 @@ def test_finger_just_under_the_least_width_fails(tmp_path):
         cell.strip("p", [(2, "VPWR"), (3, "XMP"), (4, "Y"), (5, "XMP"), (6, "VPWR")])
 
 
+# a 0.65 nfet in series with a 0.42 one, positions in um
+STEP_CDL = """.SUBCKT step A B Y VGND VNB VPB VPWR
+XMW M A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMS Y B M VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
+
+def step_cell(tmp_path, contact_end=0.04):
+    devices = read_devices(write(tmp_path, STEP_CDL))
+    return Cell("cut", 4, devices, unit=1, contact_end=contact_end)
+
+
+def diff_boxes(cell):
+    return sorted(tuple(round(value, 3) for corner in polygon.bounding_box() for value in corner)
+                  for polygon in cell.cell.polygons if (polygon.layer, polygon.datatype) == gdscell.DIFF)
+
+
+def test_position_just_off_the_grid_fails(tmp_path):
+    cell = step_cell(tmp_path)
+    with pytest.raises(LayoutError, match="off the 0.005 um grid"):
+        cell.strip("n", [(0.26, "VGND"), (0.471, "XMW"), (0.68, "M")])
+    cell.strip("n", [(0.26, "VGND"), (0.47, "XMW"), (0.68, "M")])
+
+
+def test_position_not_a_number_fails(tmp_path):
+    with pytest.raises(LayoutError, match="off the 0.005 um grid"):
+        step_cell(tmp_path).strip("n", [(0.26, "VGND"), (0.47, "XMW"), (float("inf"), "M")])
+
+
+def test_contact_just_inside_the_gate_spacing_fails(tmp_path):
+    cell = step_cell(tmp_path)
+    with pytest.raises(LayoutError, match="0.205 from gate XMW, under 0.21"):
+        cell.strip("n", [(0.26, "VGND"), (0.465, "XMW"), (0.68, "M")])
+    cell.strip("n", [(0.26, "VGND"), (0.47, "XMW"), (0.68, "M")])
+
+
+def test_strip_end_under_licon_enclosure_fails(tmp_path):
+    with pytest.raises(LayoutError, match="under 0.04"):
+        step_cell(tmp_path, contact_end=0.035)
+    with pytest.raises(LayoutError, match="under 0.04"):
+        step_cell(tmp_path, contact_end=float("nan"))
+    cell = step_cell(tmp_path, contact_end=0.04)
+    cell.strip("n", [(0.26, "VGND"), (0.47, "XMW"), (0.68, "M")])
+    assert diff_boxes(cell) == [(0.135, 0.235, 0.805, 0.885)]
+
+
+def test_width_step_just_too_close_fails(tmp_path):
+    cell = step_cell(tmp_path)
+    with pytest.raises(LayoutError, match="with gates 0.470 apart, under 0.475"):
+        cell.strip("n", [(0.26, "VGND"), (0.47, "XMW"), (0.705, "M"), (0.94, "XMS"), (1.15, "Y")])
+
+
+def test_width_step_draws_past_the_wider_gate(tmp_path):
+    cell = step_cell(tmp_path)
+    cell.strip("n", [(0.26, "VGND"), (0.47, "XMW"), (0.705, "M"), (0.945, "XMS"), (1.155, "Y")])
+    assert diff_boxes(cell) == [(0.135, 0.235, 0.795, 0.885), (0.795, 0.235, 1.28, 0.655)]
+
+
+def test_width_step_with_the_narrow_gate_first(tmp_path):
+    text = STEP_CDL.replace("XMW M A VGND", "XMW Y A M").replace("XMS Y B M", "XMS M B VGND")
+    cell = Cell("cut", 4, read_devices(write(tmp_path, text)), unit=1, contact_end=0.04)
+    cell.strip("n", [(0.26, "VGND"), (0.47, "XMS"), (0.705, "M"), (0.945, "XMW"), (1.155, "Y")])
+    assert diff_boxes(cell) == [(0.135, 0.235, 0.62, 0.655), (0.62, 0.235, 1.28, 0.885)]
+
+
 def test_npc_tab_near_the_side_fails(tmp_path):
     cell = inverter(tmp_path)
     # a low contact's own npc reaches 0.1 past its licon; 0.27 must stay to the side

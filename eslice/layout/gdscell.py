@@ -2,6 +2,7 @@
 
 import datetime
 import itertools
+import math
 import re
 from pathlib import Path
 
@@ -44,6 +45,16 @@ CONTACT_PITCH = 0.34
 LI_WIDTH = 0.17
 LI_CONTACT_END = 0.09
 POLY_CONTACT_Y = 1.16
+GRID = 0.005
+
+# licon to a standard-cell gate is 0.05 (licon.11), so 0.21 between centres
+CONTACT_TO_GATE = CONTACT / 2 + 0.05 + POLY_WIDTH / 2
+# a strip end may take licon.5a's 0.04 along the strip, as the contact keeps 0.06 across it
+CONTACT_END_MIN = 0.04
+# Where a strip changes width, the wider diff runs 0.25 past its gate (poly.7) and the
+# narrower gate's end cap keeps 0.075 from it (poly.4), so such gates are 0.475 apart.
+STEP_FROM_WIDE = POLY_WIDTH / 2 + 0.25
+STEP_FROM_NARROW = POLY_WIDTH / 2 + 0.075
 
 DEVICE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\s+(.*)$", re.I)
 
@@ -83,9 +94,17 @@ def snap(value):
 class Cell:
     """A single-height cell drawn on the kit's grid."""
 
-    def __init__(self, name, sites, devices, fingers=None):
-        """fingers: {device: count} for devices drawn as parallel gates of equal width."""
+    def __init__(self, name, sites, devices, fingers=None, unit=SLOT, contact_end=DIFF_CONTACT_END):
+        """fingers: {device: count} for devices drawn as parallel gates of equal width.
+
+        unit: the step of strip and gate positions in um; contact_end: diff past the
+        licon at the ends of a strip.
+        """
+        if not contact_end >= CONTACT_END_MIN - 1e-9:
+            raise LayoutError(f"{name}: diff end {contact_end} past the licon, under {CONTACT_END_MIN}")
         self.name = name
+        self.unit = unit
+        self.contact_end = contact_end
         self.fingers = dict(fingers or {})
         self.drawn = {}
         self.width = sites * SITE_WIDTH
@@ -145,55 +164,94 @@ class Cell:
         self.pieces.setdefault(net, []).append(rect)
 
     def strip(self, kind, items, contacts=None):
-        """A diffusion strip: items are (slot, name) pairs that alternate terminal and gate.
+        """A diffusion strip: items are (position, name) pairs that alternate terminal and gate.
 
-        A terminal is a net; (slot, net, False) leaves it without contacts. A gate is a
-        device of the CDL. All devices of a strip have one width, the CDL's.
+        A terminal is a net; (position, net, False) leaves it without contacts. A gate is a
+        device of the CDL, drawn at the CDL's width. Where the width changes, the wider
+        diff steps down STEP_FROM_WIDE past its gate.
         """
         if len(items) % 2 == 0:
             raise LayoutError(f"{self.name}: a strip must start and end on a terminal")
         slots = [item[0] for item in items]
         if slots != sorted(set(slots)):
             raise LayoutError(f"{self.name}: strip slots must increase: {slots}")
+        off_grid = [slot for slot in slots if not math.isfinite(slot * self.unit)
+                    or abs(slot * self.unit / GRID - round(slot * self.unit / GRID)) > 1e-6]
+        if off_grid:
+            raise LayoutError(f"{self.name}: strip positions {off_grid} off the {GRID} um grid")
         terminals = items[0::2]
         gates = items[1::2]
-        widths = set()
+        names = [gate for _, gate in gates]
+        widths = []
         for _, gate in gates:
             device = self.device(gate)
             if ("nfet" in device["model"]) != (kind == "n"):
                 raise LayoutError(f"{self.name}: {gate} is not a {kind}fet")
-            widths.add(round(device["w"] / self.fingers.get(gate, 1), 4))
-        if len(widths) != 1:
-            raise LayoutError(f"{self.name}: strip of {[g for _, g in gates]} mixes widths {sorted(widths)}")
-        width = widths.pop()
+            widths.append(round(device["w"] / self.fingers.get(gate, 1), 4))
         limit = NDIFF_MAX if kind == "n" else PDIFF_MAX
-        if width > limit + 1e-9:
-            raise LayoutError(f"{self.name}: {kind}fet width {width} over {limit}")
-        if width < FINGER_MIN - 1e-9:
-            raise LayoutError(f"{self.name}: {kind}fet finger {width} under {FINGER_MIN}")
-        if kind == "n":
-            y0, y1 = NDIFF_BOTTOM, NDIFF_BOTTOM + width
+        for width in sorted(set(widths)):
+            if width > limit + 1e-9:
+                raise LayoutError(f"{self.name}: {kind}fet width {width} over {limit}")
+            if width < FINGER_MIN - 1e-9:
+                raise LayoutError(f"{self.name}: {kind}fet finger {width} under {FINGER_MIN}")
+        for index, terminal in enumerate(terminals):
+            if len(terminal) > 2 and not terminal[2]:
+                continue
+            for side in (index - 1, index):
+                if 0 <= side < len(gates):
+                    gap = abs(terminal[0] - gates[side][0]) * self.unit
+                    if gap < CONTACT_TO_GATE - 1e-9:
+                        raise LayoutError(f"{self.name}: contact on {terminal[1]} {gap:.3f} from gate "
+                                          f"{gates[side][1]}, under {CONTACT_TO_GATE:.2f}")
+        for index in range(len(gates) - 1):
+            if widths[index] != widths[index + 1]:
+                gap = (gates[index + 1][0] - gates[index][0]) * self.unit
+                if gap < STEP_FROM_WIDE + STEP_FROM_NARROW - 1e-9:
+                    raise LayoutError(f"{self.name}: strip of {names} mixes widths {sorted(set(widths))} "
+                                      f"with gates {gap:.3f} apart, under {STEP_FROM_WIDE + STEP_FROM_NARROW:.3f}")
+
+        def span(width):
+            if kind == "n":
+                return NDIFF_BOTTOM, NDIFF_BOTTOM + width
+            return PDIFF_TOP - width, PDIFF_TOP
+
+        half = CONTACT / 2 + self.contact_end
+        left = slots[0] * self.unit - half
+        if len(set(widths)) == 1:
+            y0, y1 = span(widths[0])
+            self.rect(DIFF, left, y0, slots[-1] * self.unit + half, y1)
         else:
-            y0, y1 = PDIFF_TOP - width, PDIFF_TOP
-        half = CONTACT / 2 + DIFF_CONTACT_END
-        self.rect(DIFF, slots[0] * SLOT - half, y0, slots[-1] * SLOT + half, y1)
+            for index, width in enumerate(widths):
+                if index == len(widths) - 1:
+                    right = slots[-1] * self.unit + half
+                elif width == widths[index + 1]:
+                    continue
+                elif width > widths[index + 1]:
+                    right = gates[index][0] * self.unit + STEP_FROM_WIDE
+                else:
+                    right = gates[index + 1][0] * self.unit - STEP_FROM_WIDE
+                self.rect(DIFF, left, span(width)[0], right, span(width)[1])
+                left = right
         for index, (slot, gate) in enumerate(gates):
-            x = slot * SLOT
+            x = slot * self.unit
             device = self.device(gate)
-            left, right = terminals[index][1], terminals[index + 1][1]
-            if {left, right} != {device["drain"], device["source"]}:
-                raise LayoutError(f"{self.name}: {gate} sits between {left} and {right}, "
+            left_net, right_net = terminals[index][1], terminals[index + 1][1]
+            if {left_net, right_net} != {device["drain"], device["source"]}:
+                raise LayoutError(f"{self.name}: {gate} sits between {left_net} and {right_net}, "
                                   f"not {device['drain']} and {device['source']}")
             self.drawn[gate] = self.drawn.get(gate, 0) + 1
             if self.drawn[gate] > self.fingers.get(gate, 1):
                 raise LayoutError(f"{self.name}: {gate} drawn more often than its {self.fingers.get(gate, 1)} fingers")
+            y0, y1 = span(widths[index])
             self.rect(POLY, x - POLY_WIDTH / 2, y0 - POLY_ENDCAP, x + POLY_WIDTH / 2, y1 + POLY_ENDCAP)
             self.used_devices.add(gate)
-        for terminal in terminals:
+        for index, terminal in enumerate(terminals):
             if len(terminal) > 2 and not terminal[2]:
                 continue
-            self.diff_contacts(terminal[1], terminal[0] * SLOT, y0, y1, contacts)
-        return y0, y1
+            # contacts stay inside the narrower of the terminal's two devices
+            y0, y1 = span(min(widths[max(index - 1, 0):index + 1]))
+            self.diff_contacts(terminal[1], terminal[0] * self.unit, y0, y1, contacts)
+        return span(min(widths))
 
     def device(self, name):
         if name not in self.devices:
@@ -217,7 +275,7 @@ class Cell:
 
     def gate_to(self, slot, y0, y1):
         """Runs a gate's poly, POLY_WIDTH wide at its slot, from y0 to y1."""
-        x = slot * SLOT
+        x = slot * self.unit
         self.rect(POLY, x - POLY_WIDTH / 2, y0, x + POLY_WIDTH / 2, y1)
 
     def poly_contact(self, net, x, y=POLY_CONTACT_Y, gate_slot=None, poly_long="y", li_long="y"):
@@ -231,7 +289,7 @@ class Cell:
         pad = (x - half - ex, y - half - ey, x + half + ex, y + half + ey)
         self.rect(POLY, *pad)
         if gate_slot is not None:
-            gx = gate_slot * SLOT
+            gx = gate_slot * self.unit
             self.rect(POLY, min(gx - POLY_WIDTH / 2, pad[0]), pad[1],
                       max(gx + POLY_WIDTH / 2, pad[2]), pad[3])
         lx, ly = (0, 0.08) if li_long == "y" else (0.08, 0)
