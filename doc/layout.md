@@ -21,6 +21,9 @@ drain and source the CDL gives them.
 | poly contacts | a band at y = 1.16 with npc from 0.975 to 1.345; a contact off the band gets its own npc, kept 0.27 um from both sides |
 | hvtp | a band over the whole width from y = 2.34 to 2.72 |
 | gates and contacts | alternate on a 0.23 um slot, so adjacent gates are 0.46 um apart |
+| gates and contacts, es_fah10r_1 | placed in um, 0.21 um from contact to gate (licon.11 for standard cells), so adjacent gates are 0.42 um apart as in the kit |
+| strip ends | 0.06 um of diff past the last licon, or licon.5a's 0.04 where the cell asks for it |
+| width steps | the wider diff stops 0.325 um past its gate (poly.7), so gates either side of a step are at least 0.475 um apart |
 
 The hvtp band needs a word. Every sky130_fd_sc_hd cell, fill and tap cells too,
 carries hvtp over its pfets up to the VPWR edge, because the kit's pfets are hvt. Ours
@@ -60,11 +63,60 @@ above.
 | es_xor2m_1 | 8 | 3.68 um | sky130_fd_sc_hd__xor2_1 | 3.22 um | gdstk generator |
 | es_and2m_1 | 7 | 3.22 um | sky130_fd_sc_hd__and2_1 | 2.30 um | gdstk generator |
 | es_muxg2_1 | 7 | 3.22 um | sky130_fd_sc_hd__mux2i_1 | 3.68 um | gdstk generator |
+| es_fah10r_1 | 16 | 7.36 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator |
 
 Widths are the LEF sizes written by `make lef` on 2026-12-19. es_xor2m_1's restoring pair
 has gates on different nets (B on the pfet, BN on the nfet), so its two poly halves split
 and leave to two pads on the right, which costs a site. es_muxg2_1 draws its pass devices
 as two fingers each, 0.63 um pfets and 0.42 um nfets either side of the shared node M.
+
+### es_fah10r_1
+
+The full adder has five strips in each row. From the left they are the carry output pair
+(CO, CN), the carry pass pair on XN, two strips of the XOR core with the sum pass pair
+on CI, and the sum output pair (SN, S). Every gate runs straight from its nfet to its
+pfet and has one pad on the band at y = 1.16. The output pairs change width between
+their two gates, 0.55 to 0.675 um in the pfets and 0.42 to 0.65 um in the nfets. The
+gates on CM and SM each run a poly bar under the CN or SN column to a pad next to the
+pass pair's CM or SM contacts, so each pass pair reaches its restoring inverter through
+a short li stub. CO and S take two contacts in their pfets so that the pin and the met1
+down to the nfet side both fit on the li. All five signal pins are li squares clear of
+met1, and each pin's net also carries met1 in its LEF port.
+
+We aimed for 11 sites and reached 16, the width of sky130_fd_sc_hd__fa_1. These hold the
+width:
+
+- Ten nets (B, BN, CI, CM, CN, CO, S, SM, SN and XN) touch the diffusion of only one
+  pfet, so each ends a strip, and the p row needs at least five strips and four breaks.
+  No pfet is 0.84 um wide, so none can be folded to change that. With 0.42 um between
+  gates and 0.52 um between strip ends, the p row alone needs 6.38 um, which is 14
+  sites.
+- The band between the 0.65 um nfets (top at y = 0.885) and the 0.675 um pfets (bottom
+  at 1.485, held down by the hvtp band) takes one row of poly contacts. Two gates
+  0.42 um apart can't both have a pad on their own column, and an li column that passes
+  the band must stay 0.34 um from a pad, so the core's XN and BN contacts sit 0.34 um
+  from their gates.
+- In the XOR core, the p break (between BN and B) and the n break (between X and the
+  second XN contact) fall between different pairs of gates, so the core carries both.
+  Jogging A in the band to put one break over the other gives 15 sites, but there the
+  router found no route for A, B and XN in any of 120 net orders.
+- XN (from both strips of the core to its pad), CI and A (from the carry pass pair to
+  their pads) cross the core on met1, beside X and B, and li takes the short joins. At
+  15 sites these no longer fit on li and the one metal layer.
+
+We found no width change in the CDL that saves a site. Folding a pfet needs 0.84 um and
+would trade a break for a gate, and a copy of the CDL with the core nfets at 0.42 um
+(not committed) still left the 15-site arrangement without a route for A, B and XN.
+
+The cell was built with `make` and `make views` and checked on 2026-12-19 at 23:19 UTC
+with
+
+    signoff run signoff/eslice.toml --only drc,abutment,lvs,pex,lef,original,rebuilt -v
+    signoff run signoff/eslice.toml --only faults -v
+
+Every item of those checks passed for all four cells, and lvs caught the planted fault
+fah10r_cut_xor. The three older cells build to the same GDS as before the generator
+changes (compared with cmp).
 
 ## The lclayout attempt
 
