@@ -3,7 +3,8 @@
 from eslice.layout.gdscell import Cell, NDIFF_BOTTOM, PDIFF_TOP, POLY_CONTACT_Y, POLY_WIDTH
 
 # Positions in um. Gates sit at the kit's 0.42 um pitch, strips break with 0.52 between
-# end contacts, and a contact beside a gate of another width is 0.475 from it.
+# end contacts, and the output pairs step width between gates 0.475 apart. A contact
+# that an li column joins through the band sits 0.34 from the next pad.
 
 # carry output pair
 CO = 0.26
