@@ -108,7 +108,7 @@ We found no width change in the CDL that saves a site. Folding a pfet needs 0.84
 would trade a break for a gate, and a copy of the CDL with the core nfets at 0.42 um
 (not committed) still left the 15-site arrangement without a route for A, B and XN.
 
-The cell was built with `make` and `make views` and checked on 2026-12-19 at 23:19 UTC
+The cell was built with `make` and `make views` and checked on 2026-12-19 at 23:20 UTC
 with
 
     signoff run signoff/eslice.toml --only drc,abutment,lvs,pex,lef,original,rebuilt -v
