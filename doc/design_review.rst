@@ -10,13 +10,13 @@ without any simulation. The simulations quoted under S2 and S5 are the
 project's own runs, named where they appear.
 
 The tables show the state of the project on 2026-12-19. The repository, CI
-and three cells are built: es_xor2m_1, es_and2m_1 and es_muxg2_1. Each has a
-hand-written CDL sized in ngspice and a layout drawn by our gdstk generator,
-which routes on a small li1/met1 grid. LEF comes from Magic, and signoff runs
-the levels bench on the extracted netlists. Nothing else is built yet:
-es_fah10r_1, es_fah10_1, es_xnor2m_1, es_or2m_1, es_fatg_1, the slices, both
-datapaths, es_block, hd_adder8, the characteriser and Liberty, the comparison
-and the PDP study. Every part marked "not built yet" below stays in
+and the four central cells are built: es_xor2m_1, es_and2m_1, es_muxg2_1 and
+es_fah10r_1. Each has a hand-written CDL sized in ngspice and a layout drawn
+by our gdstk generator, which routes on a small li1/met1 grid. LEF comes from
+Magic, and signoff runs the levels, adders and peers benches on the extracted
+netlists. Nothing else is built yet: es_fah10_1, es_xnor2m_1, es_or2m_1,
+es_fatg_1, the slices, both datapaths, es_block, hd_adder8, the characteriser
+and Liberty, the comparison and the PDP study. Every part marked "not built yet" below stays in
 signoff/pending until it is built, together with the test that will cover it.
 
 First review
@@ -77,6 +77,10 @@ First review
      - The levels bench reads every ordered pair of input vectors at tt and
        ss, and at -40 C on both. es_muxg2_1 misses rail_muxg2_cold (figures
        under S5), and that row stays pending with its four attempts.
+       es_fah10r_1 meets rail_fah10r and errors_fah10r and misses
+       rail_fah10r_cold in ``signoff run signoff/eslice.toml`` (2026-12-19,
+       ended 23:24 UTC). Its three kinds of attempt and its working range
+       are in doc/spec.md, and the row stays pending.
    * - R5
      - A carry through one 0.42 um nfet per bit takes 16.6 ns over 8 bits
        at ss, which is more than the 5 ns vector.
@@ -132,8 +136,11 @@ First review
      - The fault's build step removes the node's li1 or mcon piece from the
        built GDS at a labelled point, or es_fah10r_1 is drawn with gdstk and
        the patch cuts that source.
-     - Not built yet (es_fah10r_1). This will be covered by the
-       fah10r_cut_xor fault in signoff's faults check.
+     - es_fah10r_1 is drawn by the gdstk generator, and the fah10r_cut_xor
+       patch moves the pad on the XOR inverter's gates to a net of its own in
+       the layout source, leaving the CDL alone. signoff's faults check
+       caught it by lvs (17 nets in the layout against 16) in
+       ``signoff run signoff/eslice.toml`` (2026-12-19, ended 23:24 UTC).
    * - R11
      - The datapaths' bounding box was compared with the hd block's cell
        area and also with its core area, and the ranking changed depending
@@ -166,7 +173,7 @@ Second review
      - signoff/pending
    * - S2
      - Applying each vector only once can hide a threshold loss.
-     - Handled for the three built cells. The levels bench walks every
+     - Handled for the four built cells. The levels bench walks every
        ordered pair of input vectors (12 transitions for two inputs). Each
        level is read 5 ns after its edge, and the first vector, which comes
        from the operating point, is never read. A schematic simulation shows
@@ -174,9 +181,12 @@ Second review
        ss -40 C reads X at A = B = 0 as 26.5 % of VDD when that vector is
        the first of a counting-order walk and comes from the operating point.
        When A = B = 0 is reached from 1 0 or 0 1, it reads 49.6 % (ngspice
-       on the schematic, 2026-12-19). Not built yet for es_fah10r_1 and the
-       error rows, which will need all 56 ordered pairs of three inputs.
-     - signoff/pending (es_fah10r_1, error rows)
+       on the schematic, 2026-12-19). For es_fah10r_1 the levels and adders
+       benches walk all 56 ordered pairs of the 8 vectors in one session,
+       and errors_fah10r read 0 at tt and ss on the extracted cell in
+       ``signoff run signoff/eslice.toml`` (2026-12-19, ended 23:24 UTC).
+       es_fah10_1 and es_fatg_1 join the adders bench when they are built.
+     - signoff/pending (es_fah10_1, es_fatg_1)
    * - S3
      - A user's flow can swap the restored adder for the unrestored one.
      - Not built yet. The rule: es_fah10_1 is marked dont_use in every
@@ -195,9 +205,10 @@ Second review
        GDI mux with one output inverter misses rail_muxg2_cold after four
        sizing attempts (table below). A variant with complementary pass
        pairs is proposed as a cell of its own, and rail_muxg2_cold stays
-       pending with the four attempts. Not built
-       yet for es_fah10_1.
-     - signoff/pending (rail_muxg2_cold, es_fah10_1)
+       pending with the four attempts. The case also holds for es_fah10r_1,
+       whose rail_fah10r_cold stays pending after three kinds of attempt
+       (doc/spec.md). Not built yet for es_fah10_1.
+     - signoff/pending (rail_muxg2_cold, rail_fah10r_cold, es_fah10_1)
 
 es_muxg2_1 at the cold rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -12,11 +12,14 @@ The cells available today:
 | es_xor2m_1 | X = A ^ B | modified GDI XOR, 6 transistors with two restoring devices |
 | es_and2m_1 | X = A & B | modified GDI AND, 6 transistors, full swing |
 | es_muxg2_1 | Y = !(S ? A1 : A0) | 2-transistor GDI mux with an output inverter |
+| es_fah10r_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 10-transistor hybrid GDI and pass-transistor full adder with two restoring inverters on each output |
 
 Each cell has one folder, `cells/CELL/`, holding its hand-written schematic (`CELL.cdl`),
 its layout source (`layout.py`, drawn by our gdstk generator in `eslice/layout`), and
 its committed LEF and Verilog views. The measured levels, the comparison with the kit's
 peer cells and the open rows of the specification are in `doc/spec.md` and `signoff/pending`.
+es_muxg2_1 and es_fah10r_1 miss the specification's -40 C rows, and doc/spec.md gives the
+temperatures at which each settles to its rails.
 
 ## Setting up
 

@@ -57,6 +57,22 @@ The same bench on the netlists that `signoff extract` writes from the drawn layo
 
 es_xor2m_1 and es_and2m_1 meet every row. es_muxg2_1 meets rail_muxg2 and misses rail_muxg2_cold at both corners, which stays in signoff/pending.
 
+es_fah10r_1 was added later. `signoff run signoff/eslice.toml` (2026-12-19, ended 23:24 UTC) judged its rows on the extracted layout, and `signoff sim signoff/eslice.toml levels --corner tt,ss --at temp=-40,-20,0,25,40,55,70,85,100` with the same command for the adders bench (23:25 UTC) gave the sweep below. The older cells read the same as in the table above.
+
+| cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|---|
+| es_fah10r_1 | fah10r_rail_pct | 0.0167 | 0.1003 | 100.02 | 100.01 |
+| es_fah10r_1 | fah10r_errors | 0 | 0 | 8 | 22 |
+
+| corner | -40 C | -20 C | 0 C | 25 C | 40 C | 55 C | 70 C | 85 C | 100 C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, fah10r_rail_pct | 100.02 | 100.03 | 0.5078 | 0.0167 | 0.0145 | 0.0122 | 0.012 | 0.0122 | 0.012 |
+| tt, fah10r_errors | 8 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ss, fah10r_rail_pct | 100.01 | 100.03 | 100.07 | 100.05 | 101.86 | 100.05 | 99.974 | 2.8022 | 0.1003 |
+| ss, fah10r_errors | 22 | 20 | 15 | 12 | 9 | 6 | 3 | 0 | 0 |
+
+es_fah10r_1 meets rail_fah10r and errors_fah10r, and misses rail_fah10r_cold at both corners. Extraction narrows the range that its schematic has (doc below): at the temperatures run it settles within 2 % from 0 C up at tt, and at ss only at 100 C, with a correct but slow output at 85 C. The weak nodes still creep towards their final levels tens of nanoseconds after an edge, and the likely cause of the narrower range is the layout's wiring capacitance (9.75 fF in all, from signoff's pex), which slows them further before the 5 ns reading. We did not run a check that separates this cause from others. Its datasheet must give this range, and the slices will not use this restoration.
+
 ## es_muxg2_1 sizing
 
 Three attempts were first made on the schematic, with the same deck and post-processing, each with its widths written into the CDL (2026-12-19, pfets up to 1.26 µm, nfets up to 0.84 µm).
@@ -234,15 +250,19 @@ On the schematics, with `signoff sim signoff/eslice.toml peers --schematic --cor
 | and2m | tt | 209.9 | 178.7 | 1.17 | 16.09 | 16.66 | 0.97 |
 | and2m | ss | 288.8 | 273.7 | 1.06 | 12.66 | 13.04 | 0.97 |
 
-After extraction, for the three drawn cells, on 2026-12-19 (22:20 UTC). es_fah10r_1 has no layout in this branch yet, so the run used a private copy of signoff/eslice.toml with one more entry, `[[cell]]` with `name = "es_fah10r_1"` and `layout = ""`, as `signoff sim COPY peers --corner tt,ss`. signoff then simulates es_fah10r_1 from its schematic and every other cell, ours and the kit's, from its extraction, and calls every row "on the schematic" because of that one cell. Its fah10r figures compare a schematic with an extraction and are left out.
+After extraction, all four cells beside their extracted kit peers, from `signoff run signoff/eslice.toml` on 2026-12-19 (the run that ended at 23:24 UTC).
 
 | key | corner | delay ours (ps) | delay kit (ps) | delay ratio | energy ours (fJ) | energy kit (fJ) | energy ratio |
 |---|---|---|---|---|---|---|---|
+| fah10r | tt | 2311.3 | 748.8 | 3.09 | 130.27 | 63.44 | 2.05 |
+| fah10r | ss | 4158.9 | 1263.9 | 3.29 | 87.97 | 49.97 | 1.76 |
 | xor2m | tt | 338.9 | 365.4 | 0.93 | 35.29 | 43.04 | 0.82 |
 | xor2m | ss | 467.2 | 531.7 | 0.88 | 28.15 | 34.28 | 0.82 |
 | muxg2 | tt | 1162.5 | 387.6 | 3.00 | 29.10 | 27.81 | 1.05 |
-| muxg2 | ss | 1824.1 | 561.6 | 3.25 | 24.27 | 22.20 | 1.09 |
+| muxg2 | ss | 1824.0 | 561.6 | 3.25 | 24.27 | 22.20 | 1.09 |
 | and2m | tt | 266.2 | 254.1 | 1.05 | 24.26 | 24.35 | 1.00 |
 | and2m | ss | 390.9 | 401.3 | 0.97 | 19.41 | 19.42 | 1.00 |
 
-After extraction, es_xor2m_1 beats xor2_1 on both counts at both corners, and es_and2m_1 is level with and2_1, within 5% either way. es_muxg2_1 is three times slower than mux2i_1. Its worst arcs are the weak ones, a 0 passed by the GDI pfet at tt and a 1 passed by the nfet at ss, into an output inverter of 0.50 and 0.45 µm that drives the four loads. It also spends more per edge once the current that it still draws at the end of a step is counted (130 nA at ss against 1.3 nA). An earlier rough run read 0.94 for its energy ratio at tt, which fits the shorter steps of the sweep above. On the schematics es_fah10r_1 is about three times slower than fa_1 and spends twice the energy per edge, and 16 fJ of its 89 fJ at tt is the 0.46 µA that it still draws at the end of a step. Its extracted rows wait for its layout. The xnor2m, or2m and fatg rows stay unmeasured until those cells exist.
+The three older cells read the same as in the run of 22:20 UTC, which had es_fah10r_1 on its schematic. After extraction, es_xor2m_1 beats xor2_1 on both counts at both corners, and es_and2m_1 is level with and2_1, within 5% either way. es_muxg2_1 is three times slower than mux2i_1. Its worst arcs are the weak ones, a 0 passed by the GDI pfet at tt and a 1 passed by the nfet at ss, into an output inverter of 0.50 and 0.45 µm that drives the four loads. It also spends more per edge once the current that it still draws at the end of a step is counted (130 nA at ss against 1.3 nA). An earlier rough run read 0.94 for its energy ratio at tt, which fits the shorter steps of the sweep above.
+
+es_fah10r_1 is about three times slower than fa_1 and spends twice the energy per edge at tt. Its slow arcs are those that end on a weak node, which creeps to the switching point of the inverter behind it. It still draws 682 nA at tt and 580 nA at ss at the end of a step, against 1.6 and 1.9 nA for fa_1, because a weak level leaves an inverter partly on, and at tt that current, flowing through a whole 20 ns step at 1.8 V, comes to about 25 fJ of the 130 fJ per edge. The xnor2m, or2m and fatg rows stay unmeasured until those cells exist.
