@@ -104,7 +104,7 @@ First review
        ``taskset -c 0,1`` and 52 s on 8 cores (2026-12-19, 20:57 UTC):
        install 19 s, unit tests 2 s, build 6 s, signoff with both faults
        38 s on 2 cores. With es_fah10r_1 and the adders and peers benches it
-       took 113 s under ``taskset -c 0,1`` (2026-12-19, 23:37 UTC): install
+       took 113 s under ``taskset -c 0,1`` (2026-12-19, 23:28 UTC): install
        11 s, unit tests 2 s, build 7 s, signoff with three faults 93 s.
    * - R7
      - es_muxg2_1 inverts, so a skip mux copied from it returns the
