@@ -30,3 +30,97 @@ def ports(cell):
     """Ports in the order of the kit's cells: inputs, supplies, outputs."""
     definition = CELLS[cell]
     return definition.inputs + SUPPLIES + tuple(definition.outputs)
+
+
+class FunctionError(ValueError):
+    pass
+
+
+def parse(expression):
+    """The tree of a Verilog expression over the cell's inputs: a pin name, ("!", a), (op, a, b) or ("?", s, a, b)."""
+    tokens = []
+    at = 0
+    while at < len(expression):
+        character = expression[at]
+        if character.isspace():
+            at += 1
+        elif character.isalnum() or character == "_":
+            end = at
+            while end < len(expression) and (expression[end].isalnum() or expression[end] == "_"):
+                end += 1
+            tokens.append(expression[at:end])
+            at = end
+        elif character in "!~&|^?:()":
+            tokens.append(character)
+            at += 1
+        else:
+            raise FunctionError(f"{expression!r}: cannot read {character!r}")
+    tokens.reverse()
+
+    def peek():
+        return tokens[-1] if tokens else ""
+
+    def take(wanted=None):
+        if not tokens or (wanted and tokens[-1] != wanted):
+            raise FunctionError(f"{expression!r}: expected {wanted or 'more'} at {peek() or 'the end'!r}")
+        return tokens.pop()
+
+    def atom():
+        token = take()
+        if token in "!~":
+            return ("!", atom())
+        if token == "(":
+            tree = choice()
+            take(")")
+            return tree
+        if token[0].isalpha() or token[0] == "_":
+            return token
+        raise FunctionError(f"{expression!r}: unexpected {token!r}")
+
+    def chain(operator, lower):
+        tree = lower()
+        while peek() == operator:
+            take()
+            tree = (operator, tree, lower())
+        return tree
+
+    def both():
+        return chain("&", atom)
+
+    def unequal():
+        return chain("^", both)
+
+    def either():
+        return chain("|", unequal)
+
+    def choice():
+        tree = either()
+        if peek() == "?":
+            take()
+            high = choice()
+            take(":")
+            return ("?", tree, high, choice())
+        return tree
+
+    tree = choice()
+    if tokens:
+        raise FunctionError(f"{expression!r}: {peek()!r} left over")
+    return tree
+
+
+def evaluate(tree, levels):
+    """The value, 0 or 1, of a parsed expression with inputs at `levels`."""
+    if isinstance(tree, str):
+        if tree not in levels:
+            raise FunctionError(f"{tree} is not an input")
+        return levels[tree]
+    if tree[0] == "!":
+        return 1 - evaluate(tree[1], levels)
+    if tree[0] == "?":
+        return evaluate(tree[2] if evaluate(tree[1], levels) else tree[3], levels)
+    left, right = evaluate(tree[1], levels), evaluate(tree[2], levels)
+    return {"&": left & right, "|": left | right, "^": left ^ right}[tree[0]]
+
+
+def output_value(cell, output, levels):
+    return evaluate(parse(CELLS[cell].outputs[output]), levels)
