@@ -16,8 +16,11 @@ The cells available today:
 
 Each cell has one folder, `cells/CELL/`, holding its hand-written schematic (`CELL.cdl`),
 its layout source (`layout.py`, drawn by our gdstk generator in `eslice/layout`), and
-its committed LEF and Verilog views. The measured levels, the comparison with the kit's
-peer cells and the open rows of the specification are in `doc/spec.md` and `signoff/pending`.
+its committed LEF and Verilog views. Liberty for the whole library is in `lib/`, one file
+for each corner (tt_025C_1v80 and ss_100C_1v60), made by our characteriser from the
+extracted netlists as `doc/characterisation.md` describes. The measured levels, the
+comparison with the kit's peer cells and the open rows of the specification are in
+`doc/spec.md` and `signoff/pending`.
 es_muxg2_1 and es_fah10r_1 miss the specification's -40 C rows, and doc/spec.md gives the
 temperatures at which each settles to its rails.
 
@@ -30,14 +33,17 @@ listed in `signoff/pending`.
 
 On a fresh machine:
 
-    make          # a Python environment in build/venv, then every cell's GDS, LEF, Verilog model and bench deck
+    make          # a Python environment in build/venv, then every cell's GDS, LEF, Verilog model and bench deck,
+                  # and the Liberty in build/lib (make JOBS=2 limits the characteriser to two workers)
     make test     # unit tests, the build, and signoff run on signoff/eslice.toml
 
 `.ci/run` does the same from a clean clone, installing any missing Debian package, and
 prints the wall time of each step and the pending list.
 
-After changing a cell, `make views` copies the rebuilt LEF and Verilog over the
-committed ones. Sign-off fails when a committed view differs from the one just built.
+After changing a cell, `make views` copies the rebuilt Liberty, LEF and Verilog over the
+committed ones. The Verilog models take their specify delays from the committed typical
+Liberty, so they are made again after the Liberty is copied. Sign-off fails when a
+committed view differs from the one just built.
 
 `make lclayout-try` repeats the recorded attempt to draw the cells with lclayout
 (doc/layout.md). It installs lclayout in an environment of its own and is not part of

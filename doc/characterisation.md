@@ -1,0 +1,55 @@
+# Characterisation
+
+The Liberty files in lib/ are made by our characteriser, `python3 -m eslice.characterise`, from ngspice runs on the netlists that `signoff extract` writes to build/extracted. signoff's arcs check simulates those same netlists again, so we characterise exactly them, with the kit's combined models included the way signoff includes them (the process section of libs.tech/combined/sky130.lib.spice, with the res and cap corner swapped in at ss). Each cell's function comes from eslice/library.py and is translated to Liberty syntax in eslice/liberty.py, the one place that does so.
+
+Each cell at each corner is one ngspice session in batch mode with one thread, in its own run folder under build/characterise/CORNER/CELL. The deck holds 49 instances of the cell, one for each point of the 7 x 7 table, and each instance has its own ramp sources, its own supply and its own load capacitor on every output. One `tran` then measures the whole table for one input pin in one side state, the pin rising at the first edge and falling 40 ns later. Between runs `alter` moves the ramps to the next pin and the side inputs to their next levels. After the transients the same session holds every instance in each input state and takes an operating point for the leakage. A pool of workers, one session each, shares the cores. The kit's Liberty is parsed once per corner before the sessions start.
+
+| item | value |
+|---|---|
+| corners | tt (1.80 V, 25 C) and ss (1.60 V, 100 C, res and cap high), read from signoff/eslice.limits.toml |
+| files | lib/eslice__tt_025C_1v80.lib and lib/eslice__ss_100C_1v60.lib |
+| input slews | the index of the kit's sky130_fd_sc_hd__xor2_1 at that corner (10 ps to 1.5 ns at tt, to 5 ns at ss) |
+| loads | the index of the kit peer's pin (xor2_1, and2_1, mux2i_1, fa_1), so each table covers the loads of the cell it would replace |
+| input edge | a straight ramp from rail to rail, lasting slew / 0.6 |
+| thresholds | delay at 50%, slew from 20% to 80%, on the rails |
+| runs | 4 for a two-input cell and 12 for a three-input cell, every input in every side state |
+| simulator | gear, reltol 1e-3, trtol 1, largest step 1 ns, KLU |
+
+Against a run with 5 ps steps, reltol 1e-4 and trtol 0.1, these simulator settings gave delays, slews and energies within 1.3% on es_fah10r_1 at tt, in half the time that trtol 0.15 takes. An edge is timed at the last crossing of each threshold, and its output must end past the far slew threshold and at the level that the function gives. A measurement that cannot find its crossing stops the run with the cell, corner, pin, side state and table point in the message, and so does an unreadable or short raw file or an error line in the ngspice log. The crossing code also times an edge on the output's own settled levels, which the reduced-swing cells will need. None of the four cells here uses that.
+
+## Side states
+
+Every side state is simulated over the whole table, since the instances make a side state cost one transient. Each timing group then takes, at each table point, the slowest side state that its sense allows, for delays and slews alike. A non-unate arc gets two groups per related pin, one positive_unate and one negative_unate, as the kit's xor2_1 has. For example, A to S of es_fah10r_1 is positive_unate with B = CI and negative_unate with B ≠ CI, and each group takes the slower of its two side states point by point.
+
+## Capacitance, energy and leakage
+
+Pin capacitance is the charge that the pin's source delivers over the swing, in the side state that draws the most, at the lightest table load and at the index slew nearest 50 ps. The charge and energy of an edge are counted from the start of its input ramp until 5 ns after its 50% point (the time at which the specification reads cell levels), or until every output that moves is within 2% of VDD of its rail if that is later. The current still flowing at that moment is taken as standing current and subtracted over the window. Internal energy is what the cell's supply (VPWR and VPB) gives, less the share of C·V² that it delivers to a rising output. That share is read from the growth of the supply energy with the load. It is about 1 behind an inverter and close to 0 where an input charges the load through a pass device, as in es_and2m_1. When two outputs move on one edge, they share its energy equally. Inputs have internal_power only in the side states in which they move no output, one group with its `when` for each such state.
+
+Leakage is the power of all sources (supply and inputs) at the operating point of each input state, since an input that drives diffusion can feed a leakage path of its own. cell_leakage_power is the mean of the states.
+
+es_muxg2_1 and es_fah10r_1 leave weak nodes after some edges that creep towards their rails for tens of nanoseconds and keep an inverter partly on. At ss, A1 rising with A0 and S high leaves es_muxg2_1 drawing 729 nA 40 ns after the edge, against 0.37 nA at its operating point. That is why the leakage comes from an operating point and not from the end of a transient, and why the transient window is 40 ns. The energy of such an edge has no natural end. At the lightest load and slew it is 3.4 fJ over the 5 ns window, 26 fJ over 40 ns with the current at 40 ns subtracted, and 72 fJ over 40 ns with the operating-point current subtracted. The Liberty energy is the 5 ns figure, so it understates what these two cells draw when their inputs change rarely.
+
+## Inputs that drive diffusion
+
+The A and B inputs of es_xor2m_1 and B of es_and2m_1 pass the output's load through a pass device, so their charge over swing grows with it (design review R3). Liberty states the light-load figure, and each output gets a max_capacitance, the largest table load at which no input's charge over swing exceeds twice its Liberty capacitance. A driver sized from Liberty therefore never sees more than twice the load that it was sized for. The data inputs of es_muxg2_1 and the inputs of es_fah10r_1 also drive diffusion, but their pass devices end on inner nodes ahead of an inverter, and their charge over swing changes by less than 3% over the whole table, so those outputs keep the last table load. Every output's max_transition is its largest slew at loads up to max_capacitance. The loaded figures of every input are in build/lib/loaded_capacitance.csv.
+
+| pin | corner | Liberty (fF) | at 1.2 to 1.5 fF | at 2.7 to 4.4 fF | at 6.2 to 13 fF | max_capacitance of the output (fF) |
+|---|---|---|---|---|---|---|
+| es_xor2m_1 A | tt | 4.10 | 4.76 | 6.28 | 9.77 | 2.68 |
+| es_xor2m_1 B | tt | 6.27 | 6.89 | 8.36 | 11.8 | 2.68 |
+| es_xor2m_1 A | ss | 4.24 | 5.04 | 7.16 | 12.6 | 3.43 |
+| es_xor2m_1 B | ss | 6.46 | 7.22 | 9.25 | 14.7 | 3.43 |
+| es_and2m_1 B | tt | 3.69 | 4.49 | 6.59 | 12.1 | 3.41 |
+| es_and2m_1 B | ss | 3.83 | 4.81 | 7.71 | 16.3 | 1.48 |
+
+The loads in each column are the second, third and fourth entries of that cell's index at that corner. es_and2m_1 at ss misses the 4.38 fF load by 0.05 fF (7.71 fF against twice 3.83 fF), so its limit falls back to 1.48 fF, less than the 2.24 fF of one sky130_fd_sc_hd__inv_1 input at ss.
+
+## Running it
+
+`make` extracts the netlists and writes build/lib/eslice__*.lib and build/lib/loaded_capacitance.csv, and prints the characteriser's wall time. `make views` copies the Liberty into lib/ and then makes the Verilog models again, whose specify blocks take the middle entry (slew and load index 3) of the typical Liberty's tables. `make JOBS=N` sets the number of workers, which is otherwise the number of cores that make may use. The planted faults rebuild with `make drawn`, which leaves the Liberty alone, because a broken cell cannot be characterised.
+
+The committed Liberty was made by `rm -rf build/lib build/characterise; taskset -c 0,1 make lib` on Sun Dec 20 00:22:37 UTC 2026, followed by `make views`. On those two cores the characterisation of the four cells at both corners took 64 s, and es_fah10r_1 took 44 s and 49 s of it. The machine is shared, and the same sessions took up to three times as long at busy moments. `signoff run signoff/eslice.toml --only liberty,arcs,logic,rebuilt -v` on that build passed all four checks. The worst arcs entry whose ngspice figure came from one side state was 2.6% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns).
+
+## Beside the kit
+
+This section will set the Liberty tables beside the kit's peers at each corner.
