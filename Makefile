@@ -52,7 +52,7 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tech/lef_write.tcl
 # The specify delays come from the committed typical Liberty, which rebuilt holds to the
 # characteriser's within 1%, so that the model does not move with the last digit of a run.
 build/verilog/%.v: eslice/verilog.py eslice/library.py $(TYPICAL_LIB) | venv
-	$(PYTHON) -m eslice.verilog $* $@
+	$(PYTHON) -m eslice.verilog $* $(TYPICAL_LIB) $@
 
 $(EXTRACTED) &: $(GDS) $(CDL)
 	signoff extract signoff/eslice.toml $(CELLS)

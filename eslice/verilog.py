@@ -1,61 +1,93 @@
-"""python3 -m eslice.verilog CELL OUT.v: the cell's Verilog model from eslice.library and the typical Liberty."""
+"""python3 -m eslice.verilog CELL LIB OUT.v: the cell's Verilog model, function from eslice.library, delays from Liberty."""
 
+import itertools
 import sys
 from pathlib import Path
 
-import numpy as np
+from liberty.parser import parse_liberty
 
-from eslice.library import CELLS, SUPPLIES, ports
+from eslice.library import CELLS, SUPPLIES, output_value, ports
 
-LIBERTY = Path("lib/eslice__tt_025C_1v80.lib")
+COMMAND = "python3 -m eslice.verilog"
 
-# the table entry that the specify block takes, as (slew index, load index)
-MIDDLE = (3, 3)
+# the specify delays are the Liberty tables' value at this (slew, load) index, the middle of 7 x 7
+MIDDLE = 3
 
 
 class VerilogError(Exception):
     pass
 
 
-def path_delays(cell, source=LIBERTY):
-    """{(input, output): (rise, fall)} in ns, from the middle entry of each timing table; the slower where a pair has two."""
-    from liberty.parser import parse_liberty
-
-    path = Path(source)
-    if not path.is_file():
-        raise VerilogError(f"{path}: no Liberty to take the delays from")
-    library_group = parse_liberty(path.read_text())
-    groups = [group for group in library_group.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if len(groups) != 1:
-        raise VerilogError(f"{path}: {len(groups)} cells named {cell}")
-    delays = {}
-    for pin in groups[0].get_groups("pin"):
-        output = str(pin.args[0]).strip('"')
-        for timing in pin.get_groups("timing"):
-            related = str(timing["related_pin"]).strip('"')
-            found = []
-            for kind in ("cell_rise", "cell_fall"):
-                tables = timing.get_groups(kind)
-                if len(tables) != 1:
-                    raise VerilogError(f"{path}: {cell} {related} to {output} has {len(tables)} {kind} tables")
-                values = np.array(tables[0].get_array("values"), float)
-                found.append(float(values[MIDDLE]))
-            old = delays.get((related, output), (-np.inf, -np.inf))
-            delays[related, output] = (max(old[0], found[0]), max(old[1], found[1]))
-    return delays
-
-
-def model(cell, source=LIBERTY):
-    if cell not in CELLS:
-        raise KeyError(f"{cell}: not a cell of eslice.library")
+def senses(cell, output, pin):
+    """{sense: [side states]} of output against pin; a side state is a dict of the other inputs."""
     definition = CELLS[cell]
-    delays = path_delays(cell, source)
+    others = [name for name in definition.inputs if name != pin]
+    found = {}
+    for values in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, values))
+        low = output_value(cell, output, {**side, pin: 0})
+        high = output_value(cell, output, {**side, pin: 1})
+        if low != high:
+            found.setdefault("positive_unate" if high else "negative_unate", []).append(side)
+    return found
+
+
+def condition(side):
+    return "&".join(name if value else f"!{name}" for name, value in side.items())
+
+
+def delays(library_text, cell):
+    """{(output, pin, sense): (rise, fall)} in ns at the middle of each timing group's tables."""
+    library = parse_liberty(library_text)
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(groups) != 1:
+        raise VerilogError(f"{cell}: {len(groups)} cell groups in the Liberty file")
+    found = {}
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            key = (str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'),
+                   str(timing["timing_sense"]).strip('"'))
+            values = []
+            for table in ("cell_rise", "cell_fall"):
+                array = timing.get_group(table).get_array("values")
+                if array.shape != (7, 7):
+                    raise VerilogError(f"{cell} {key}: {table} is {array.shape[0]} by {array.shape[1]}, not 7 by 7")
+                values.append(float(array[MIDDLE][MIDDLE]))
+            if key in found:
+                raise VerilogError(f"{cell} {key}: two timing groups")
+            found[key] = tuple(values)
+    return found
+
+
+def specify(cell, library_text):
+    definition = CELLS[cell]
+    table = delays(library_text, cell)
+    lines = ["    specify"]
     for output in definition.outputs:
         for pin in definition.inputs:
-            if (pin, output) not in delays:
-                raise VerilogError(f"{source}: no timing from {pin} to {output} of {cell}")
+            for sense, sides in senses(cell, output, pin).items():
+                key = (output, pin, sense)
+                if key not in table:
+                    raise VerilogError(f"{cell}: no {sense} timing group from {pin} to {output} in the Liberty file")
+                rise, fall = table.pop(key)
+                arrow = "+=>" if sense == "positive_unate" else "-=>"
+                # a pin of one sense takes one path; a pin of both senses, one path per side state
+                conditional = len(senses(cell, output, pin)) > 1
+                for side in sides if conditional else sides[:1]:
+                    guard = f"if ({condition(side)}) " if conditional else ""
+                    lines.append(f"        {guard}({pin} {arrow} {output}) = ({rise:.3f}, {fall:.3f});")
+    if table:
+        raise VerilogError(f"{cell}: timing groups with no such arc in eslice.library: {sorted(table)}")
+    lines.append("    endspecify")
+    return lines
+
+
+def model(cell, library_text, library_name):
+    if cell not in CELLS:
+        raise VerilogError(f"{cell}: not a cell of eslice.library")
+    definition = CELLS[cell]
     lines = [
-        f"// Generated by python3 -m eslice.verilog {cell} from eslice/library.py and {Path(source).as_posix()}",
+        f"// Generated by {COMMAND} {cell} {library_name} from eslice/library.py and that Liberty file",
         f"// {cell}: {definition.about}",
         "`timescale 1ns / 1ps",
         "`default_nettype none",
@@ -71,24 +103,24 @@ def model(cell, source=LIBERTY):
     lines.append("")
     for port, expression in definition.outputs.items():
         lines.append(f"    assign {port} = {expression};")
-    lines += ["", "    specify"]
-    for (pin, output), (rise, fall) in sorted(delays.items(), key=lambda item: (item[0][1], definition.inputs.index(item[0][0]))):
-        lines.append(f"        ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
-    lines += ["    endspecify", "endmodule", "", "`default_nettype wire", ""]
+    lines.append("")
+    lines += specify(cell, library_text)
+    lines += ["endmodule", "", "`default_nettype wire", ""]
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m eslice.verilog CELL OUT.v", file=sys.stderr)
+    if len(argv) != 3:
+        print(f"usage: {COMMAND} CELL LIB OUT.v", file=sys.stderr)
         return 2
+    cell, library_path, out = argv
     try:
-        text = model(argv[0])
-    except (KeyError, VerilogError) as error:
-        print(f"error: {error.args[0]}", file=sys.stderr)
+        text = model(cell, Path(library_path).read_text(), library_path)
+    except (OSError, VerilogError) as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[1]).write_text(text)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
     return 0
 
 

@@ -163,28 +163,23 @@ def test_empty_library_fails():
         written([])
 
 
-# Verilog specify blocks from Liberty
+# Verilog specify blocks from the written Liberty
 
-def test_specify_takes_the_middle_entry_and_the_slower_sense(tmp_path):
-    path = tmp_path / "eslice.lib"
-    path.write_text(written([made_up("es_xor2m_1")]))
-    delays = verilog.path_delays("es_xor2m_1", path)
-    middle = (100 + 5 + 6) * 1e-3
-    assert delays == {("A", "X"): pytest.approx((middle, middle)), ("B", "X"): pytest.approx((middle, middle))}
-    text = verilog.model("es_xor2m_1", path)
-    assert "        (A => X) = (0.111, 0.111);" in text
-    assert text.index("\n    specify\n") > text.index("assign X = A ^ B;")
+def test_specify_from_a_written_library(tmp_path):
+    text = written([made_up("es_xor2m_1")])
+    model = verilog.model("es_xor2m_1", text, "eslice.lib")
+    # made_up gives the negative group the slower tables
+    assert "        if (!B) (A +=> X) = (0.106, 0.106);" in model
+    assert "        if (B) (A -=> X) = (0.111, 0.111);" in model
+    assert model.index("\n    specify\n") > model.index("assign X = A ^ B;")
 
 
-def test_specify_without_an_arc_fails(tmp_path):
+def test_specify_without_an_arc_fails():
     figures = made_up("es_fah10r_1")
     figures.arcs = [arc for arc in figures.arcs if not (arc.related == "CI" and arc.output == "CO")]
     figures.power.pop(("CO", "CI"))
-    path = tmp_path / "eslice.lib"
-    path.write_text(written([figures]))
-    with pytest.raises(VerilogError, match="no timing from CI to CO"):
-        verilog.model("es_fah10r_1", path)
-    with pytest.raises(VerilogError, match="0 cells named es_and2m_1"):
-        verilog.model("es_and2m_1", path)
-    with pytest.raises(VerilogError, match="no Liberty"):
-        verilog.model("es_fah10r_1", tmp_path / "missing.lib")
+    text = written([figures])
+    with pytest.raises(VerilogError, match="no positive_unate timing group from CI to CO"):
+        verilog.model("es_fah10r_1", text, "eslice.lib")
+    with pytest.raises(VerilogError, match="0 cell groups"):
+        verilog.model("es_and2m_1", text, "eslice.lib")
