@@ -64,8 +64,14 @@ First review
      - Liberty gives pin capacitance at the lightest table load. The
        load-dependent part goes into max_capacitance and the datasheet's
        drive note.
-     - Not built yet (no characteriser or Liberty). This will be covered by
-       the arcs check on es_xor2m_1 and a unit test of the measurement.
+     - signoff's arcs check passed the pin capacitance of every input of
+       the four central cells at tt and ss, es_xor2m_1's A and B among them
+       (``signoff run signoff/eslice.toml -j 4``, 2026-12-20, 00:30 UTC, on
+       the committed Liberty). The unit tests
+       test_charge_over_swing_less_the_standing_current and
+       test_max_capacitance_is_the_last_load_within_the_factor cover the
+       measurement and the max_capacitance rule; doc/characterisation.md
+       gives the loaded figures.
    * - R4
      - A GDI or pass node is not restored by one inverter at ss, and at ss
        -40 C the GDI mux reads the wrong value.
@@ -106,6 +112,10 @@ First review
        38 s on 2 cores. With es_fah10r_1 and the adders and peers benches it
        took 113 s under ``taskset -c 0,1`` (2026-12-19, 23:28 UTC): install
        11 s, unit tests 2 s, build 7 s, signoff with three faults 93 s.
+       The characteriser runs each side state of each input as one
+       transient of 49 instances, so a cell and corner is one session of 4
+       or 12 transients. Its 2-core time is under CI times in the closing
+       note of each landing.
    * - R7
      - es_muxg2_1 inverts, so a skip mux copied from it returns the
        complement of the block carry (0x0F + 0x00 + 1 gave 0x00, not 0x10).
@@ -128,9 +138,11 @@ First review
      - medium
      - Pins with stated levels are timed against their own settled levels,
        as signoff's arcs check allows, and the datasheet says so.
-     - Not built yet (es_fah10_1). This will be covered by unit tests with a
-       40 % to 55 % edge that must give a finite slew and an edge with no
-       crossing that must fail.
+     - The crossing code of eslice/characterise.py times an edge on its own
+       settled levels: test_reduced_swing_edge_is_timed_on_its_own_levels
+       gives a finite slew on a 40 % to 55 % edge, and
+       test_reduced_swing_edge_with_no_crossing_fails must fail. es_fah10_1,
+       the cell that needs it, is not built yet.
    * - R10
      - For an lclayout cell the CDL is both the layout source and the
        schematic, so cutting the XOR node there leaves LVS matching.

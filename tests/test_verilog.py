@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -169,3 +170,25 @@ def test_specify_delays_in_a_simulation(tmp_path):
     # B rises with A low: X rises after B's positive rise; A rises with B high: X falls after A's negative fall
     assert any(abs(time - 30.355) < 1e-6 and value == "1" for time, value in times)
     assert any(abs(time - 40.244) < 1e-6 and value == "0" for time, value in times)
+
+
+def test_committed_model_delays_match_the_committed_liberty(tmp_path):
+    """The committed es_xor2m_1 model, simulated, against the middle entries of the committed typical Liberty."""
+    root = Path(__file__).resolve().parent.parent
+    text = (root / "lib" / "eslice__tt_025C_1v80.lib").read_text()
+    table = verilog.delays(text, "es_xor2m_1")
+    (tmp_path / "bench.v").write_text(BENCH)
+    build = subprocess.run(["iverilog", "-gspecify", "-o", "sim", str(root / "cells/es_xor2m_1/es_xor2m_1.v"), "bench.v"],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", "sim"], cwd=tmp_path, capture_output=True, text=True)
+    changes = {float(time): value for time, value in (line.split() for line in run.stdout.splitlines()
+                                                       if line and line[0].isdigit())}
+    expected = {
+        10 + table[("X", "A", "positive_unate")][0]: "1",   # A rises, B low: X rises
+        20 + table[("X", "A", "positive_unate")][1]: "0",   # A falls: X falls
+        30 + table[("X", "B", "positive_unate")][0]: "1",   # B rises, A low: X rises
+        40 + table[("X", "A", "negative_unate")][1]: "0",   # A rises, B high: X falls
+    }
+    for time, value in expected.items():
+        assert any(abs(seen - time) < 0.0015 and changes[seen] == value for seen in changes), (time, value, changes)

@@ -52,4 +52,37 @@ The committed Liberty was made by `rm -rf build/lib build/characterise; taskset 
 
 ## Beside the kit
 
-This section will set the Liberty tables beside the kit's peers at each corner.
+The table sets our Liberty beside the kit's published Liberty for the peer that each cell would replace (sky130_fd_sc_hd__fa_1, __xor2_1, __mux2i_1 and __and2_1), at the same corner, input slew and load. Each entry is ours / the kit's. A delay is the worst of the arc's timing groups at the fourth index of both tables, which is the same point in both files because our loads are the peer's index. Note that the two sides were not made the same way: the kit's tables come from the kit's own characterisation of its cells, and ours from ngspice on our extracted layouts. The peers bench in doc/spec.md measures both kinds of cell on their extracted layouts in one deck, which is the fairer comparison.
+
+| corner | cell | arc | slew (ps) | load (fF) | rise (ps) | fall (ps) | input capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | es_fah10r_1 | A to CO | 122.5 | 8.85 | 597 / 226 | 1871 / 481 | 8.88 / 6.73 |
+| tt | es_fah10r_1 | B to CO | 122.5 | 8.85 | 589 / 226 | 1882 / 455 | 9.69 / 6.03 |
+| tt | es_fah10r_1 | CI to CO | 122.5 | 8.85 | 220 / 224 | 767 / 430 | 6.60 / 4.52 |
+| tt | es_fah10r_1 | A to S | 122.5 | 8.82 | 2087 / 597 | 2031 / 538 | 8.88 / 6.73 |
+| tt | es_fah10r_1 | B to S | 122.5 | 8.82 | 2098 / 568 | 2088 / 520 | 9.69 / 6.03 |
+| tt | es_fah10r_1 | CI to S | 122.5 | 8.82 | 990 / 545 | 934 / 494 | 6.60 / 4.52 |
+| tt | es_xor2m_1 | A to X | 122.5 | 6.20 | 125 / 220 | 115 / 201 | 4.10 / 4.38 |
+| tt | es_xor2m_1 | B to X | 122.5 | 6.20 | 135 / 199 | 139 / 182 | 6.27 / 4.34 |
+| tt | es_muxg2_1 | A0 to Y | 122.5 | 5.86 | 717 / 191 | 117 / 103 | 4.58 / 2.21 |
+| tt | es_muxg2_1 | A1 to Y | 122.5 | 5.86 | 144 / 200 | 294 / 107 | 3.53 / 2.26 |
+| tt | es_muxg2_1 | S to Y | 122.5 | 5.86 | 727 / 236 | 373 / 163 | 3.36 / 4.65 |
+| tt | es_and2m_1 | A to X | 122.5 | 8.90 | 124 / 179 | 136 / 195 | 2.99 / 1.46 |
+| tt | es_and2m_1 | B to X | 122.5 | 8.90 | 84 / 179 | 79 / 214 | 3.69 / 1.50 |
+| ss | es_fah10r_1 | A to CO | 223.6 | 13.06 | 1788 / 490 | 2298 / 1121 | 7.27 / 6.50 |
+| ss | es_fah10r_1 | B to CO | 223.6 | 13.06 | 1777 / 487 | 2767 / 1059 | 10.14 / 5.85 |
+| ss | es_fah10r_1 | CI to CO | 223.6 | 13.06 | 396 / 480 | 967 / 1005 | 6.82 / 4.40 |
+| ss | es_fah10r_1 | A to S | 223.6 | 13.03 | 4154 / 1305 | 1815 / 1266 | 7.27 / 6.50 |
+| ss | es_fah10r_1 | B to S | 223.6 | 13.03 | 3677 / 1238 | 1913 / 1214 | 10.14 / 5.85 |
+| ss | es_fah10r_1 | CI to S | 223.6 | 13.03 | 2795 / 1190 | 1002 / 1171 | 6.82 / 4.40 |
+| ss | es_xor2m_1 | A to X | 223.6 | 8.99 | 232 / 446 | 264 / 407 | 4.24 / 4.41 |
+| ss | es_xor2m_1 | B to X | 223.6 | 8.99 | 252 / 440 | 312 / 374 | 6.46 / 4.38 |
+| ss | es_muxg2_1 | A0 to Y | 223.6 | 8.45 | 1119 / 396 | 226 / 263 | 4.87 / 2.23 |
+| ss | es_muxg2_1 | A1 to Y | 223.6 | 8.45 | 270 / 424 | 1729 / 272 | 3.50 / 2.27 |
+| ss | es_muxg2_1 | S to Y | 223.6 | 8.45 | 1086 / 514 | 1886 / 360 | 3.29 / 4.67 |
+| ss | es_and2m_1 | A to X | 223.6 | 12.97 | 255 / 394 | 251 / 432 | 2.93 / 1.40 |
+| ss | es_and2m_1 | B to X | 223.6 | 12.97 | 183 / 398 | 172 / 474 | 3.83 / 1.42 |
+
+The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 00:28 UTC, from the committed Liberty described under Running it.
+
+es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is so small. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is two to four times slower than fa_1 on the arcs from A and B, and its sum and carry falls take around 2 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 10 to 75 % more capacitance than fa_1's.
