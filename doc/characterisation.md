@@ -50,6 +50,65 @@ The loads in each column are the second, third and fourth entries of that cell's
 
 The committed Liberty was made by `rm -rf build/lib build/characterise; taskset -c 0,1 make lib` on Sun Dec 20 00:22:37 UTC 2026, followed by `make views`. On those two cores the characterisation of the four cells at both corners took 64 s, and es_fah10r_1 took 44 s and 49 s of it. The machine is shared, and the same sessions took up to three times as long at busy moments. `signoff run signoff/eslice.toml --only liberty,arcs,logic,rebuilt -v` on that build passed all four checks. The worst arcs entry whose ngspice figure came from one side state was 2.6% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns).
 
+## Second opinion on the figures
+
+signoff simulates the delay and slew tables again, and holds pin capacitance, three leakage states and each pin's rise plus fall energy to a factor of 1.35. Three kinds of figure are left to us, and each was compared once on es_xor2m_1 at tt: one internal energy entry by itself, the loaded capacitance of the diffusion inputs with the max_capacitance that comes from it, and the split of energy between rise_power and fall_power. The hand calculation and a deck of our own are in study/liberty_second_opinion.py, which writes study/liberty_second_opinion.sp, runs it in build/study/liberty_second_opinion and prints every figure below. The deck shares none of the characteriser's code. It includes the kit's combined models with `.lib ... sky130.lib.spice tt` and the netlist in build/extracted, gives each case an instance with its own supply, drives the moving input with a straight ramp (20% to 80% in the slew) and integrates the source currents with `meas ... integ` from 0.5 ns before each edge to 10 ns after it. It runs with one thread, gear, reltol 1e-4 and a 5 ps largest step. A copy with a 1 ps step moved no printed figure by more than 0.1%. The supply current at the end of every window was below 0.1 nA, so no standing current is subtracted.
+
+### One energy entry by hand
+
+The edge is B falling while A = 0, at the fastest slew (10 ps) and the 2.679 fF load. BN rises through XMPI, and X falls into the input drivers, through XMPG into B and through XMNR and XMPR into A, so the supply charges no output load. This is the falling edge of the positive_unate arc from B to X, and it feeds the fall_power table of X's internal_power group with related_pin B, at index 0.01 ns and 0.00267906 pF (7.553 fJ). The characteriser averages the edges that move the output the same way, so that entry is also fed by B rising while A = 1 (the falling edge of the negative_unate arc), where BN and X fall through XMNI to ground and the supply gives almost nothing.
+
+For the hand sum we treat the supply and BN as one node. The supply's charge is what every capacitance between that node and another net takes on its side, and coupling to a net that falls while BN rises counts twice. Wiring capacitors come from the extracted netlist. Junctions take ad, pd, as and ps with the kit's tt area, sidewall and gate-edge parameters (bins nshort_model.48 and pshort_model.40), integrated over the 0 to 1.8 V swing of their reverse bias. Each overlap is cgso, cgsl and cf times W. A channel holds Cox W (L − 2 dlc) (VDD − |vth0|), split equally between drain and source.
+
+| part, B falling with A = 0 | capacitance (fF) |
+|---|---|
+| wiring, BN to VGND, VNB and A | 0.486 |
+| wiring, BN to B and X, twice | 0.668 |
+| wiring, supply to B and X | 0.343 |
+| nfet junctions on BN (XMNI drain, XMNG source) | 0.612 |
+| pfet junctions on B and X (XMPG, XMPR) | 0.641 |
+| XMNR, gate BN: channel, overlap to A, overlap to X twice | 0.607 |
+| XMPI, gate B: channel, overlap to VPWR, overlap to BN twice | 0.683 |
+| XMNI, drain BN: half its channel, overlap to B twice | 0.356 |
+| XMNG, overlap of gate A to BN | 0.103 |
+| total | 4.50 |
+
+C VDD² gives 14.58 fJ, and the deck drew 15.55 fJ on that edge, so the hand figure is 0.94 of it. The sum leaves out the depletion charge under the gates and any current through the B inverter while both of its devices conduct. The same edge at 53 ps drew 15.06 fJ (0.97 of the hand figure), so about 0.5 fJ of the 10 ps edge grows with the edge rate. The other edge sums to 0.08 fF (0.26 fJ) by hand, against −0.43 fJ in the deck. The mean of the two hand figures is 7.42 fJ against 7.553 fJ in the Liberty, a ratio of 0.98, helped by the two errors having opposite signs. Note that the hand figure of the single edge is 1.93 times the entry, which is the averaging and not an error. A swapped edge would stand out, because the rise_power entry at the same point is 2.948 fJ, 0.40 of the hand mean.
+
+### Loaded capacitance and max_capacitance
+
+The deck moves A and B in turn, in both side states, rising and falling, at the slew nearest 50 ps (53.13 ps, where the characteriser reads pin capacitance). It loads X with the lightest table load, with the 2.679 fF of max_capacitance and with the next index load, 6.201 fF. Each figure is the charge from the moving input's source over VDD, the largest of the side states and edges.
+
+| pin | load (fF) | deck (fF) | characteriser (fF) | ratio | deck over its light-load figure |
+|---|---|---|---|---|---|
+| A | 0.5 | 4.101 | 4.101 (Liberty) | 1.000 | 1 |
+| A | 2.679 | 6.279 | 6.277 | 1.000 | 1.53 |
+| A | 6.201 | 9.778 | 9.770 | 1.001 | 2.38 |
+| B | 0.5 | 6.273 | 6.269 (Liberty) | 1.001 | 1 |
+| B | 2.679 | 8.361 | 8.355 | 1.001 | 1.33 |
+| B | 6.201 | 11.81 | 11.80 | 1.001 | 1.88 |
+
+The largest figure comes, as expected, with the other input at 0 and the pin rising, when the pin passes the load to X. With the other input at 1 the charge is 3.03 fF on A and 4.04 fF on B at every load. A stays within twice its light-load figure at 2.679 fF and exceeds it at 6.201 fF, so the deck gives the same max_capacitance, 2.679 fF, as the Liberty. Between the two loads A reaches twice its figure near 4.6 fF (B near 7.0 fF), so the rule itself would allow about 4.6 fF, and the Liberty states the table load below that. Both runs simulate the same netlist with the same models, so the 0.1% agreement confirms the characteriser's windows, signs, choice of side state and edge, slew row and rule. It says nothing about the extraction or the models. A factor of 2 in A's capacitance would have moved the limit by at least one table load.
+
+### The split between rise_power and fall_power
+
+At the same point (10 ps, 2.679 fF) the deck takes the supply energy of all four edges of A and of B. Where X rises, it subtracts the share of C VDD² that the supply gives the load, read from the growth of the supply energy between 2.679 and 6.201 fF (0.131 for A rising with B = 0, 0.158 for B falling with A = 1, and 0 on the other rising edges). Each table is then compared with the mean of the two edges that move X its way, and with the mean of the other two.
+
+| table | Liberty (fJ) | deck, X's edge as named (fJ) | ratio | deck, the other edge (fJ) |
+|---|---|---|---|---|
+| A rise_power | −2.872 | −3.060 | 0.94 | 2.770 |
+| A fall_power | 2.773 | 2.770 | 1.00 | −3.060 |
+| B rise_power | 2.948 | 3.019 | 0.98 | 7.561 |
+| B fall_power | 7.553 | 7.561 | 1.00 | 3.019 |
+
+rise_power belongs to X's rising edge and fall_power to its falling edge. Swapped tables would have read the last column, with the sign reversed for A and ratios of 0.39 and 2.50 for B. The 6% on A's rise_power comes from the share. The characteriser fits one share over the whole table, which at this entry comes to about 0.09 for the two rising edges together, where the deck uses the local slope.
+
+### What was and wasn't compared
+
+Only es_xor2m_1 at tt was compared, and only the entries named above. The energy tables at slower slews and heavier loads were not compared, nor was any figure at ss or of the other three cells. es_xor2m_1 has no internal_power on its inputs, because every edge of A or B moves X. The deck can't catch an error that it shares with the characteriser, such as one in the extracted netlist or the models. None of these comparisons shows an error in the characteriser. The averaging of side states in an output's energy tables is not stated above under Capacitance, energy and leakage, but it is what eslice/characterise.py does, and the hand calculation follows it.
+
+The figures come from `make JOBS=3` (started Sun Dec 20 00:28:45 UTC 2026, 81 s, of which the characteriser took 66 s), which rebuilt both Liberty files identical to lib/, and then `build/venv/bin/python study/liberty_second_opinion.py` (started Sun Dec 20 00:35:29 UTC 2026, 5.8 s). The 1 ps check was a copy of the script with MAX_STEP set to 1e-12, run once, which took 17 s.
+
 ## Beside the kit
 
 This section will set the Liberty tables beside the kit's peers at each corner.
