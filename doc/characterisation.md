@@ -23,7 +23,7 @@ Every side state is simulated over the whole table, since the instances make a s
 
 ## Capacitance, energy and leakage
 
-Pin capacitance is the charge that the pin's source delivers over the swing, in the side state that draws the most, at the lightest table load and at the index slew nearest 50 ps. The charge and energy of an edge are counted from the start of its input ramp until 5 ns after its 50% point (the time at which the specification reads cell levels), or until every output that moves is within 2% of VDD of its rail if that is later. The current still flowing at that moment is taken as standing current and subtracted over the window. Internal energy is what the cell's supply (VPWR and VPB) gives, less the share of C·V² that it delivers to a rising output. That share is read from the growth of the supply energy with the load. It is about 1 behind an inverter and close to 0 where an input charges the load through a pass device, as in es_and2m_1. When two outputs move on one edge, they share its energy equally. Inputs have internal_power only in the side states in which they move no output, one group with its `when` for each such state.
+Pin capacitance is the charge that the pin's source delivers over the swing, in the side state that draws the most, at the lightest table load and at the index slew nearest 50 ps. The charge and energy of an edge are counted from the start of its input ramp until 5 ns after its 50% point (the time at which the specification reads cell levels), or until every output that moves is within 2% of VDD of its rail if that is later. The current still flowing at that moment is taken as standing current and subtracted over the window. Internal energy is what the cell's supply (VPWR and VPB) gives, less the share of C·V² that it delivers to a rising output. That share is read from the growth of the supply energy with the load. It is about 1 behind an inverter and close to 0 where an input charges the load through a pass device, as in es_and2m_1. An output's rise_power and fall_power for a related pin are the mean over the side states and input edges that move it that way, so one table entry can lie well away from any single edge (the second opinion below has an example). When two outputs move on one edge, they share its energy equally. Inputs have internal_power only in the side states in which they move no output, one group with its `when` for each such state.
 
 Leakage is the power of all sources (supply and inputs) at the operating point of each input state, since an input that drives diffusion can feed a leakage path of its own. cell_leakage_power is the mean of the states.
 
