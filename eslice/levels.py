@@ -206,6 +206,21 @@ def columns(cell):
     return [f"v({SUPPLY})"] + [f"v({cell.net(port)})" for port in (*cell.inputs, *cell.outputs)]
 
 
+def control(stop_ns, max_step_ps, files):
+    """The deck's control block: one transient, then each (file, columns) written with wrdata."""
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        # 15 digits keep the time column rising through the short steps at breakpoints
+        "option numdgt=15",
+        f"tran 10p {stop_ns:g}n 0 {max_step_ps:g}p",
+    ]
+    lines += [f"wrdata {name} {' '.join(names)}" for name, names in files]
+    return lines + [".endc", ".end", ""]
+
+
 def deck(cells=CELLS, what="levels", command=COMMAND):
     stop = max(read_times(cell)[-1] for cell in cells) + 0.5
     lines = [
@@ -217,17 +232,7 @@ def deck(cells=CELLS, what="levels", command=COMMAND):
     for cell in cells:
         lines += cell_lines(cell)
         lines.append("")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=15",
-        f"tran 10p {stop:g}n 0 50p",
-    ]
-    for cell in cells:
-        lines.append(f"wrdata {data_file(cell)} {' '.join(columns(cell))}")
-    lines += [".endc", ".end", ""]
+    lines += control(stop, 50, [(data_file(cell), columns(cell)) for cell in cells])
     return "\n".join(lines)
 
 

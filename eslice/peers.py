@@ -190,18 +190,7 @@ def deck(pairs=PAIRS):
     for pair in pairs:
         lines += pair_lines(pair)
         lines.append("")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=15",
-        f"tran 10p {stop:g}n 0 {MAX_STEP:g}p",
-    ]
-    for pair in pairs:
-        for side in pair.sides:
-            lines.append(f"wrdata {data_file(side)} {' '.join(columns(side))}")
-    lines += [".endc", ".end", ""]
+    lines += levels.control(stop, MAX_STEP, [(data_file(side), columns(side)) for pair in pairs for side in pair.sides])
     return "\n".join(lines)
 
 
