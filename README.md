@@ -26,7 +26,7 @@ temperatures at which each settles to its rails.
 
 ## Setting up
 
-The build needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice and KLayout,
+The build needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout and Icarus Verilog,
 and the sign-off command `signoff`, which judges what the build makes. Only a run whose
 last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is
 listed in `signoff/pending`.
