@@ -203,3 +203,36 @@ def test_gap_in_both_orders():
     assert grid._gap(a, b) == pytest.approx(0.2)
     assert grid._gap(b, a) == pytest.approx(0.2)
     assert grid._gap(a, (0.5, 0.5, 2, 2)) < 0
+
+
+# pin access
+
+def reachable(tmp_path, shapes, cuts=()):
+    """Whether pin A of the test inverter takes a via, with these other-net met1 shapes and mcons."""
+    from types import SimpleNamespace
+    cell = inverter(tmp_path)
+    cell.pin("A", 0.46, 1.16)
+    piece = cell.pins[0][2]
+    router = SimpleNamespace(shapes={grid.LI: [("A", piece)], grid.MET1: [("Y", shape) for shape in shapes]},
+                             mcons=[("Y", cut) for cut in cuts])
+    return not cell.unreachable_pins(router)
+
+
+@pytest.mark.parametrize("room, expected", [(0.001, True), (-0.001, False)])
+def test_pin_reachable_either_side_of_the_met1_space(tmp_path, room, expected):
+    # two met1 bars across the cell, 0.23 um of pad and twice the 0.14 um space apart, give or take `room`
+    below = (-1.0, -1.0, 2.0, 0.905)
+    above = (-1.0, 0.905 + 0.23 + 2 * 0.14 + room, 2.0, 3.0)
+    assert reachable(tmp_path, [below, above]) is expected
+
+
+def test_pin_under_met1_is_unreachable(tmp_path):
+    assert not reachable(tmp_path, [(0.2, 0.9, 0.8, 1.4)])
+
+
+def test_pin_next_to_another_mcon_is_unreachable(tmp_path):
+    # mcons of another net 0.189 um left of the piece, against the 0.19 um mcon space
+    cuts = [(0.375 - 0.189 - 0.17, y0, 0.375 - 0.189, y0 + 0.17) for y0 in (0.9, 1.1, 1.3)]
+    bars = [(0.75, 0.0, 2.0, 3.0)]
+    assert reachable(tmp_path, bars) is True
+    assert reachable(tmp_path, bars, cuts=cuts) is False

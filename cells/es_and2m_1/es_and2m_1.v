@@ -15,7 +15,7 @@ module es_and2m_1 (A, B, VGND, VNB, VPB, VPWR, X);
     assign X = A & B;
 
     specify
-        (A +=> X) = (0.124, 0.136);
+        (A +=> X) = (0.124, 0.137);
         (B +=> X) = (0.084, 0.079);
     endspecify
 endmodule

@@ -46,6 +46,8 @@ LI_WIDTH = 0.17
 LI_CONTACT_END = 0.09
 POLY_CONTACT_Y = 1.16
 GRID = 0.005
+# met1 pads of the kit's li1-to-met1 vias (L1M1_PR and L1M1_PR_R in the technology LEF), x by y
+VIA_PADS = ((0.29, 0.23), (0.23, 0.29))
 
 # licon to a standard-cell gate is 0.05 (licon.11), so 0.21 between centres
 CONTACT_TO_GATE = CONTACT / 2 + 0.05 + POLY_WIDTH / 2
@@ -310,11 +312,12 @@ class Cell:
         """Li pin square on a piece of the net; met1 keeps off it so the block router can reach it."""
         half = CONTACT / 2
         square = (x - half, y - half, x + half, y + half)
-        if not any(_inside(square, rect) for rect in self.pieces.get(net, [])):
+        pieces = [rect for rect in self.pieces.get(net, []) if _inside(square, rect)]
+        if not pieces:
             raise LayoutError(f"{self.name}: pin {net} at ({x}, {y}) is not on a piece of {net}")
         self.rect(LI_PIN, *square)
         self.label(LI_LABEL, net, x, y)
-        self.pins.append((net, square))
+        self.pins.append((net, square, pieces[0]))
 
     # wiring
 
@@ -327,18 +330,51 @@ class Cell:
         missing = [net for net in self.pieces if net not in order]
         if missing:
             raise LayoutError(f"{self.name}: nets left out of the routing order: {missing}")
-        failures = []
-        for attempt, permutation in enumerate(itertools.permutations(order)):
-            if attempt >= tries:
+        # A pin that the cell's own met1 leaves no via on gets a keep-out around its square,
+        # and the search starts again; the cells whose pins are all reachable keep their wiring.
+        keepouts = set()
+        while True:
+            failures = []
+            for attempt, permutation in enumerate(itertools.permutations(order)):
+                if attempt >= tries:
+                    break
+                router, failures = self._route_once(list(permutation), keepouts)
+                if not failures:
+                    break
+            blocked = [] if failures else self.unreachable_pins(router)
+            if not blocked or set(blocked) <= keepouts:
+                failures += [f"pin {net} has no via position clear of other nets' met1" for net in blocked]
                 break
-            router, failures = self._route_once(list(permutation))
-            if not failures:
-                break
+            keepouts |= set(blocked)
         self.failures = failures
         self._draw_routes(router)
         return router
 
-    def _route_once(self, order):
+    def unreachable_pins(self, router):
+        """Pins on whose li piece no mcon fits with a met1 pad, either way round, clear of other nets."""
+        blocked = []
+        half = CONTACT / 2
+        for net, _, piece in self.pins:
+            metal = [shape for other, shape in router.shapes[grid.MET1] if other != net]
+            cuts = [cut for other, cut in router.mcons if other != net]
+            li = _joined(piece, [shape for other, shape in router.shapes[grid.LI] if other == net])
+            reachable = False
+            for x, y in (position for rect in li for position in _positions(rect, half)):
+                cut = (x - half, y - half, x + half, y + half)
+                if any(grid._gap(cut, other) < grid.MCON_SPACE - 1e-9 for other in cuts):
+                    continue
+                for pad_x, pad_y in VIA_PADS:
+                    pad = (x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
+                    if all(grid._gap(pad, shape) >= grid.SPACE[grid.MET1] - 1e-9 for shape in metal):
+                        reachable = True
+                        break
+                if reachable:
+                    break
+            if not reachable:
+                blocked.append(net)
+        return blocked
+
+    def _route_once(self, order, keepouts=frozenset()):
         xs = {snap(0.0575 * i) for i in range(int(self.width / 0.0575) + 1)}
         ys = {snap(0.04 * j) for j in range(int(ROW_HEIGHT / 0.04) + 1)}
         for rects in self.pieces.values():
@@ -356,8 +392,12 @@ class Cell:
             router.add_shape(grid.MET1, net, (0, y - RAIL_HALF, self.width, y + RAIL_HALF))
             for cut in self._rail_mcons(y):
                 router.add_mcon(net, cut)
-        for net, square in self.pins:
+        for net, square, _ in self.pins:
             router.block(grid.MET1, square)
+            if net in keepouts:
+                x, y = (square[0] + square[2]) / 2, (square[1] + square[3]) / 2
+                reach_x, reach_y = (size / 2 + grid.SPACE[grid.MET1] for size in VIA_PADS[0])
+                router.block(grid.MET1, (x - reach_x, y - reach_y, x + reach_x, y + reach_y))
         failures = []
         for net in order:
             try:
@@ -395,6 +435,28 @@ class Cell:
         if missing:
             raise LayoutError(f"{self.name}: devices of the schematic not drawn: {sorted(missing)}")
         return self.cell
+
+
+def _joined(start, rects):
+    """The rects that touch `start`, directly or through one another."""
+    joined, left = [start], list(rects)
+    grown = True
+    while grown:
+        grown = False
+        for rect in list(left):
+            if any(grid._gap(rect, other) <= 1e-9 for other in joined):
+                joined.append(rect)
+                left.remove(rect)
+                grown = True
+    return joined
+
+
+def _positions(piece, half, step=GRID):
+    """Centres of an mcon that lies wholly on the li piece, on the 5 nm grid."""
+    x0, y0, x1, y1 = piece
+    xs = [x0 + half + index * step for index in range(int(round((x1 - x0 - 2 * half) / step)) + 1)]
+    ys = [y0 + half + index * step for index in range(int(round((y1 - y0 - 2 * half) / step)) + 1)]
+    return [(x, y) for x in xs for y in ys]
 
 
 def _inside(inner, outer):
