@@ -1,0 +1,99 @@
+"""es_block keeps every es_ instance of its netlist through the flow (design review R8)."""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from eslice.block import BlockError, NETLIST, database_instances, missing, netlist_instances
+
+ROOT = Path(__file__).resolve().parents[1]
+FINAL_ODB = ROOT / "build/block/6_final.odb"
+
+TINY_NETLIST = """\
+module tiny (input a, input b, output x, output y);
+    wire p;
+    es_and2m_1 keep_and (.A(a), .B(b), .X(p));
+    es_xor2m_1 keep_xor (.A(p), .B(b), .X(x));
+    sky130_fd_sc_hd__inv_1 kit_inv (.A(p), .Y(y));
+endmodule
+"""
+
+# {change} is Tcl run on the linked block before it is written
+TINY_BUILD = """\
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+read_lef {root}/cells/es_and2m_1/es_and2m_1.lef
+read_lef {root}/cells/es_xor2m_1/es_xor2m_1.lef
+read_verilog {netlist}
+link_design tiny
+set block [ord::get_db_block]
+{change}
+write_db {odb}
+"""
+
+
+def tiny_database(tmp_path, change=""):
+    netlist = tmp_path / "tiny.v"
+    netlist.write_text(TINY_NETLIST)
+    odb = tmp_path / "tiny.odb"
+    script = tmp_path / "tiny.tcl"
+    script.write_text(TINY_BUILD.format(root=ROOT, netlist=netlist, odb=odb, change=change))
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return netlist, odb
+
+
+def test_netlist_holds_every_library_cell():
+    cells = tomllib.loads((ROOT / "signoff/eslice.toml").read_text())["library"]["cells"]
+    assert set(netlist_instances().values()) == set(cells)
+
+
+def test_tiny_database_keeps_its_instances(tmp_path):
+    netlist, odb = tiny_database(tmp_path)
+    assert netlist_instances(netlist) == {"keep_and": "es_and2m_1", "keep_xor": "es_xor2m_1"}
+    assert missing(netlist_instances(netlist), database_instances(odb)) == []
+
+
+def test_tiny_database_missing_an_instance(tmp_path):
+    netlist, odb = tiny_database(tmp_path, "odb::dbInst_destroy [$block findInst keep_xor]")
+    assert missing(netlist_instances(netlist), database_instances(odb)) == [
+        "keep_xor (es_xor2m_1) is not in the database"]
+
+
+def test_tiny_database_with_a_kit_cell_swapped_in(tmp_path):
+    # what repair_design did to es_and2m_1 without dont_touch
+    swap = ("[$block findInst keep_and] swapMaster "
+            "[[ord::get_db] findMaster sky130_fd_sc_hd__and2_4]")
+    netlist, odb = tiny_database(tmp_path, swap)
+    assert missing(netlist_instances(netlist), database_instances(odb)) == [
+        "keep_and is sky130_fd_sc_hd__and2_4 in the database, es_and2m_1 in the netlist"]
+
+
+def test_unreadable_database_fails(tmp_path):
+    odb = tmp_path / "garbled.odb"
+    odb.write_bytes(b"not a database")
+    with pytest.raises(BlockError):
+        database_instances(odb)
+
+
+def test_absent_database_fails(tmp_path):
+    with pytest.raises(BlockError, match="does not exist"):
+        database_instances(tmp_path / "absent.odb")
+
+
+def test_netlist_without_our_cells_fails(tmp_path):
+    netlist = tmp_path / "kit_only.v"
+    netlist.write_text("module kit_only (input a, output y);\n"
+                       "    // es_and2m_1 commented (.A(a), .B(a), .X(y));\n"
+                       "    sky130_fd_sc_hd__inv_1 inv (.A(a), .Y(y));\nendmodule\n")
+    with pytest.raises(BlockError, match="no es_ instance"):
+        netlist_instances(netlist)
+
+
+@pytest.mark.block
+def test_final_database_keeps_every_es_instance():
+    assert missing(netlist_instances(NETLIST), database_instances(FINAL_ODB)) == []
