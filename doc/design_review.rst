@@ -129,9 +129,15 @@ First review
        under a 150 fF load.
      - medium
      - set_dont_touch is applied to every ``es_`` instance before the
-       floorplan.
-     - Not built yet (es_block). This will be covered by a test that counts
-       the ``es_`` masters in the final database.
+       floorplan (block/dont_touch.tcl). global_connect then skips those
+       instances, so block/supplies.tcl lifts the mark for one
+       global_connect after pdngen (doc/block.md).
+     - tests/test_block.py checks every ``es_`` instance and its master in
+       es_block's final database, and its tiny cases fail on a database
+       with one deleted or swapped for and2_4. es_block does not route yet,
+       because pin A of es_and2m_1 cannot be reached (doc/block.md), so the
+       check on the final database has not passed. On a run with and2_1
+       standing in for that instance, it reported exactly that instance.
    * - R9
      - es_fah10_1's outputs settle between about 40 % and 55 % of VDD, so
        they never cross the 20 % and 80 % slew thresholds.

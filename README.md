@@ -24,18 +24,25 @@ comparison with the kit's peer cells and the open rows of the specification are 
 es_muxg2_1 and es_fah10r_1 miss the specification's -40 C rows, and doc/spec.md gives the
 temperatures at which each settles to its rails.
 
+es_block (`block/`) places and routes the cells beside sky130_fd_sc_hd with
+OpenROAD-flow-scripts: an 8-bit ripple adder of es_fah10r_1 between registers, with one
+instance of each other cell. doc/block.md describes it. It does not route yet, because pin
+A of es_and2m_1 cannot be reached from met1.
+
 ## Setting up
 
 The build needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice and KLayout,
-and the sign-off command `signoff`, which judges what the build makes. Only a run whose
+OpenROAD-flow-scripts in `$FLOW_HOME` (by default /opt/orfs/flow) with its openroad and
+yosys, and the sign-off command `signoff`, which judges what the build makes. Only a run whose
 last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is
 listed in `signoff/pending`.
 
 On a fresh machine:
 
     make          # a Python environment in build/venv, then every cell's GDS, LEF, Verilog model and bench deck,
-                  # and the Liberty in build/lib (make JOBS=2 limits the characteriser to two workers)
-    make test     # unit tests, the build, and signoff run on signoff/eslice.toml
+                  # the Liberty in build/lib (make JOBS=2 limits the characteriser to two workers)
+                  # and es_block in build/block
+    make test     # unit tests, the build, the es_block test, and signoff run on signoff/eslice.toml
 
 `.ci/run` does the same from a clean clone, installing any missing Debian package, and
 prints the wall time of each step and the pending list.
