@@ -97,7 +97,7 @@ build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py | venv
 
 # copies the built views over the committed ones, to commit after a change; the Verilog is
 # made again from the new Liberty before it is copied
-views: all
+views: drawn lib
 	cp $(LIBS) lib/
 	$(MAKE) --no-print-directory verilog
 	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
@@ -109,7 +109,8 @@ unit: venv
 	echo "time unit: $$(( $$(date +%s) - start )) s"; exit $$status
 
 block-test: build
-	$(PYTHON) -m pytest -q -m block tests
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -m block tests; status=$$?; \
+	echo "time block-test: $$(( $$(date +%s) - start )) s"; exit $$status
 
 build: 
 	@start=$$(date +%s); $(MAKE) --no-print-directory all; status=$$?; \
