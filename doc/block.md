@@ -109,7 +109,7 @@ violation.
 ## The rest of the block, with a stand-in
 
 To see the rest of the block, we ran it with sky130_fd_sc_hd__and2_1 in place of
-carry_in_and, on Sun Dec 20 00:46:21 UTC 2026 on two cores:
+carry_in_and, on Sun Dec 20 00:54:54 UTC 2026 on two cores:
 
     mkdir -p build/standin
     sed 's/es_and2m_1 carry_in_and/sky130_fd_sc_hd__and2_1 carry_in_and/' block/es_block.v > build/standin/es_block.v
@@ -118,11 +118,12 @@ carry_in_and, on Sun Dec 20 00:46:21 UTC 2026 on two cores:
         WORK_HOME=$S RESULTS_DIR=$S LOG_DIR=$S/logs REPORTS_DIR=$S/reports OBJECTS_DIR=$S/objects finish
     BLOCK_RESULTS=build/standin openroad -no_init -no_splash -exit block/timing.tcl
 
-The flow took 34 s. signoff's routed check on that database and GDS, through a copy of
+The flow took 32 s. signoff's routed check on that database and GDS, through a copy of
 signoff/eslice.toml in build/standin with [routed] pointed there, passed DRC in Magic and
 KLayout and LVS (1162 devices), and failed only on es_and2m_1, which the stand-in lacks.
-tests/test_block.py's check reports the same instance:
-`carry_in_and is sky130_fd_sc_hd__and2_1 in the database, es_and2m_1 in the netlist`.
+The check that tests/test_block.py makes (eslice.block.missing) reports the same
+instance: `carry_in_and is sky130_fd_sc_hd__and2_1 in the database, es_and2m_1 in the
+netlist`.
 
 | figure | stand-in run |
 |---|---|
@@ -139,9 +140,10 @@ tests/test_block.py's check reports the same instance:
 | tt | kit tt_025C_1v80 and ours | 20 ns | 11.59 ns | 0.157 ns |
 | ss | kit ss_100C_1v60 and ours | 20 ns | 7.95 ns | 0.537 ns |
 
-The worst setup path runs from b_reg_0 through all eight carries and the range flag to
-range_reg, 11.6 ns of data arrival at ss. fa_0 takes 2.63 ns from B to CO and each later
-bit about 0.89 ns from CI to CO. No capacitance or slew limit was broken at either corner.
+The worst setup path runs from b_reg_0 through all eight carries, the overflow XOR and
+the range mux to range_reg, 11.6 ns of data arrival at ss. fa_0 takes 2.63 ns from B to CO and each later
+bit about 0.89 ns from CI to CO. No capacitance or slew limit was broken at either corner (the stand-in has no
+es_and2m_1, whose limit at ss cannot be met).
 The closest were overflow_xor/X at 2.50 fF against 2.68 fF at tt and range_reg/D with
 1.17 ns against 1.5 ns of slew at ss.
 
@@ -149,12 +151,12 @@ The closest were overflow_xor/X at 2.50 fF against 2.68 fF at tt and range_reg/D
 |---|---|
 | synthesis (netlist copied) and floorplan, with pdngen | 2.1 |
 | placement | 2.0 |
-| clock tree | 2.5 |
-| global routing | 1.8 |
-| detailed routing | 7.2 |
-| fill, GDS merge and final report | 3.7 |
+| clock tree | 1.6 |
+| global routing | 1.7 |
+| detailed routing | 7.0 |
+| fill, GDS merge and final report | 3.2 |
 
-These are the tools' own times. The rest of the 34 s goes to starting the tools for each
+These are the tools' own times. The rest of the 32 s goes to starting the tools for each
 stage.
 
 ![es_block with the stand-in](block_standin.png)
