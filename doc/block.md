@@ -89,15 +89,15 @@ stopped in global routing after 16 s with
 Pin A of es_and2m_1 is an li1 strip from (1.180, 0.995) to (1.350, 1.325), and the cell's
 own met1 on net AN runs under it from y = 0.930 to 1.070 (OBS in the LEF, the same shape
 in the GDS). A via down to A needs an mcon inside the strip and a met1 pad that covers it
-by at least 0.03 um on every side, 0.14 um from the AN met1. The highest mcon, with its top
-at 1.325, puts the bottom of its pad at 1.125, 0.055 um from AN. No orientation changes
-that, so no block routed from met1 up can connect A. The generator keeps met1 off the 0.17 um pin square only
-(`router.block(grid.MET1, square)` in eslice/layout/gdscell.py), and the AN wire stops
-0.005 um below it. The keep-out needs the via pad and the met1 spacing around the square.
-With that OBS rectangle removed from a copy of the LEF in build/ (which then no longer
-matches the GDS), the same netlist passed pin access and global routing, so that wire is
-the only obstacle. es_and2m_1 is another engineer's cell, and the row eslice:routed stays
-in signoff/pending until it is redrawn.
+by at least 0.03 um on every side and stays 0.14 um from the AN met1. The highest mcon,
+with its top at 1.325, puts the bottom of its pad at 1.125, 0.055 um from AN. No
+orientation changes that, so no block routed from met1 up can connect A. The generator
+keeps met1 off the 0.17 um pin square only (`router.block(grid.MET1, square)` in
+eslice/layout/gdscell.py), and the AN wire stops 0.005 um below it. The keep-out needs
+the via pad and the met1 spacing around the square. With that OBS rectangle removed from
+a copy of the LEF in build/ (which then no longer matches the GDS), the same netlist
+passed pin access and global routing, so that wire is the only obstacle. The row
+eslice:routed stays in signoff/pending until the cell is redrawn.
 
 Our met1 also takes many horizontal met1 tracks. Counted on the six tracks between the
 rails, a track being lost where a wire on it would come within 0.14 um of the cell's
