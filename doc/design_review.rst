@@ -134,10 +134,10 @@ First review
        global_connect after pdngen (doc/block.md).
      - tests/test_block.py checks every ``es_`` instance and its master in
        es_block's final database, and its tiny cases fail on a database
-       with one deleted or swapped for and2_4. es_block does not route yet,
-       because pin A of es_and2m_1 cannot be reached (doc/block.md), so the
-       check on the final database has not passed. On a run with and2_1
-       standing in for that instance, it reported exactly that instance.
+       with one deleted or swapped for and2_4. On the routed es_block of
+       ``taskset -c 0,1 make block`` (2026-12-20, 01:01 UTC) it found all
+       eleven ``es_`` instances with their masters, and signoff's routed
+       check passed on that block.
    * - R9
      - es_fah10_1's outputs settle between about 40 % and 55 % of VDD, so
        they never cross the 20 % and 80 % slew thresholds.

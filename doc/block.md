@@ -43,8 +43,9 @@ such an output, so each of them drives one sky130_fd_sc_hd__buf_2, whose input (
 tt, 1.69 fF at ss) is smaller than that of buf_1 or inv_1. block/followers.tcl moves each
 follower beside its driver after global placement. In a run without that step the
 buffer after es_xor2m_1 was left 6.6 um away, the flow put three delay cells in series on
-the net, and es_xor2m_1 still drove 3.4 fF against its 2.68 fF at tt. Beside it the load
-is 2.50 fF.
+the net, and es_xor2m_1 still drove 3.4 fF against its 2.68 fF at tt. With the step, the
+flow still puts one delay cell between es_xor2m_1 and its follower, and the net reads
+2.91 fF against 2.68 fF at tt (the results below).
 
 Note that es_and2m_1's limit at ss, 1.48 fF, is below the input of every kit buffer and
 inverter. The smallest input of any size-1 kit cell at ss is 1.28 fF (or3b_1's C_N),
@@ -79,87 +80,78 @@ repair_design did, and must fail.
 The clock is 20 ns, one cycle of the 50 MHz clock that the specification's chain rows
 assume, with 0.25 ns of uncertainty and 4 ns of input and output delay.
 
-## Status: es_and2m_1 cannot be reached
+## Results
 
-es_block does not route yet. `taskset -c 0,1 make block` on Sun Dec 20 00:47:55 UTC 2026
-stopped in global routing after 16 s with
+`rm -rf build/block; taskset -c 0,1 make block` on Sun Dec 20 01:01:21 UTC 2026 ran the
+flow in 30 s on two cores and wrote build/block/timing.txt. signoff's routed check then
+passed on the final database and GDS, DRC in Magic and KLayout and LVS of the whole
+block, in `signoff run signoff/eslice.toml -j 4` run just before on the same sources, and
+tests/test_block.py found every es_ instance of the netlist with its master.
 
-    [ERROR DRT-0073] No access point for carry_in_and/A (es_and2m_1).
-
-Pin A of es_and2m_1 is an li1 strip from (1.180, 0.995) to (1.350, 1.325), and the cell's
-own met1 on net AN runs under it from y = 0.930 to 1.070 (OBS in the LEF, the same shape
-in the GDS). A via down to A needs an mcon inside the strip and a met1 pad that covers it
-by at least 0.03 um on every side and stays 0.14 um from the AN met1. The highest mcon,
-with its top at 1.325, puts the bottom of its pad at 1.125, 0.055 um from AN. No
-orientation changes that, so no block routed from met1 up can connect A. The generator
-keeps met1 off the 0.17 um pin square only (`router.block(grid.MET1, square)` in
-eslice/layout/gdscell.py), and the AN wire stops 0.005 um below it. The keep-out needs
-the via pad and the met1 spacing around the square. With that OBS rectangle removed from
-a copy of the LEF in build/ (which then no longer matches the GDS), the same netlist
-passed pin access and global routing, so that wire is the only obstacle. The row
-eslice:routed stays in signoff/pending until the cell is redrawn.
-
-Our met1 also takes many horizontal met1 tracks. Counted on the six tracks between the
-rails, a track being lost where a wire on it would come within 0.14 um of the cell's
-signal met1, es_fah10r_1 takes 59 % of the track length over it, es_xor2m_1 51 %,
-es_and2m_1 36 % and es_muxg2_1 30 %, against 34 % for fa_1, 20 % for dfxtp_1 and none for
-xor2_1, mux2i_1 and and2_1. In the run below the router still finished without a
-violation.
-
-## The rest of the block, with a stand-in
-
-To see the rest of the block, we ran it with sky130_fd_sc_hd__and2_1 in place of
-carry_in_and, on Sun Dec 20 00:54:54 UTC 2026 on two cores:
-
-    mkdir -p build/standin
-    sed 's/es_and2m_1 carry_in_and/sky130_fd_sc_hd__and2_1 carry_in_and/' block/es_block.v > build/standin/es_block.v
-    S=$PWD/build/standin
-    taskset -c 0,1 make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk SYNTH_NETLIST_FILES=$S/es_block.v \
-        WORK_HOME=$S RESULTS_DIR=$S LOG_DIR=$S/logs REPORTS_DIR=$S/reports OBJECTS_DIR=$S/objects finish
-    BLOCK_RESULTS=build/standin openroad -no_init -no_splash -exit block/timing.tcl
-
-The flow took 32 s. signoff's routed check on that database and GDS, through a copy of
-signoff/eslice.toml in build/standin with [routed] pointed there, passed DRC in Magic and
-KLayout and LVS (1162 devices), and failed only on es_and2m_1, which the stand-in lacks.
-The check that tests/test_block.py makes (eslice.block.missing) reports the same
-instance: `carry_in_and is sky130_fd_sc_hd__and2_1 in the database, es_and2m_1 in the
-netlist`.
-
-| figure | stand-in run |
+| figure | value |
 |---|---|
-| die | 46.04 x 46.04 um, 2120 um² |
-| core | 1764 um² |
-| cell area (no fill) | 1146 um² |
-| utilisation | 65 % (CORE_UTILIZATION 40 before the flow's 29 port buffers and the clock tree) |
-| wirelength | 945 um: met1 378, met2 465, met3 90, met4 10 |
-| vias | 386 |
-| router violations | 25 after the first pass, 0 after the sixth |
+| die | 2126 um², 46.1 um square |
+| core | 1783 um² |
+| cell area (no fill) | 1159 um² in 105 instances, 30 of them the flow's timing-repair buffers |
+| utilisation | 65 % (CORE_UTILIZATION 40 before the flow's port buffers and the clock tree) |
+| wirelength | 943 um: met1 377, met2 473, met3 81 in the first pass, 943 um after the last |
+| vias | 390 |
+| router violations | 23 after the first pass, 0 after the sixth |
 
 | corner | Liberty | period | worst setup slack | worst hold slack |
 |---|---|---|---|---|
-| tt | kit tt_025C_1v80 and ours | 20 ns | 11.59 ns | 0.157 ns |
-| ss | kit ss_100C_1v60 and ours | 20 ns | 7.95 ns | 0.537 ns |
+| tt | kit tt_025C_1v80 and ours | 20 ns | 11.16 ns | 0.156 ns |
+| ss | kit ss_100C_1v60 and ours | 20 ns | 7.19 ns | 0.536 ns |
 
-The worst setup path runs from b_reg_0 through all eight carries, the overflow XOR and
-the range mux to range_reg, 11.6 ns of data arrival at ss. fa_0 takes 2.63 ns from B to CO and each later
-bit about 0.89 ns from CI to CO. No capacitance or slew limit was broken at either corner (the stand-in has no
-es_and2m_1, whose limit at ss cannot be met).
-The closest were overflow_xor/X at 2.50 fF against 2.68 fF at tt and range_reg/D with
-1.17 ns against 1.5 ns of slew at ss.
+The worst setup path runs from b_reg_0 through all eight carries, the overflow XOR, a
+delay cell that the flow put on the XOR's net, its follower and the range mux to
+range_reg, 12.4 ns of data arrival at ss. fa_0 takes 2.62 ns from B to CO and each later
+bit about 0.89 ns from CI to CO.
+
+Two capacitance limits are broken. overflow_xor/X drives 2.91 fF against its 2.68 fF at
+tt, and carry_in_and/X drives 2.86 fF against 1.48 fF at ss, which no kit cell could meet
+(see Followers). Both stay in signoff/pending. The closest slew was range_reg/D with
+1.12 ns against 1.5 ns at ss.
 
 | stage | time (s) |
 |---|---|
 | synthesis (netlist copied) and floorplan, with pdngen | 2.1 |
 | placement | 2.0 |
-| clock tree | 1.6 |
-| global routing | 1.7 |
-| detailed routing | 7.0 |
-| fill, GDS merge and final report | 3.2 |
+| clock tree | 1.7 |
+| global routing | 1.9 |
+| detailed routing | 6.2 |
+| fill, GDS merge and final report | 3.3 |
 
-These are the tools' own times. The rest of the 32 s goes to starting the tools for each
-stage.
+These are the tools' own elapsed times, summed from the `Elapsed time` line of each
+stage's log in build/block/logs. The rest of the 30 s goes to starting the tools.
 
-![es_block with the stand-in](block_standin.png)
+![es_block](block.png)
 
 The picture was made with
-`klayout -zz -r block/picture.py -rd gds=build/standin/6_final.gds -rd png=doc/block_standin.png`.
+`klayout -zz -r block/picture.py -rd gds=build/block/6_final.gds -rd png=doc/block.png`.
+
+## The first attempt: es_and2m_1 could not be reached
+
+The first run of the flow (Sun Dec 20 00:47:55 UTC 2026) stopped in detailed routing's
+pin access with
+
+    [ERROR DRT-0073] No access point for carry_in_and/A (es_and2m_1).
+
+Pin A of es_and2m_1 was an li1 strip from (1.180, 0.995) to (1.350, 1.325), and the cell's
+own met1 on net AN ran under it from y = 0.930 to 1.070. A via down to A needs an mcon
+inside the strip and a met1 pad of 0.29 by 0.23 um around it (the kit's L1M1_PR, either
+way round) that stays 0.14 um from AN. The highest mcon put the bottom of its pad 0.055 um
+from AN, so no block router could connect A. The generator had kept met1 off the 0.17 um
+pin square only. It now checks, after routing, that every pin's li1 offers at least one
+mcon whose pad clears every other net's met1 and mcon, and where a pin has none it keeps
+the pad's reach free around the pin square and routes the cell again (eslice/layout/gdscell.py,
+with tests in tests/test_layout.py). Only es_and2m_1 changed. Its AN now runs elsewhere,
+and the other three cells build to the same GDS as before. The cell passed signoff's drc,
+lvs, lef and abutment after the change and was characterised again.
+
+Our met1 also takes many horizontal met1 tracks. Counted on the six tracks between the
+rails, a track being lost where a wire on it would come within 0.14 um of the cell's
+signal met1, es_fah10r_1 takes 59 % of the track length over it, es_xor2m_1 51 %,
+es_and2m_1 36 % and es_muxg2_1 30 %, against 34 % for fa_1, 20 % for dfxtp_1 and none for
+xor2_1, mux2i_1 and and2_1. These counts are from the LEFs before the change to
+es_and2m_1. The router still finished the block without a violation.
