@@ -14,9 +14,10 @@ and the four central cells are built: es_xor2m_1, es_and2m_1, es_muxg2_1 and
 es_fah10r_1. Each has a hand-written CDL sized in ngspice and a layout drawn
 by our gdstk generator, which routes on a small li1/met1 grid. LEF comes from
 Magic, and signoff runs the levels, adders and peers benches on the extracted
-netlists. Nothing else is built yet: es_fah10_1, es_xnor2m_1, es_or2m_1,
-es_fatg_1, the slices, both datapaths, es_block, hd_adder8, the characteriser
-and Liberty, the comparison and the PDP study. Every part marked "not built yet" below stays in
+netlists. Our characteriser writes their Liberty at tt and ss, and es_block
+places and routes them beside the kit's cells. Nothing else is built yet:
+es_fah10_1, es_xnor2m_1, es_or2m_1, es_fatg_1, the slices, both datapaths,
+hd_adder8, the comparison and the PDP study. Every part marked "not built yet" below stays in
 signoff/pending until it is built, together with the test that will cover it.
 
 First review
