@@ -416,3 +416,80 @@ B = 0 the node is passed by one device in either state, a pfet for a 0 and an
 nfet for a 1, and at ss -40 C both weak levels sit near half of VDD (45 % to
 55 %), so the XNOR inverter cannot tell them apart (doc/spec.md gives the
 attempts).
+
+Changes made with the first routed block
+----------------------------------------
+
+Four changes to the plan came with es_fah10r_1, the characteriser and es_block:
+the generator's pin-access check (every pin keeps a via position clear of
+other nets' met1, with a keep-out and a second routing where it has none), the
+es_block flow's own Tcl (dont_touch before the floorplan, global_connect with
+the mark lifted after pdngen, and kit followers after the diffusion-driven
+outputs), the characteriser's rules for max_capacitance and internal energy,
+and es_fah10r_1 at 16 sites. One fresh review was run on them, as on the
+plan. The reviewer had the requirements and the changes only, built the
+project in a worktree of its own on 2026-12-20, and stopped at five faults.
+Its scripts stayed in that worktree's build/ and are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - id
+     - case the review showed
+     - outcome
+     - open, listed in
+   * - F1
+     - At ss the characteriser subtracted the current at the close of each
+       energy window as standing current. A creeping node of es_fah10r_1
+       then still drew about 7 to 8 uA, some 250 times its operating-point
+       current, so 11 of its 12 output energy tables went negative at slow
+       slews (S from CI down to -54 fJ), and OpenSTA's report_power gave the
+       cell -0.56 uW of internal power at a 5 ns slew.
+     - Fixed: each edge now subtracts the operating-point current of its
+       final state, and the window ends 1 ns after the ramp and the outputs'
+       far slew threshold. Every entry of es_fah10r_1 is positive, and
+       signoff's arcs check passed (2026-12-20, 02:04 UTC). A unit test
+       with a creeping tail must give a positive energy. The pass-device
+       cells keep some negative entries at heavy loads (doc/characterisation.md).
+     - 
+   * - F2
+     - block/followers.tcl moved each follower beside its driver after global
+       placement, but on cells and a tap already there, and detailed
+       placement then moved carry_in_buf 8.5 um away (9.8 um in the final
+       database). The test of the block did not look at placement.
+     - Still open. In the final block of 02:02 UTC both followers sit two
+       rows from their drivers, and the loads meet the limits.
+     - signoff/pending (block:es_block:followers)
+   * - F3
+     - The plan's slice of 11 to 13 sites and 220 to 260 um² a datapath
+       cannot hold with the drawn widths: es_fah10r_1 alone is 16 sites, and
+       a top half of es_xor2m_1, es_and2m_1 and es_muxg2_1 is 22, so a
+       datapath comes to about 440 um², 2.75 times the kit's 160 um².
+     - Not built yet. The reviewer proposes taking P from the adder's own
+       restored XNOR, which makes the top half an AND and a mux (14 sites)
+       and the slice 16 sites, 320 um² a datapath.
+     - signoff/pending (plan:slice:width)
+   * - F4
+     - max_capacitance was the last table load within the factor-of-2 rule.
+       es_and2m_1 at ss missed its 4.38 fF load by 0.23 % and got 1.48 fF,
+       below every kit input, and es_block broke it (2.86 fF).
+     - Fixed: the limit is now the crossing, read linearly between table
+       loads (4.36 fF for es_and2m_1 at ss), with unit tests just past the
+       factor and in both orders of two inputs. The second-opinion deck gave
+       4.614 fF against the Liberty's 4.621 fF for es_xor2m_1 at tt. The
+       block now breaks no limit.
+     - 
+   * - F5
+     - The block test read one instance per Verilog statement, so a second
+       instance in ``es_and2m_1 a (...), b (...);`` was never checked.
+     - Fixed: the reader takes every instance of a statement (a unit test
+       with two), and a block test checks that the flow's own reading in
+       1_synth.odb holds the same es_ instances.
+     - 
+
+The review found no failing case for the pin-access check. On 400
+instances of the four cells in every orientation and at every offset to the
+met1 tracks, OpenROAD's detailed router found an access point for all 4500
+pins and finished without a violation. It notes that the check does not ask
+for an escape path out of the pad.

@@ -10,7 +10,24 @@ NETLIST = ROOT / "block/es_block.v"
 LISTER = ROOT / "block/instances.tcl"
 
 _COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
-_INSTANCE = re.compile(r"^\s*(es_\w+)\s+([A-Za-z_]\w*)\s*\(", re.M)
+_STATEMENT = re.compile(r"^\s*(es_\w+)\s+([^;]*);", re.M)
+_NAME = re.compile(r"([A-Za-z_]\w*)\s*\(")
+
+
+def _names(body):
+    """The instance names of one statement's body, `a (...), b (...)`: identifiers before a top-level bracket."""
+    names, depth, top = [], 0, []
+    for character in body:
+        if character == "(":
+            if depth == 0:
+                names += _NAME.findall("".join(top) + "(")[-1:]
+                top = []
+            depth += 1
+        elif character == ")":
+            depth -= 1
+        elif depth == 0:
+            top.append(character)
+    return names
 
 
 class BlockError(Exception):
@@ -21,10 +38,11 @@ def netlist_instances(path=NETLIST):
     """Instance name to master for every es_ cell of a structural netlist."""
     text = _COMMENT.sub("", Path(path).read_text())
     instances = {}
-    for master, name in _INSTANCE.findall(text):
-        if name in instances:
-            raise BlockError(f"{path}: instance {name} is declared twice")
-        instances[name] = master
+    for master, body in _STATEMENT.findall(text):
+        for name in _names(body):
+            if name in instances:
+                raise BlockError(f"{path}: instance {name} is declared twice")
+            instances[name] = master
     if not instances:
         raise BlockError(f"{path}: no es_ instance found")
     return instances

@@ -43,12 +43,14 @@ WINDOW = 40e-9
 # clear of the breakpoint.
 GUARD = 0.2e-9
 
-# The charge and energy of an edge are counted from the start of its input ramp until 5 ns after
-# its 50% point, the time at which the specification reads cell levels, or until its outputs have
-# settled within 2% of VDD of their rails if that is later. es_muxg2_1 and es_fah10r_1 leave weak
-# nodes that creep for tens of ns after that and keep an inverter partly on, and the current that
-# then still flows is taken as the state's standing current, not as part of the edge.
-READ_AFTER = 5e-9
+# The charge and energy of an edge are counted from the start of its input ramp until this long
+# after the ramp has ended and every output that moves has passed its far slew threshold, less
+# the current that the final state draws at its operating point. es_muxg2_1 and es_fah10r_1 leave
+# weak nodes that creep for tens of ns after that and keep an inverter partly on. That current
+# decays like a leakage of the new state, and the energy it draws after the window is left out.
+ENERGY_AFTER = 1e-9
+
+# Every output must settle within this share of VDD of its rail before the next edge.
 SETTLED = 0.02
 
 # Largest simulator step, s. The step is set by the truncation error near the edges. Against a run
@@ -271,15 +273,21 @@ def settle_time(times, values, final, tolerance, what="output"):
     return float(times[last] + (times[last + 1] - times[last]) * before / (before - after))
 
 
-def charge(times, current, start, end):
-    """Charge delivered between start and end, less the current still flowing at end."""
+def charge(times, current, start, end, rest):
+    """Charge delivered between start and end, less the current `rest` that the final state draws at its operating point.
+
+    The current at the window's close is not used as the baseline, because a node that still
+    creeps then keeps an inverter partly on, and that current belongs to the edge.
+    """
     times = np.asarray(times, float)
     current = np.asarray(current, float)
     if start < times[0] or end > times[-1] or end <= start:
         raise CharacteriseError(f"charge window {start:.4g} to {end:.4g} s lies outside the run, {times[0]:.4g} to {times[-1]:.4g} s")
+    if not np.isfinite(rest):
+        raise CharacteriseError("no operating-point current to take as the baseline")
     inside = (times > start) & (times < end)
     grid = np.concatenate([[start], times[inside], [end]])
-    values = np.interp(grid, times, current) - np.interp(end, times, current)
+    values = np.interp(grid, times, current) - rest
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
 
 
@@ -314,15 +322,29 @@ def state_power(sources):
 def max_capacitance(loads, loaded, stated, factor=LOADED_CAPACITANCE_FACTOR, what="output"):
     """The largest load up to which every input's loaded capacitance stays within factor of its Liberty figure.
 
-    loaded is {input: capacitance at each load}, stated {input: Liberty capacitance}.
+    loaded is {input: capacitance at each load}, stated {input: Liberty capacitance}. Between two
+    table loads the capacitance is taken as linear in the load, so the limit is where it crosses.
     """
-    allowed = np.ones(len(loads), bool)
+    loads = np.asarray(loads, float)
+    limit = float(loads[-1])
     for pin, values in loaded.items():
-        allowed &= np.asarray(values, float) <= factor * stated[pin]
-    if not allowed[0]:
-        raise CharacteriseError(f"{what}: an input's capacitance exceeds {factor:g} times its Liberty figure at the lightest load")
-    last = int(np.argmin(allowed)) - 1 if not allowed.all() else len(loads) - 1
-    return float(loads[last])
+        excess = np.asarray(values, float) - factor * stated[pin]
+        if excess[0] > 0:
+            raise CharacteriseError(f"{what}: the capacitance of {pin} exceeds {factor:g} times its Liberty figure at the lightest load")
+        over = np.nonzero(excess > 0)[0]
+        if len(over):
+            high = int(over[0])
+            share = -excess[high - 1] / (excess[high] - excess[high - 1])
+            limit = min(limit, float(loads[high - 1] + share * (loads[high] - loads[high - 1])))
+    return limit
+
+
+def largest_below(table, loads, limit):
+    """The largest entry of a (slews, loads) table at loads up to limit, read linearly between loads."""
+    table, loads = np.asarray(table, float), np.asarray(loads, float)
+    allowed = loads <= limit * (1 + 1e-9)
+    at_limit = [np.interp(limit, loads, row) for row in table]
+    return float(max(table[:, allowed].max(), max(at_limit)))
 
 
 # ngspice raw files
@@ -535,7 +557,8 @@ def figures(plan, folder):
     folder = Path(folder)
     cell, corner, vdd = plan.cell, plan.corner, plan.corner.vdd
     rows, columns = len(plan.slews), len(plan.loads[plan.outputs[0]])
-    leakage = leakage_figures(plan, folder)
+    currents = rest_currents(plan, folder)
+    leakage = {state: state_power(sources) for state, sources in rest_sources(plan, currents).items()}
 
     # one record for each run and input edge: delays, slews, pin charge and supply energy at each point
     records = {}
@@ -557,7 +580,8 @@ def figures(plan, folder):
                 end = plan.edges[1] - ramp / 2 - GUARD if rising else plan.stop
                 inside = (times >= start) & (times <= end)
                 what = f"{cell} {corner.name}, {moving} {'rising' if rising else 'falling'} with {side or 'no other input'}, slew {plan.slews[row] * 1e12:.4g} ps, load {plan.loads[plan.outputs[0]][column] * 1e15:.4g} fF"
-                close = edge + READ_AFTER
+                close = start + ramp
+                settled = start
                 for output in plan.outputs:
                     volts = vector(waves, f"v({plan.node(output, number)})")[inside]
                     final = library.output_value(cell, output, side | {moving: rising}) * vdd
@@ -567,13 +591,18 @@ def figures(plan, folder):
                         delay, slew = edge_timing(times[inside], volts, edge, 0.0, vdd, moved[output] == rising, f"{what}, {output}")
                         record["delay"][output][row, column] = delay
                         record["slew"][output][row, column] = slew
-                        close = max(close, settle_time(times[inside], volts, final, SETTLED * vdd, f"{what}, {output}"))
-                if close > end:
-                    raise CharacteriseError(f"{what}: the outputs settle {(close - end) * 1e9:.3g} ns after the window closes")
+                        # the far slew threshold lies half a slew after the 50% point
+                        close = max(close, edge + delay + slew / 2)
+                        settled = max(settled, settle_time(times[inside], volts, final, SETTLED * vdd, f"{what}, {output}"))
+                close += ENERGY_AFTER
+                if max(close, settled) > end:
+                    raise CharacteriseError(f"{what}: the outputs settle {(max(close, settled) - end) * 1e9:.3g} ns after the window closes")
                 pin_current = vector(waves, f"i(v{moving.lower()}_{number})")
                 supply_current = vector(waves, f"i(vvdd_{number})")
-                record["charge"][row, column] = -charge(times, pin_current, start, close)
-                record["energy"][row, column] = -vdd * charge(times, supply_current, start, close)
+                final_state = side | {moving: rising}
+                rest = currents[when({pin: final_state[pin] for pin in plan.inputs})]
+                record["charge"][row, column] = -charge(times, pin_current, start, close, rest[moving])
+                record["energy"][row, column] = -vdd * charge(times, supply_current, start, close, rest["supply"])
             records[moving, tuple(side.items()), rising] = record
 
     arcs = timing_arcs(plan, records)
@@ -585,9 +614,8 @@ def figures(plan, folder):
         limits[output] = max_capacitance(plan.loads[output], loaded, stated, what=f"{cell} {corner.name} {output}")
     transitions = {}
     for output in plan.outputs:
-        allowed = plan.loads[output] <= limits[output] * (1 + 1e-9)
-        transitions[output] = max(float(arc.tables[key][:, allowed].max()) for arc in arcs if arc.output == output
-                                  for key in ("rise_transition", "fall_transition"))
+        transitions[output] = max(largest_below(arc.tables[key], plan.loads[output], limits[output])
+                                  for arc in arcs if arc.output == output for key in ("rise_transition", "fall_transition"))
     return Figures(cell, corner, plan.slews, plan.loads, arcs, power, input_power, capacitance, loaded, limits, transitions, leakage)
 
 
@@ -672,8 +700,12 @@ def capacitance_figures(plan, records):
     return stated, loaded
 
 
-def leakage_figures(plan, folder):
-    """Power from every source in each input state, at the operating point, so that no weak node is still creeping."""
+def rest_currents(plan, folder):
+    """{state: {source: current}} at the operating point of each input state, read on instance 0.
+
+    These serve as the leakage and as the baseline of every edge that ends in that state, because
+    no weak node is still creeping at an operating point.
+    """
     vdd = plan.corner.vdd
     found = {}
     for number, levels in enumerate(input_states(plan.cell)):
@@ -683,10 +715,19 @@ def leakage_figures(plan, folder):
             level = library.output_value(plan.cell, output, levels)
             if abs(volts - level * vdd) > (1 - SLEW_UPPER) * vdd:
                 raise CharacteriseError(f"{plan.cell} {plan.corner.name}: {output} reads {volts:.4g} V at rest in {when(levels)}, where the function gives {level}")
-        sources = {"supply": (vdd, float(vector(waves, "i(vvdd_0)")[0]))}
-        sources |= {pin: (level * vdd, float(vector(waves, f"i(v{pin.lower()}_0)")[0])) for pin, level in levels.items()}
-        found[when(levels)] = state_power(sources)
+        found[when(levels)] = {"supply": float(vector(waves, "i(vvdd_0)")[0])}
+        found[when(levels)] |= {pin: float(vector(waves, f"i(v{pin.lower()}_0)")[0]) for pin in levels}
     return found
+
+
+def rest_sources(plan, currents):
+    """{state: {source: (volts, current)}} for the leakage of each input state."""
+    vdd = plan.corner.vdd
+    sources = {}
+    for levels in input_states(plan.cell):
+        state = currents[when(levels)]
+        sources[when(levels)] = {"supply": (vdd, state["supply"])} | {pin: (level * vdd, state[pin]) for pin, level in levels.items()}
+    return sources
 
 
 # the whole library

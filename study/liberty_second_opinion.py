@@ -25,7 +25,7 @@ VDD = 1.8
 TEMP = 25
 
 # table points, s and F: the fastest slew for energy, the slew nearest 50 ps for capacitance, and
-# the first loads of the index, of which the third is X's max_capacitance
+# the first loads of the index, between the third and fourth of which X's max_capacitance lies
 ENERGY_SLEW = 10e-12
 CAPACITANCE_SLEW = 53.1329e-12
 LOADS = (0.5e-15, 1.15738e-15, 2.67906e-15, 6.20138e-15)
@@ -359,7 +359,7 @@ def main(argv):
 
     print(f"charge over swing at slew {CAPACITANCE_SLEW * 1e12:.4g} ps (fF)")
     limit = stated["max_capacitance"]
-    allowed = {}
+    crossings = {}
     for pin, side in (("A", "B"), ("B", "A")):
         worst = []
         for column in CAPACITANCE_COLUMNS:
@@ -373,16 +373,14 @@ def main(argv):
                   f"characteriser {table * femto:.3f}, ratio {worst[-1] / table:.3f}")
         print(f"  {pin}: light-load figure {worst[0] * femto:.3f}, Liberty {stated['capacitance'][pin] * femto:.3f}, "
               f"ratio {worst[0] / stated['capacitance'][pin]:.3f}")
-        allowed[pin] = [value <= 2 * worst[0] for value in worst]
         low, high = (LOADS[column] for column in CAPACITANCE_COLUMNS[1:])
         crossing = low + (2 * worst[0] - worst[1]) * (high - low) / (worst[2] - worst[1])
+        crossings[pin] = crossing
         print(f"  {pin}: at {low * femto:.4g} fF {worst[1] / worst[0]:.3f} times the light-load figure, "
               f"at {high * femto:.4g} fF {worst[2] / worst[0]:.3f}; twice it is reached near {crossing * femto:.2f} fF")
-    loads = [LOADS[column] for column in CAPACITANCE_COLUMNS]
-    fits = [all(allowed[pin][place] for pin in allowed) for place in range(len(loads))]
-    ours = max(load for load, fit in zip(loads, fits) if fit) if fits[0] else 0.0
-    print(f"max_capacitance: ours {ours * femto:.4g} fF, Liberty {limit * femto:.4g} fF, "
-          f"{'the same table load' if abs(ours - limit) < 1e-18 else 'different'}")
+    ours = min(crossings.values())
+    print(f"max_capacitance: ours {ours * femto:.4g} fF, where the first input reaches twice its light-load figure, "
+          f"Liberty {limit * femto:.4g} fF, ratio {limit / ours:.3f}")
     return 0
 
 

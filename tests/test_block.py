@@ -10,6 +10,7 @@ import pytest
 from eslice.block import BlockError, NETLIST, database_instances, missing, netlist_instances
 
 ROOT = Path(__file__).resolve().parents[1]
+SYNTH_ODB = ROOT / "build/block/1_synth.odb"
 FINAL_ODB = ROOT / "build/block/6_final.odb"
 
 TINY_NETLIST = """\
@@ -97,3 +98,18 @@ def test_netlist_without_our_cells_fails(tmp_path):
 @pytest.mark.block
 def test_final_database_keeps_every_es_instance():
     assert missing(netlist_instances(NETLIST), database_instances(FINAL_ODB)) == []
+
+
+@pytest.mark.block
+def test_netlist_reading_finds_what_the_flow_read():
+    """The flow's own reading of the netlist holds the same es_ instances as ours, so none hides from the check above."""
+    read_by_flow = {name: master for name, master in database_instances(SYNTH_ODB).items() if master.startswith("es_")}
+    assert read_by_flow == netlist_instances(NETLIST)
+
+
+def test_two_instances_in_one_statement_are_both_read(tmp_path):
+    netlist = tmp_path / "two.v"
+    netlist.write_text("module two (input a, output y, output z);\n"
+                       "    es_and2m_1 first_and (.A(a), .B(a), .X(y)), second_and (.A(a), .B(a), .X(z));\n"
+                       "endmodule\n")
+    assert netlist_instances(netlist) == {"first_and": "es_and2m_1", "second_and": "es_and2m_1"}

@@ -116,18 +116,36 @@ def test_settle_time():
 
 # charge, energy and leakage
 
-def test_charge_over_swing_less_the_standing_current():
+def test_charge_over_swing_less_the_operating_point_current():
     times = np.linspace(0, 10 * NS, 10001)
     standing = 50e-9
     pulse = np.where((times > 1 * NS) & (times < 2 * NS), -5e-6, 0.0)
     current = pulse - standing
-    delivered = -characterise.charge(times, current, 0.5 * NS, 9 * NS)
+    delivered = -characterise.charge(times, current, 0.5 * NS, 9 * NS, -standing)
     assert delivered / VDD == pytest.approx(5e-6 * NS / VDD, rel=1e-3)
+
+
+def test_creeping_node_counts_towards_the_edge():
+    # after the pulse a weak node keeps 4 uA flowing, falling slowly, far above the 20 nA at rest;
+    # that current belongs to the edge, so the energy is positive and takes the tail in
+    times = np.linspace(0, 10 * NS, 10001)
+    pulse = np.where((times > 1 * NS) & (times < 2 * NS), -5e-6, 0.0)
+    tail = np.where(times >= 2 * NS, -4e-6 * np.exp(-(times - 2 * NS) / (40 * NS)), 0.0)
+    current = pulse + tail - 20e-9
+    delivered = -characterise.charge(times, current, 0.5 * NS, 9 * NS, -20e-9)
+    tail_charge = 4e-6 * 40 * NS * (1 - np.exp(-7 / 40))
+    assert delivered == pytest.approx(5e-6 * NS + tail_charge, rel=1e-3)
+    assert delivered > 0
+
+
+def test_charge_without_a_baseline_fails():
+    with pytest.raises(CharacteriseError, match="operating-point current"):
+        characterise.charge(TIMES, np.zeros_like(TIMES), TIMES[0], TIMES[-1], float("nan"))
 
 
 def test_charge_window_outside_the_run_fails():
     with pytest.raises(CharacteriseError, match="outside the run"):
-        characterise.charge(TIMES, np.zeros_like(TIMES), 0, 3 * NS)
+        characterise.charge(TIMES, np.zeros_like(TIMES), 0, 3 * NS, 0.0)
 
 
 def test_state_power_counts_every_source():
@@ -160,17 +178,40 @@ def test_slowest_of_nothing_or_a_missing_entry_fails():
         characterise.slowest({"B": np.array([[1.0, np.nan]])})
 
 
-def test_max_capacitance_is_the_last_load_within_the_factor():
+def test_max_capacitance_is_where_the_factor_is_reached():
     loads = np.array([0.5, 1.2, 2.7, 6.2]) * FF
     stated = {"A": 4 * FF, "B": 3 * FF}
-    loaded = {"A": np.array([4.0, 5.0, 7.9, 12.0]) * FF, "B": np.array([3.0, 3.0, 3.0, 3.0]) * FF}
-    assert characterise.max_capacitance(loads, loaded, stated, 2.0) == pytest.approx(2.7 * FF)
-    loaded["A"][2] = 8.1 * FF
-    assert characterise.max_capacitance(loads, loaded, stated, 2.0) == pytest.approx(1.2 * FF)
+    # A reaches 8 fF a tenth of the way from 2.7 to 6.2 fF
+    loaded = {"A": np.array([4.0, 5.0, 7.6, 11.6]) * FF, "B": np.array([3.0, 3.0, 3.0, 3.0]) * FF}
+    assert characterise.max_capacitance(loads, loaded, stated, 2.0) == pytest.approx(3.05 * FF)
+    # just past the factor at a table load: the limit falls just short of that load
+    loaded["A"][2] = 8.001 * FF
+    limit = characterise.max_capacitance(loads, loaded, stated, 2.0)
+    assert 2.69 * FF < limit < 2.7 * FF
     assert characterise.max_capacitance(loads, {"B": loaded["B"]}, stated, 2.0) == pytest.approx(6.2 * FF)
-    loaded["B"][0] = 6.5 * FF
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_max_capacitance_takes_the_tighter_input_in_either_order(order):
+    loads = np.array([0.5, 1.2, 2.7, 6.2]) * FF
+    stated = {"A": 4 * FF, "B": 3 * FF}
+    curves = {"A": np.array([4.0, 5.0, 7.6, 11.6]) * FF, "B": np.array([3.0, 6.5, 7.0, 8.0]) * FF}
+    loaded = {pin: curves[pin] for pin in order}
+    # B reaches 6 fF between 0.5 and 1.2 fF
+    assert characterise.max_capacitance(loads, loaded, stated, 2.0) == pytest.approx((0.5 + 0.7 * 3 / 3.5) * FF)
+
+
+def test_max_capacitance_past_the_factor_at_the_lightest_load_fails():
+    loads = np.array([0.5, 1.2]) * FF
     with pytest.raises(CharacteriseError, match="lightest load"):
-        characterise.max_capacitance(loads, loaded, stated, 2.0)
+        characterise.max_capacitance(loads, {"B": np.array([6.5, 7.0]) * FF}, {"B": 3 * FF}, 2.0)
+
+
+def test_largest_slew_below_the_limit_reads_between_loads():
+    loads = np.array([1.0, 2.0, 4.0]) * FF
+    table = np.array([[0.1, 0.2, 0.4], [0.3, 0.5, 0.9]])
+    assert characterise.largest_below(table, loads, 3.0 * FF) == pytest.approx(0.7)
+    assert characterise.largest_below(table, loads, 4.0 * FF) == pytest.approx(0.9)
 
 
 def test_side_states_and_senses():

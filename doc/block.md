@@ -37,20 +37,15 @@ Every input and output is registered, one cycle each way.
 ### Followers
 
 es_and2m_1 and es_xor2m_1 drive their outputs from their inputs through pass devices, and
-Liberty allows them very little load: 3.41 and 2.68 fF at tt, 1.48 and 3.43 fF at ss
-(doc/characterisation.md). A designer would put the smallest kit input straight after
-such an output, so each of them drives one sky130_fd_sc_hd__buf_2, whose input (1.73 fF at
-tt, 1.69 fF at ss) is smaller than that of buf_1 or inv_1. block/followers.tcl moves each
-follower beside its driver after global placement. In a run without that step the
-buffer after es_xor2m_1 was left 6.6 um away, the flow put three delay cells in series on
-the net, and es_xor2m_1 still drove 3.4 fF against its 2.68 fF at tt. With the step, the
-flow still puts one delay cell between es_xor2m_1 and its follower, and the net reads
-2.91 fF against 2.68 fF at tt (the results below).
-
-Note that es_and2m_1's limit at ss, 1.48 fF, is below the input of every kit buffer and
-inverter. The smallest input of any size-1 kit cell at ss is 1.28 fF (or3b_1's C_N),
-which leaves 0.2 fF for the wire. carry_in_and will therefore break its max_capacitance
-at ss in any real block.
+Liberty allows them little load: 4.22 and 4.62 fF at tt, 4.36 and 4.78 fF at ss
+(doc/characterisation.md). A designer would put a small kit input straight after such an
+output, so each of them drives one sky130_fd_sc_hd__buf_2, whose input (1.73 fF at tt,
+1.69 fF at ss) is smaller than that of buf_1 or inv_1. block/followers.tcl moves each
+follower beside its driver after global placement. Detailed placement does not keep it
+there, though: in the run below both followers ended two rows from their drivers, about
+8 um away (design review F2). The loads still meet the limits, 2.71 fF on carry_in_and/X
+at tt and 2.66 fF at ss, but the step does not do what it says and stays on the pending
+list.
 
 ## The flow
 
@@ -82,48 +77,46 @@ assume, with 0.25 ns of uncertainty and 4 ns of input and output delay.
 
 ## Results
 
-`rm -rf build/block; taskset -c 0,1 make block` on Sun Dec 20 01:01:21 UTC 2026 ran the
-flow in 30 s on two cores and wrote build/block/timing.txt. signoff's routed check then
-passed on the final database and GDS, DRC in Magic and KLayout and LVS of the whole
-block, in `signoff run signoff/eslice.toml -j 4` run just before on the same sources, and
+`rm -rf build/block; taskset -c 0,1 make block` on Sun Dec 20 02:02:07 UTC 2026 ran the
+flow in 27 s on two cores and wrote build/block/timing.txt. `signoff run
+signoff/eslice.toml -j 4` (ended 02:04 UTC) then passed signoff's routed check on that
+final database and GDS, DRC in Magic and KLayout and LVS of the whole block, and
 tests/test_block.py found every es_ instance of the netlist with its master.
 
 | figure | value |
 |---|---|
 | die | 2126 um², 46.1 um square |
 | core | 1783 um² |
-| cell area (no fill) | 1159 um² in 105 instances, 30 of them the flow's timing-repair buffers |
+| cell area (no fill) | 1155 um² in 103 instances, 29 of them the flow's timing-repair buffers |
 | utilisation | 65 % (CORE_UTILIZATION 40 before the flow's port buffers and the clock tree) |
-| wirelength | 943 um: met1 377, met2 473, met3 81 in the first pass, 943 um after the last |
-| vias | 390 |
-| router violations | 23 after the first pass, 0 after the sixth |
+| wirelength | 949 um |
+| vias | 373 |
+| router violations | 9 after the first pass, 0 after the second |
 
 | corner | Liberty | period | worst setup slack | worst hold slack |
 |---|---|---|---|---|
-| tt | kit tt_025C_1v80 and ours | 20 ns | 11.16 ns | 0.156 ns |
-| ss | kit ss_100C_1v60 and ours | 20 ns | 7.19 ns | 0.536 ns |
+| tt | kit tt_025C_1v80 and ours | 20 ns | 11.52 ns | 0.156 ns |
+| ss | kit ss_100C_1v60 and ours | 20 ns | 7.86 ns | 0.535 ns |
 
-The worst setup path runs from b_reg_0 through all eight carries, the overflow XOR, a
-delay cell that the flow put on the XOR's net, its follower and the range mux to
-range_reg, 12.4 ns of data arrival at ss. fa_0 takes 2.62 ns from B to CO and each later
-bit about 0.89 ns from CI to CO.
+The worst setup path runs from b_reg_0 through all eight carries, the overflow XOR, its
+follower and the range mux to range_reg, 11.7 ns of data arrival at ss. fa_0 takes 2.62 ns
+from B to CO and each later bit about 0.89 ns from CI to CO.
 
-Two capacitance limits are broken. overflow_xor/X drives 2.91 fF against its 2.68 fF at
-tt, and carry_in_and/X drives 2.86 fF against 1.48 fF at ss, which no kit cell could meet
-(see Followers). Both stay in signoff/pending. The closest slew was range_reg/D with
-1.12 ns against 1.5 ns at ss.
+No capacitance or slew limit is broken at either corner. The tightest capacitance was
+carry_in_and/X, 2.71 fF against 4.22 fF at tt and 2.66 fF against 4.36 fF at ss, and the
+tightest slew range_reg/D, 1.19 ns against 1.5 ns at ss.
 
 | stage | time (s) |
 |---|---|
 | synthesis (netlist copied) and floorplan, with pdngen | 2.1 |
-| placement | 2.0 |
+| placement | 2.1 |
 | clock tree | 1.7 |
-| global routing | 1.9 |
-| detailed routing | 6.2 |
-| fill, GDS merge and final report | 3.3 |
+| global routing | 1.7 |
+| detailed routing | 2.3 |
+| fill, GDS merge and final report | 3.5 |
 
 These are the tools' own elapsed times, summed from the `Elapsed time` line of each
-stage's log in build/block/logs. The rest of the 30 s goes to starting the tools.
+stage's log in build/block/logs. The rest of the 27 s goes to starting the tools.
 
 ![es_block](block.png)
 
@@ -155,3 +148,8 @@ signal met1, es_fah10r_1 takes 59 % of the track length over it, es_xor2m_1 51 %
 es_and2m_1 36 % and es_muxg2_1 30 %, against 34 % for fa_1, 20 % for dfxtp_1 and none for
 xor2_1, mux2i_1 and and2_1. These counts are from the LEFs before the change to
 es_and2m_1. The router still finished the block without a violation.
+
+A block run between the two, with es_and2m_1 redrawn but its max_capacitance still the
+last table load within the rule (1.48 fF at ss, design review F4), broke two limits:
+carry_in_and/X drove 2.86 fF against 1.48 fF at ss, and the flow put a delay cell between
+overflow_xor and its follower, whose net then read 2.91 fF against 2.68 fF at tt.

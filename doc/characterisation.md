@@ -23,32 +23,34 @@ Every side state is simulated over the whole table, since the instances make a s
 
 ## Capacitance, energy and leakage
 
-Pin capacitance is the charge that the pin's source delivers over the swing, in the side state that draws the most, at the lightest table load and at the index slew nearest 50 ps. The charge and energy of an edge are counted from the start of its input ramp until 5 ns after its 50% point (the time at which the specification reads cell levels), or until every output that moves is within 2% of VDD of its rail if that is later. The current still flowing at that moment is taken as standing current and subtracted over the window. Internal energy is what the cell's supply (VPWR and VPB) gives, less the share of C·V² that it delivers to a rising output. That share is read from the growth of the supply energy with the load. It is about 1 behind an inverter and close to 0 where an input charges the load through a pass device, as in es_and2m_1. An output's rise_power and fall_power for a related pin are the mean over the side states and input edges that move it that way, so one table entry can lie well away from any single edge (the second opinion below has an example). When two outputs move on one edge, they share its energy equally. Inputs have internal_power only in the side states in which they move no output, one group with its `when` for each such state.
+Pin capacitance is the charge that the pin's source delivers over the swing, in the side state that draws the most, at the lightest table load and at the index slew nearest 50 ps. The charge and energy of an edge are counted from the start of its input ramp until 1 ns after the ramp has ended and every output that moves has passed its far slew threshold, and the current that the final input state draws at its operating point is subtracted over that window. Every output must also settle within 2% of VDD of its rail before the next edge, or the run stops. Internal energy is what the cell's supply (VPWR and VPB) gives, less the share of C·V² that it delivers to a rising output. That share is read from the growth of the supply energy with the load. It is about 1 behind an inverter and close to 0 where an input charges the load through a pass device, as in es_and2m_1. An output's rise_power and fall_power for a related pin are the mean over the side states and input edges that move it that way, so one table entry can lie well away from any single edge (the second opinion below has an example). When two outputs move on one edge, they share its energy equally. Inputs have internal_power only in the side states in which they move no output, one group with its `when` for each such state.
 
 Leakage is the power of all sources (supply and inputs) at the operating point of each input state, since an input that drives diffusion can feed a leakage path of its own. cell_leakage_power is the mean of the states.
 
-es_muxg2_1 and es_fah10r_1 leave weak nodes after some edges that creep towards their rails for tens of nanoseconds and keep an inverter partly on. At ss, A1 rising with A0 and S high leaves es_muxg2_1 drawing 729 nA 40 ns after the edge, against 0.37 nA at its operating point. That is why the leakage comes from an operating point and not from the end of a transient, and why the transient window is 40 ns. The energy of such an edge has no natural end. At the lightest load and slew it is 3.4 fJ over the 5 ns window, 26 fJ over 40 ns with the current at 40 ns subtracted, and 72 fJ over 40 ns with the operating-point current subtracted. The Liberty energy is the 5 ns figure, so it understates what these two cells draw when their inputs change rarely.
+es_muxg2_1 and es_fah10r_1 leave weak nodes after some edges that creep towards their rails for tens of nanoseconds and keep an inverter partly on. At ss, A1 rising with A0 and S high leaves es_muxg2_1 drawing 729 nA 40 ns after the edge, against 0.37 nA at its operating point. That is why the leakage comes from an operating point and not from the end of a transient, and why the transient window is 40 ns. The energy of such an edge has no natural end. The Liberty counts the creeping current only inside the window above, and the current that still flows after it decays like a leakage of the new state that Liberty has no place for, so the Liberty understates what these two cells draw when their inputs change rarely. The peers bench in doc/spec.md reports that current as KEY_end_current_na.
+
+An earlier version of the characteriser took the current at the window's close as the baseline. At ss a creeping node of es_fah10r_1 still drew several µA then, about 250 times its operating-point current, and subtracting that over the whole window made 11 of its 12 output energy tables negative at slow slews, down to -54 fJ (design review F1). With the operating-point baseline every entry of es_fah10r_1 is positive. The tables of es_xor2m_1, es_and2m_1 and es_muxg2_1 still hold negative entries, down to -18 fJ at the heaviest loads, where an input charges the load through a pass device and the one load share fitted over the table subtracts more than the supply gave.
 
 ## Inputs that drive diffusion
 
-The A and B inputs of es_xor2m_1 and B of es_and2m_1 pass the output's load through a pass device, so their charge over swing grows with it (design review R3). Liberty states the light-load figure, and each output gets a max_capacitance, the largest table load at which no input's charge over swing exceeds twice its Liberty capacitance. A driver sized from Liberty therefore never sees more than twice the load that it was sized for. The data inputs of es_muxg2_1 and the inputs of es_fah10r_1 also drive diffusion, but their pass devices end on inner nodes ahead of an inverter, and their charge over swing changes by less than 3% over the whole table, so those outputs keep the last table load. Every output's max_transition is its largest slew at loads up to max_capacitance. The loaded figures of every input are in build/lib/loaded_capacitance.csv.
+The A and B inputs of es_xor2m_1 and B of es_and2m_1 pass the output's load through a pass device, so their charge over swing grows with it (design review R3). Liberty states the light-load figure, and each output gets a max_capacitance, the load at which the first input's charge over swing reaches twice its Liberty capacitance, read linearly between the table loads on either side. A driver sized from Liberty therefore never sees more than twice the load that it was sized for. The data inputs of es_muxg2_1 and the inputs of es_fah10r_1 also drive diffusion, but their pass devices end on inner nodes ahead of an inverter, and their charge over swing changes by less than 3% over the whole table, so those outputs keep the last table load. Every output's max_transition is its largest slew at loads up to max_capacitance. The loaded figures of every input are in build/lib/loaded_capacitance.csv.
 
-| pin | corner | Liberty (fF) | at 1.2 to 1.5 fF | at 2.7 to 4.4 fF | at 6.2 to 13 fF | max_capacitance of the output (fF) |
+| pin | corner | Liberty (fF) | at 1.2 to 1.3 fF | at 2.7 to 4.4 fF | at 6.2 to 13 fF | max_capacitance of the output (fF) |
 |---|---|---|---|---|---|---|
-| es_xor2m_1 A | tt | 4.10 | 4.76 | 6.28 | 9.77 | 2.68 |
-| es_xor2m_1 B | tt | 6.27 | 6.89 | 8.36 | 11.8 | 2.68 |
-| es_xor2m_1 A | ss | 4.24 | 5.04 | 7.16 | 12.6 | 3.43 |
-| es_xor2m_1 B | ss | 6.46 | 7.22 | 9.25 | 14.7 | 3.43 |
-| es_and2m_1 B | tt | 3.69 | 4.49 | 6.59 | 12.1 | 3.41 |
-| es_and2m_1 B | ss | 3.83 | 4.81 | 7.71 | 16.3 | 1.48 |
+| es_xor2m_1 A | tt | 4.10 | 4.76 | 6.28 | 9.77 | 4.62 |
+| es_xor2m_1 B | tt | 6.27 | 6.89 | 8.36 | 11.8 | 4.62 |
+| es_xor2m_1 A | ss | 4.24 | 5.04 | 7.16 | 12.6 | 4.78 |
+| es_xor2m_1 B | ss | 6.46 | 7.22 | 9.25 | 14.7 | 4.78 |
+| es_and2m_1 B | tt | 3.72 | 4.52 | 6.62 | 12.1 | 4.22 |
+| es_and2m_1 B | ss | 3.86 | 4.83 | 7.73 | 16.3 | 4.36 |
 
-The loads in each column are the second, third and fourth entries of that cell's index at that corner. es_and2m_1 at ss misses the 4.38 fF load by 0.05 fF (7.71 fF against twice 3.83 fF), so its limit falls back to 1.48 fF, less than the 2.24 fF of one sky130_fd_sc_hd__inv_1 input at ss.
+The loads in each column are the second, third and fourth entries of that cell's index at that corner. A of es_and2m_1 drives only gates, and its capacitance does not move with the load. An earlier version stated the last table load within the rule rather than the crossing, and es_and2m_1 at ss, which misses its 4.38 fF table load by 0.23%, got 1.48 fF, below the input of every kit buffer and inverter (design review F4).
 
 ## Running it
 
 `make` extracts the netlists and writes build/lib/eslice__*.lib and build/lib/loaded_capacitance.csv, and prints the characteriser's wall time. `make views` copies the Liberty into lib/ and then makes the Verilog models again, whose specify blocks take the middle entry (slew and load index 3) of the typical Liberty's tables. `make JOBS=N` sets the number of workers, which is otherwise the number of cores that make may use. The planted faults rebuild with `make drawn`, which leaves the Liberty alone, because a broken cell cannot be characterised.
 
-The committed Liberty was made by `rm -rf build/lib build/characterise; taskset -c 0,1 make lib` on Sun Dec 20 00:22:37 UTC 2026, followed by `make views`. On those two cores the characterisation of the four cells at both corners took 64 s, and es_fah10r_1 took 44 s and 49 s of it. The machine is shared, and the same sessions took up to three times as long at busy moments. `signoff run signoff/eslice.toml --only liberty,arcs,logic,rebuilt -v` on that build passed all four checks. The worst arcs entry whose ngspice figure came from one side state was 2.6% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns).
+The committed Liberty was made by `make lib` and `make views` on 2026-12-20 at 02:00 UTC, with eight workers. A rebuild gives the same files byte for byte, and on two cores in CI the characterisation of the four cells at both corners takes 80 to 85 s (the closing note of each landing gives the time). `signoff run signoff/eslice.toml -j 4` on that build (ended 02:04 UTC) passed liberty and arcs. The worst arcs entry whose ngspice figure came from one side state was 2.5% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns, 165 ps against 160.9 ps).
 
 ## Second opinion on the figures
 
@@ -88,7 +90,7 @@ The deck moves A and B in turn, in both side states, rising and falling, at the 
 | B | 2.679 | 8.361 | 8.355 | 1.001 | 1.33 |
 | B | 6.201 | 11.81 | 11.80 | 1.001 | 1.88 |
 
-The largest figure comes, as expected, with the other input at 0 and the pin rising, when the pin passes the load to X. With the other input at 1 the charge is 3.03 fF on A and 4.04 fF on B at every load. A stays within twice its light-load figure at 2.679 fF and exceeds it at 6.201 fF, so the deck gives the same max_capacitance, 2.679 fF, as the Liberty. Between the two loads A reaches twice its figure near 4.6 fF (B near 7.0 fF), so the rule itself would allow about 4.6 fF, and the Liberty states the table load below that. Both runs simulate the same netlist with the same models, so the 0.1% agreement confirms the characteriser's windows, signs, choice of side state and edge, slew row and rule. It says nothing about the extraction or the models. A factor of 2 in A's capacitance would have moved the limit by at least one table load.
+The largest figure comes, as expected, with the other input at 0 and the pin rising, when the pin passes the load to X. With the other input at 1 the charge is 3.03 fF on A and 4.04 fF on B at every load. A stays within twice its light-load figure at 2.679 fF and exceeds it at 6.201 fF. Read linearly between the two loads, the deck has A reach twice its figure at 4.614 fF (B at 6.96 fF), against the Liberty's max_capacitance of 4.621 fF, a ratio of 1.001. This comparison was run again after the characteriser changed from the last table load within the rule to the crossing (design review F4), with `python3 study/liberty_second_opinion.py` on 2026-12-20 at 02:03 UTC, and the other figures of this section moved by 0.2 % at most. Both runs simulate the same netlist with the same models, so the 0.1% agreement confirms the characteriser's windows, signs, choice of side state and edge, slew row and rule. It says nothing about the extraction or the models. A factor of 2 in A's capacitance would have moved the limit by more than a table load.
 
 ### The split between rise_power and fall_power
 
@@ -115,10 +117,10 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 
 | corner | cell | arc | slew (ps) | load (fF) | rise (ps) | fall (ps) | input capacitance (fF) |
 |---|---|---|---|---|---|---|---|
-| tt | es_fah10r_1 | A to CO | 122.5 | 8.85 | 597 / 226 | 1871 / 481 | 8.88 / 6.73 |
+| tt | es_fah10r_1 | A to CO | 122.5 | 8.85 | 597 / 226 | 1871 / 481 | 8.83 / 6.73 |
 | tt | es_fah10r_1 | B to CO | 122.5 | 8.85 | 589 / 226 | 1882 / 455 | 9.69 / 6.03 |
 | tt | es_fah10r_1 | CI to CO | 122.5 | 8.85 | 220 / 224 | 767 / 430 | 6.60 / 4.52 |
-| tt | es_fah10r_1 | A to S | 122.5 | 8.82 | 2087 / 597 | 2031 / 538 | 8.88 / 6.73 |
+| tt | es_fah10r_1 | A to S | 122.5 | 8.82 | 2087 / 597 | 2031 / 538 | 8.83 / 6.73 |
 | tt | es_fah10r_1 | B to S | 122.5 | 8.82 | 2098 / 568 | 2088 / 520 | 9.69 / 6.03 |
 | tt | es_fah10r_1 | CI to S | 122.5 | 8.82 | 990 / 545 | 934 / 494 | 6.60 / 4.52 |
 | tt | es_xor2m_1 | A to X | 122.5 | 6.20 | 125 / 220 | 115 / 201 | 4.10 / 4.38 |
@@ -126,12 +128,12 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | tt | es_muxg2_1 | A0 to Y | 122.5 | 5.86 | 717 / 191 | 117 / 103 | 4.58 / 2.21 |
 | tt | es_muxg2_1 | A1 to Y | 122.5 | 5.86 | 144 / 200 | 294 / 107 | 3.53 / 2.26 |
 | tt | es_muxg2_1 | S to Y | 122.5 | 5.86 | 727 / 236 | 373 / 163 | 3.36 / 4.65 |
-| tt | es_and2m_1 | A to X | 122.5 | 8.90 | 124 / 179 | 136 / 195 | 2.99 / 1.46 |
-| tt | es_and2m_1 | B to X | 122.5 | 8.90 | 84 / 179 | 79 / 214 | 3.69 / 1.50 |
-| ss | es_fah10r_1 | A to CO | 223.6 | 13.06 | 1788 / 490 | 2298 / 1121 | 7.27 / 6.50 |
+| tt | es_and2m_1 | A to X | 122.5 | 8.90 | 124 / 179 | 137 / 195 | 2.97 / 1.46 |
+| tt | es_and2m_1 | B to X | 122.5 | 8.90 | 84 / 179 | 79 / 214 | 3.72 / 1.50 |
+| ss | es_fah10r_1 | A to CO | 223.6 | 13.06 | 1788 / 490 | 2298 / 1121 | 7.28 / 6.50 |
 | ss | es_fah10r_1 | B to CO | 223.6 | 13.06 | 1777 / 487 | 2767 / 1059 | 10.14 / 5.85 |
 | ss | es_fah10r_1 | CI to CO | 223.6 | 13.06 | 396 / 480 | 967 / 1005 | 6.82 / 4.40 |
-| ss | es_fah10r_1 | A to S | 223.6 | 13.03 | 4154 / 1305 | 1815 / 1266 | 7.27 / 6.50 |
+| ss | es_fah10r_1 | A to S | 223.6 | 13.03 | 4154 / 1305 | 1815 / 1266 | 7.28 / 6.50 |
 | ss | es_fah10r_1 | B to S | 223.6 | 13.03 | 3677 / 1238 | 1913 / 1214 | 10.14 / 5.85 |
 | ss | es_fah10r_1 | CI to S | 223.6 | 13.03 | 2795 / 1190 | 1002 / 1171 | 6.82 / 4.40 |
 | ss | es_xor2m_1 | A to X | 223.6 | 8.99 | 232 / 446 | 264 / 407 | 4.24 / 4.41 |
@@ -139,9 +141,9 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | ss | es_muxg2_1 | A0 to Y | 223.6 | 8.45 | 1119 / 396 | 226 / 263 | 4.87 / 2.23 |
 | ss | es_muxg2_1 | A1 to Y | 223.6 | 8.45 | 270 / 424 | 1729 / 272 | 3.50 / 2.27 |
 | ss | es_muxg2_1 | S to Y | 223.6 | 8.45 | 1086 / 514 | 1886 / 360 | 3.29 / 4.67 |
-| ss | es_and2m_1 | A to X | 223.6 | 12.97 | 255 / 394 | 251 / 432 | 2.93 / 1.40 |
-| ss | es_and2m_1 | B to X | 223.6 | 12.97 | 183 / 398 | 172 / 474 | 3.83 / 1.42 |
+| ss | es_and2m_1 | A to X | 223.6 | 12.97 | 256 / 394 | 253 / 432 | 2.90 / 1.40 |
+| ss | es_and2m_1 | B to X | 223.6 | 12.97 | 183 / 398 | 172 / 474 | 3.86 / 1.42 |
 
-The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 00:28 UTC, from the committed Liberty described under Running it.
+The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 02:02 UTC, from the committed Liberty described under Running it.
 
-es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is so small. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is two to four times slower than fa_1 on the arcs from A and B, and its sum and carry falls take around 2 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 10 to 75 % more capacitance than fa_1's.
+es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is only 4.2 to 4.8 fF. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is two to four times slower than fa_1 on the arcs from A and B, and its sum and carry falls take around 2 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 10 to 75 % more capacitance than fa_1's.

@@ -263,6 +263,8 @@ After extraction, all four cells beside their extracted kit peers, from `signoff
 | and2m | tt | 266.2 | 254.1 | 1.05 | 24.26 | 24.35 | 1.00 |
 | and2m | ss | 390.9 | 401.3 | 0.97 | 19.41 | 19.42 | 1.00 |
 
+es_and2m_1 was drawn again after this run, so that the block router can reach its pin A (doc/block.md). `signoff run signoff/eslice.toml -j 4` on 2026-12-20 (ended 02:04 UTC) gave it 266.0 / 254.1 ps (1.05) and 24.34 / 24.35 fJ (1.00) at tt, 390.6 / 401.3 ps (0.97) and 19.47 / 19.42 fJ (1.00) at ss, and rail_and2m read 0.0029 % at tt and 0.0010 % at ss, with 0.0040 % and 0.0010 % at -40 C. The other cells' figures in that run are the ones in these tables.
+
 The three older cells read the same as in the run of 22:20 UTC, which had es_fah10r_1 on its schematic. After extraction, es_xor2m_1 beats xor2_1 on both counts at both corners, and es_and2m_1 is level with and2_1, within 5% either way. es_muxg2_1 is three times slower than mux2i_1. Its worst arcs are the weak ones, a 0 passed by the GDI pfet at tt and a 1 passed by the nfet at ss, into an output inverter of 0.50 and 0.45 µm that drives the four loads. It also spends more per edge once the current that it still draws at the end of a step is counted (130 nA at ss against 1.3 nA). An earlier rough run read 0.94 for its energy ratio at tt, which fits the shorter steps of the sweep above.
 
 es_fah10r_1 is about three times slower than fa_1 and spends twice the energy per edge at tt. Its slow arcs are those that end on a weak node, which creeps to the switching point of the inverter behind it. It still draws 682 nA at tt and 580 nA at ss at the end of a step, against 1.6 and 1.9 nA for fa_1, because a weak level leaves an inverter partly on, and at tt that current, flowing through a whole 20 ns step at 1.8 V, comes to about 25 fJ of the 130 fJ per edge. The xnor2m, or2m and fatg rows stay unmeasured until those cells exist.
