@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from eslice import library, peers
+from eslice.library import input_states, senses, side_states, switching, when
 
 COMMAND = "python3 -m eslice.characterise"
 LIMITS = Path("signoff/eslice.limits.toml")
@@ -193,35 +194,6 @@ def indices(corner, cells):
     found = {}
     for cell in cells:
         found[cell] = {output: (slews, kit[peer[cell, output]][1]) for output in library.CELLS[cell].outputs}
-    return found
-
-
-# the cell's logic
-
-def side_states(cell, pin):
-    """Every level of the cell's other inputs, as dicts, in binary order."""
-    others = [other for other in library.CELLS[cell].inputs if other != pin]
-    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
-
-
-def input_states(cell):
-    inputs = library.CELLS[cell].inputs
-    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
-
-
-def when(levels):
-    """A Liberty condition that holds in exactly these input levels."""
-    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
-
-
-def switching(cell, pin, side):
-    """{output: its level after pin rises} for the outputs that pin moves in this side state."""
-    found = {}
-    for output in library.CELLS[cell].outputs:
-        low = library.output_value(cell, output, side | {pin: 0})
-        high = library.output_value(cell, output, side | {pin: 1})
-        if low != high:
-            found[output] = high
     return found
 
 
@@ -628,12 +600,7 @@ def vector(waves, name):
 def timing_arcs(plan, records):
     arcs = []
     for output, related in itertools.product(plan.outputs, plan.inputs):
-        senses = {}
-        for side in side_states(plan.cell, related):
-            moved = switching(plan.cell, related, side)
-            if output in moved:
-                senses.setdefault("positive_unate" if moved[output] else "negative_unate", []).append(side)
-        for sense, sides in senses.items():
+        for sense, sides in senses(plan.cell, output, related).items():
             tables = {}
             # input edge that makes the output rise
             rising_input = 1 if sense == "positive_unate" else 0

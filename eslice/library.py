@@ -1,5 +1,6 @@
 """The library's cells: ports in the schematic's order and each output's function."""
 
+import itertools
 from dataclasses import dataclass
 
 
@@ -124,3 +125,42 @@ def evaluate(tree, levels):
 
 def output_value(cell, output, levels):
     return evaluate(parse(CELLS[cell].outputs[output]), levels)
+
+
+# the cell's logic
+
+def side_states(cell, pin):
+    """Every level of the cell's other inputs, as dicts, in binary order."""
+    others = [other for other in CELLS[cell].inputs if other != pin]
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def input_states(cell):
+    inputs = CELLS[cell].inputs
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def when(levels):
+    """A Liberty condition that holds in exactly these input levels."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def switching(cell, pin, side):
+    """{output: its level after pin rises} for the outputs that pin moves in this side state."""
+    found = {}
+    for output in CELLS[cell].outputs:
+        low = output_value(cell, output, side | {pin: 0})
+        high = output_value(cell, output, side | {pin: 1})
+        if low != high:
+            found[output] = high
+    return found
+
+
+def senses(cell, output, pin):
+    """{sense: [side states]} of output against pin, where pin moves it."""
+    found = {}
+    for side in side_states(cell, pin):
+        moved = switching(cell, pin, side)
+        if output in moved:
+            found.setdefault("positive_unate" if moved[output] else "negative_unate", []).append(side)
+    return found

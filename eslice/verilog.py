@@ -1,12 +1,11 @@
 """python3 -m eslice.verilog CELL LIB OUT.v: the cell's Verilog model, function from eslice.library, delays from Liberty."""
 
-import itertools
 import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from eslice.library import CELLS, SUPPLIES, output_value, ports
+from eslice.library import CELLS, SUPPLIES, ports, senses, when
 
 COMMAND = "python3 -m eslice.verilog"
 
@@ -16,24 +15,6 @@ MIDDLE = 3
 
 class VerilogError(Exception):
     pass
-
-
-def senses(cell, output, pin):
-    """{sense: [side states]} of output against pin; a side state is a dict of the other inputs."""
-    definition = CELLS[cell]
-    others = [name for name in definition.inputs if name != pin]
-    found = {}
-    for values in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, values))
-        low = output_value(cell, output, {**side, pin: 0})
-        high = output_value(cell, output, {**side, pin: 1})
-        if low != high:
-            found.setdefault("positive_unate" if high else "negative_unate", []).append(side)
-    return found
-
-
-def condition(side):
-    return "&".join(name if value else f"!{name}" for name, value in side.items())
 
 
 def delays(library_text, cell):
@@ -65,16 +46,17 @@ def specify(cell, library_text):
     lines = ["    specify"]
     for output in definition.outputs:
         for pin in definition.inputs:
-            for sense, sides in senses(cell, output, pin).items():
+            found = senses(cell, output, pin)
+            # a pin of one sense takes one path; a pin of both senses, one path per side state
+            conditional = len(found) > 1
+            for sense, sides in found.items():
                 key = (output, pin, sense)
                 if key not in table:
                     raise VerilogError(f"{cell}: no {sense} timing group from {pin} to {output} in the Liberty file")
                 rise, fall = table.pop(key)
                 arrow = "+=>" if sense == "positive_unate" else "-=>"
-                # a pin of one sense takes one path; a pin of both senses, one path per side state
-                conditional = len(senses(cell, output, pin)) > 1
                 for side in sides if conditional else sides[:1]:
-                    guard = f"if ({condition(side)}) " if conditional else ""
+                    guard = f"if ({when(side)}) " if conditional else ""
                     lines.append(f"        {guard}({pin} {arrow} {output}) = ({rise:.3f}, {fall:.3f});")
     if table:
         raise VerilogError(f"{cell}: timing groups with no such arc in eslice.library: {sorted(table)}")

@@ -70,14 +70,14 @@ def test_every_library_function_evaluates():
 # senses
 
 def test_senses_of_the_sum_and_carry():
-    assert verilog.senses("es_fah10r_1", "CO", "CI") == {"positive_unate": [{"A": 0, "B": 1}, {"A": 1, "B": 0}]}
-    found = verilog.senses("es_fah10r_1", "S", "A")
+    assert library.senses("es_fah10r_1", "CO", "CI") == {"positive_unate": [{"A": 0, "B": 1}, {"A": 1, "B": 0}]}
+    found = library.senses("es_fah10r_1", "S", "A")
     assert sorted(found) == ["negative_unate", "positive_unate"]
     assert {"B": 0, "CI": 1} in found["negative_unate"]
 
 
 def test_mux_data_input_is_negative():
-    assert list(verilog.senses("es_muxg2_1", "Y", "A1")) == ["negative_unate"]
+    assert list(library.senses("es_muxg2_1", "Y", "A1")) == ["negative_unate"]
 
 
 # specify from Liberty
