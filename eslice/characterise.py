@@ -15,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from eslice import library, peers
-from eslice.library import input_states, senses, side_states, switching, when
+from eslice import liberty, library, peers
+from eslice.library import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER, input_states, senses, side_states, switching, when
 
 COMMAND = "python3 -m eslice.characterise"
 LIMITS = Path("signoff/eslice.limits.toml")
@@ -25,11 +25,6 @@ RUNS = Path("build/characterise")
 OUT = Path("build/lib")
 KIT = "sky130_fd_sc_hd"
 INDEX_CELL = "sky130_fd_sc_hd__xor2_1"
-
-# thresholds, as shares of the swing
-DELAY_THRESHOLD = 0.5
-SLEW_LOWER = 0.2
-SLEW_UPPER = 0.8
 
 # Every input edge is a straight ramp, and its 20% to 80% time is the table's slew, so the whole
 # ramp lasts slew / 0.6.
@@ -721,8 +716,6 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--jobs", type=int, default=0, help="worker processes (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
-
-    from eslice import liberty
 
     started = time.monotonic()
     jobs = arguments.jobs or default_jobs()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eslice import characterise, library
+from eslice import library
 
 # Liberty units: every figure is divided by these
 NS = 1e-9
@@ -116,10 +116,10 @@ def header(corner, command, figures):
         '    voltage_map ("VGND", 0);',
         f'    voltage_map ("VPB", {vdd});',
         '    voltage_map ("VNB", 0);',
-        *(f"    input_threshold_pct_{edge} : {number(100 * characterise.DELAY_THRESHOLD)};" for edge in ("rise", "fall")),
-        *(f"    output_threshold_pct_{edge} : {number(100 * characterise.DELAY_THRESHOLD)};" for edge in ("rise", "fall")),
-        *(f"    slew_lower_threshold_pct_{edge} : {number(100 * characterise.SLEW_LOWER)};" for edge in ("rise", "fall")),
-        *(f"    slew_upper_threshold_pct_{edge} : {number(100 * characterise.SLEW_UPPER)};" for edge in ("rise", "fall")),
+        *(f"    input_threshold_pct_{edge} : {number(100 * library.DELAY_THRESHOLD)};" for edge in ("rise", "fall")),
+        *(f"    output_threshold_pct_{edge} : {number(100 * library.DELAY_THRESHOLD)};" for edge in ("rise", "fall")),
+        *(f"    slew_lower_threshold_pct_{edge} : {number(100 * library.SLEW_LOWER)};" for edge in ("rise", "fall")),
+        *(f"    slew_upper_threshold_pct_{edge} : {number(100 * library.SLEW_UPPER)};" for edge in ("rise", "fall")),
         "    slew_derate_from_library : 1;",
         f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
         '        variable_1 : "input_net_transition";',
@@ -153,6 +153,8 @@ def cell(figures, lef=None):
     definition = library.CELLS[name]
     slew_axis = (figures.slews, NS)
     lines = [f'    cell ("{name}") {{', f"        area : {number(area(name, lef))};"]
+    if name in library.DONT_USE:
+        lines += [f"        /* {library.DONT_USE[name]} */", "        dont_use : true;"]
     if not figures.leakage:
         raise LibertyError(f"{name}: no leakage")
     lines.append(f"        cell_leakage_power : {number(np.mean(list(figures.leakage.values())) / NW)};")

@@ -26,6 +26,20 @@ CELLS = {
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
+# Cells that miss a row of the specification. Every Liberty file marks them dont_use, so that
+# neither ABC nor the resizer picks them; a design may still instantiate one by name.
+DONT_USE = {
+    "es_muxg2_1": "misses rail_muxg2_cold: its GDI node reads near half VDD for both values at ss -40 C, "
+                  "so Y is wrong there",
+    "es_fah10r_1": "misses rail_fah10r_cold: wrong outputs at -40 C, and at ss it settles within 2 % of the rails "
+                   "only near 100 C",
+}
+
+# delay and slew thresholds, as shares of the swing
+DELAY_THRESHOLD = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+
 
 def ports(cell):
     """Ports in the order of the kit's cells: inputs, supplies, outputs."""
@@ -164,3 +178,39 @@ def senses(cell, output, pin):
         if output in moved:
             found.setdefault("positive_unate" if moved[output] else "negative_unate", []).append(side)
     return found
+
+
+# the specification's rows
+
+def cell_of_figure(figure):
+    """The library cell whose figure this is, by the key in its name (levels.muxg2_rail_pct is es_muxg2_1's), or None."""
+    name = figure.split(".", 1)[-1]
+    found = [cell for cell in CELLS if name.startswith(cell.removeprefix("es_").removesuffix("_1") + "_")]
+    return max(found, key=len) if found else None
+
+
+def missed_rows(pending, limits):
+    """{cell: [row]} of the library cells that have a gating row of the specification in the pending list.
+
+    pending is the text of signoff/pending and limits the parsed limits file.
+    """
+    rows = {row["name"]: row for row in limits.get("spec", [])}
+    if not rows:
+        raise ValueError("the limits hold no [[spec]] row")
+    missed = {}
+    for line in pending.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key = line.split()[0]
+        parts = key.split(":")
+        if len(parts) < 2:
+            raise ValueError(f"pending row {key!r} has no check")
+        if parts[1] != "spec":
+            continue
+        if len(parts) != 3 or parts[2] not in rows:
+            raise ValueError(f"pending row {key!r} names no row of the specification")
+        row = rows[parts[2]]
+        cell = cell_of_figure(row["figure"])
+        if cell and not row.get("stretch", False):
+            missed.setdefault(cell, []).append(row["name"])
+    return missed

@@ -183,3 +183,12 @@ def test_specify_without_an_arc_fails():
         verilog.model("es_fah10r_1", text, "eslice.lib")
     with pytest.raises(VerilogError, match="0 cell groups"):
         verilog.model("es_and2m_1", text, "eslice.lib")
+
+
+def test_dont_use_only_on_the_cells_that_miss_a_row():
+    text = written([made_up(cell) for cell in library.CELLS])
+    cells = {name(group): group for group in parse_liberty(text).get_groups("cell")}
+    for cell, group in cells.items():
+        marked = str(group.get("dont_use", "false")).lower() == "true"
+        assert marked == (cell in library.DONT_USE), cell
+    assert set(library.DONT_USE) <= set(cells)
