@@ -22,6 +22,7 @@ JOBS ?=
 # OpenROAD-flow-scripts, which places and routes es_block
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK = build/block
+BLOCK_CONFIG = block/config.mk
 BLOCK_SOURCES = block/es_block.v block/config.mk block/constraint.sdc block/dont_touch.tcl \
 	block/supplies.tcl block/followers.tcl
 
@@ -71,7 +72,8 @@ $(LIBS) build/lib/loaded_capacitance.csv &: $(EXTRACTED) eslice/characterise.py 
 	echo "time characterise: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # es_block, placed and routed from scratch whenever a source changes; every flow stage
-# prints its time at the end
+# prints its time at the end. The block test runs it again with BLOCK and BLOCK_CONFIG
+# pointing at a patched copy of block/ and ESLICE_ROOT at this folder.
 block: $(BLOCK)/timing.txt
 
 $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(BLOCK_SOURCES) $(GDS) $(COMMITTED_LEF) $(TYPICAL_LIB)
@@ -79,9 +81,9 @@ $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(BLOCK_SOURCES) $(GDS) $(COMMITTED
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	    WORK_HOME=$(CURDIR)/$(BLOCK) RESULTS_DIR=$(CURDIR)/$(BLOCK) LOG_DIR=$(CURDIR)/$(BLOCK)/logs \
-	    REPORTS_DIR=$(CURDIR)/$(BLOCK)/reports OBJECTS_DIR=$(CURDIR)/$(BLOCK)/objects finish \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) \
+	    WORK_HOME=$(abspath $(BLOCK)) RESULTS_DIR=$(abspath $(BLOCK)) LOG_DIR=$(abspath $(BLOCK))/logs \
+	    REPORTS_DIR=$(abspath $(BLOCK))/reports OBJECTS_DIR=$(abspath $(BLOCK))/objects finish \
 	    > $(BLOCK)/flow.log 2>&1; status=$$?; \
 	tail -n 25 $(BLOCK)/flow.log; echo "time flow: $$(( $$(date +%s) - start )) s"; exit $$status
 

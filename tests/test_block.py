@@ -1,16 +1,19 @@
-"""es_block keeps every es_ instance of its netlist through the flow (design review R8)."""
+"""es_block keeps every instance of its netlist through the flow, and dont_touch on ours (design review R8)."""
 
 import os
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from eslice.block import BlockError, NETLIST, database_instances, missing, netlist_instances
+from eslice.block import (KIT, NETLIST, BlockError, database_instances, lost, missing, netlist_instances, parse_listing,
+                          read_database, untouched)
 
 ROOT = Path(__file__).resolve().parents[1]
 SYNTH_ODB = ROOT / "build/block/1_synth.odb"
+UNTOUCHED = ROOT / "tests/faults/block_supplies_untouched.patch"
 FINAL_ODB = ROOT / "build/block/6_final.odb"
 
 TINY_NETLIST = """\
@@ -113,3 +116,70 @@ def test_two_instances_in_one_statement_are_both_read(tmp_path):
                        "    es_and2m_1 first_and (.A(a), .B(a), .X(y)), second_and (.A(a), .B(a), .X(z));\n"
                        "endmodule\n")
     assert netlist_instances(netlist) == {"first_and": "es_and2m_1", "second_and": "es_and2m_1"}
+
+
+def test_tiny_database_keeps_dont_touch_where_it_was_set(tmp_path):
+    netlist, odb = tiny_database(tmp_path, "[$block findInst keep_and] setDoNotTouch 1\n"
+                                           "[$block findInst keep_xor] setDoNotTouch 1")
+    assert untouched(netlist_instances(netlist), read_database(odb)) == []
+
+
+def test_tiny_database_without_dont_touch_on_one_instance(tmp_path):
+    netlist, odb = tiny_database(tmp_path, "[$block findInst keep_and] setDoNotTouch 1")
+    assert untouched(netlist_instances(netlist), read_database(odb)) == ["keep_xor (es_xor2m_1) has lost dont_touch"]
+
+
+def test_tiny_database_missing_a_kit_instance(tmp_path):
+    netlist, odb = tiny_database(tmp_path, "odb::dbInst_destroy [$block findInst kit_inv]")
+    assert netlist_instances(netlist, KIT) == {"kit_inv": "sky130_fd_sc_hd__inv_1"}
+    assert lost(netlist_instances(netlist, KIT), database_instances(odb)) == [
+        "kit_inv (sky130_fd_sc_hd__inv_1) is not in the database"]
+
+
+def test_a_resized_kit_instance_is_still_there(tmp_path):
+    resize = "[$block findInst kit_inv] swapMaster [[ord::get_db] findMaster sky130_fd_sc_hd__inv_2]"
+    netlist, odb = tiny_database(tmp_path, resize)
+    assert lost(netlist_instances(netlist, KIT), database_instances(odb)) == []
+
+
+def test_garbled_listing_fails():
+    with pytest.raises(BlockError, match="cannot read"):
+        parse_listing("instance keep_and es_and2m_1\n", "tiny.odb")
+    with pytest.raises(BlockError, match="cannot read"):
+        parse_listing("instance keep_and es_and2m_1 yes\n", "tiny.odb")
+    with pytest.raises(BlockError, match="no instance"):
+        parse_listing("[INFO ODB-0227] LEF file: tiny.lef\n", "tiny.odb")
+
+
+@pytest.mark.block
+def test_final_database_keeps_dont_touch_on_every_es_instance():
+    assert untouched(netlist_instances(NETLIST), read_database(FINAL_ODB)) == []
+
+
+@pytest.mark.block
+def test_final_database_keeps_every_kit_instance():
+    assert lost(netlist_instances(NETLIST, KIT), database_instances(FINAL_ODB)) == []
+
+
+def test_untouched_patch_says_it_is_a_test_bug_and_applies(tmp_path):
+    assert UNTOUCHED.read_text().lower().startswith("deliberate test bug")
+    shutil.copytree(ROOT / "block", tmp_path / "block")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(UNTOUCHED)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.block
+def test_block_checks_catch_supplies_without_dont_touch(tmp_path):
+    """The flow on a copy of block/ whose supplies hook drops dont_touch after global_connect."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "block", copy / "block")
+    patched = subprocess.run(["patch", "-p1", "-i", str(UNTOUCHED)], cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    flow = tmp_path / "flow"
+    result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), f"BLOCK={flow}",
+                             f"BLOCK_CONFIG={copy / 'block/config.mk'}", f"ESLICE_ROOT={ROOT}", f"{flow}/6_final.odb"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    final = flow / "6_final.odb"
+    assert untouched(netlist_instances(copy / "block/es_block.v"), read_database(final)) != []
+    assert lost(netlist_instances(copy / "block/es_block.v", KIT), database_instances(final)) != []
