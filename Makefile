@@ -3,7 +3,7 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = es_xor2m_1 es_and2m_1 es_muxg2_1 es_fah10r_1
+CELLS = es_xor2m_1 es_and2m_1 es_muxg2_1 es_fah10r_1 es_fatg_1
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)

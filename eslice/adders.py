@@ -18,7 +18,7 @@ def adder(key, name):
     )
 
 
-ADDERS = (adder("fah10r", "es_fah10r_1"),)
+ADDERS = (adder("fah10r", "es_fah10r_1"), adder("fatg", "es_fatg_1"))
 
 
 def deck(adders=ADDERS):

@@ -125,6 +125,12 @@ CELLS = (
         outputs={"CO": full_carry, "S": full_sum},
         figures=(Figure("fah10r_rail_pct", "rail", ("CO", "S")),),
     ),
+    Cell(
+        key="fatg",
+        name="es_fatg_1",
+        outputs={"CO": full_carry, "S": full_sum},
+        figures=(Figure("fatg_rail_pct", "rail", ("CO", "S")),),
+    ),
 )
 
 

@@ -22,6 +22,9 @@ CELLS = {
     "es_fah10r_1": CellDefinition("es_fah10r_1", ("A", "B", "CI"),
                                   {"CO": "(A & B) | (CI & (A ^ B))", "S": "A ^ B ^ CI"},
                                   "10-transistor hybrid full adder with restoring inverters"),
+    "es_fatg_1": CellDefinition("es_fatg_1", ("A", "B", "CI"),
+                                {"CO": "(A & B) | (CI & (A ^ B))", "S": "A ^ B ^ CI"},
+                                "transmission-gate full adder"),
 }
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")

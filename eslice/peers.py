@@ -106,6 +106,11 @@ PAIRS = (
         {"A": "A", "B": "B", "CIN": "CI", "COUT": "CO", "SUM": "S"},
     ),
     Pair(
+        "fatg", "sky130_fd_sc_hd__fa_1",
+        ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"),
+        {"A": "A", "B": "B", "CIN": "CI", "COUT": "CO", "SUM": "S"},
+    ),
+    Pair(
         "xor2m", "sky130_fd_sc_hd__xor2_1",
         ("A", "B", "VGND", "VNB", "VPB", "VPWR", "X"),
         {"A": "A", "B": "B", "X": "X"},

@@ -21,7 +21,7 @@ def moved(cell, changes):
 
 def errors(tmp_path, changes):
     write_run(tmp_path, FAH10R, moved(FAH10R, changes))
-    return adders.post(tmp_path)["fah10r_errors"]
+    return adders.post(tmp_path, (FAH10R,))["fah10r_errors"]
 
 
 def expected(step, port):
@@ -94,9 +94,18 @@ def test_truncated_run_fails(tmp_path):
 
 
 def test_post_command_prints_a_count(tmp_path, capsys):
-    write_run(tmp_path, FAH10R, ideal(FAH10R))
+    for adder in adders.ADDERS:
+        write_run(tmp_path, adder, ideal(adder))
     assert adders.main(["post", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.splitlines() == ["fah10r_errors = 0"]
+    assert capsys.readouterr().out.splitlines() == ["fah10r_errors = 0", "fatg_errors = 0"]
+
+
+def test_each_adder_counts_its_own_errors(tmp_path):
+    fatg = next(adder for adder in adders.ADDERS if adder.key == "fatg")
+    write_run(tmp_path, FAH10R, ideal(FAH10R))
+    step = step_where("S", 1)
+    write_run(tmp_path, fatg, moved(fatg, {(step, "S"): 0.499}))
+    assert adders.post(tmp_path) == {"fah10r_errors": 0, "fatg_errors": 1}
 
 
 def test_post_command_fails_loudly(tmp_path, capsys):

@@ -105,7 +105,7 @@ def test_every_edge_is_read_before_the_next():
 def test_ideal_levels_read_zero(tmp_path):
     figures = run_figures(tmp_path, ideal)
     assert set(figures) == {
-        "xor2m_rail_pct", "xor2m_low00_pct", "and2m_rail_pct", "muxg2_rail_pct", "fah10r_rail_pct"
+        "xor2m_rail_pct", "xor2m_low00_pct", "and2m_rail_pct", "muxg2_rail_pct", "fah10r_rail_pct", "fatg_rail_pct"
     }
     assert all(value == pytest.approx(0, abs=1e-9) for value in figures.values())
 

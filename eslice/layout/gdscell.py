@@ -114,6 +114,9 @@ class Cell:
         self.cell = gdstk.Cell(name)
         self.used_devices = set()
         self.pieces = {}
+        self.metal = {}
+        self.cuts = []
+        self.hand = set()
         self.pins = []
         self.failures = []
         self._frame()
@@ -275,6 +278,38 @@ class Cell:
     def poly(self, x0, y0, x1, y1):
         self.rect(POLY, x0, y0, x1, y1)
 
+    def wire(self, net, layer, x0, y0, x1, y1):
+        """A piece of li1 or met1 drawn by hand; the router joins it to the rest of its net."""
+        rect = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        if layer == LI:
+            if rect[2] - rect[0] < LI_WIDTH - 1e-9 or rect[3] - rect[1] < LI_WIDTH - 1e-9:
+                raise LayoutError(f"{self.name}: li1 piece of {net} at {rect} narrower than {LI_WIDTH}")
+            self.rect(LI, *rect)
+            self.piece(net, rect)
+            self.hand.add((grid.LI, rect))
+        elif layer == MET1:
+            width = grid.WIDTH[grid.MET1]
+            if rect[2] - rect[0] < width - 1e-9 or rect[3] - rect[1] < width - 1e-9:
+                raise LayoutError(f"{self.name}: met1 piece of {net} at {rect} narrower than {width}")
+            self.rect(MET1, *rect)
+            self.metal.setdefault(net, []).append(rect)
+            self.hand.add((grid.MET1, rect))
+        else:
+            raise LayoutError(f"{self.name}: a wire is li1 or met1, not {layer}")
+
+    def via(self, net, x, y, turned=False):
+        """An mcon drawn by hand, with its li1 square and one of the kit's met1 pads.
+
+        The pad is 0.23 wide and 0.29 tall, or 0.29 wide and 0.23 tall when turned.
+        """
+        half = CONTACT / 2
+        cut = (snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+        self.rect(MCON, *cut)
+        self.cuts.append((net, cut))
+        self.wire(net, LI, *cut)
+        pad_x, pad_y = VIA_PADS[0] if turned else VIA_PADS[1]
+        self.wire(net, MET1, x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
+
     def gate_to(self, slot, y0, y1):
         """Runs a gate's poly, POLY_WIDTH wide at its slot, from y0 to y1."""
         x = slot * self.unit
@@ -327,7 +362,7 @@ class Cell:
         Nets are routed one by one in `order`; when one fails, the next permutation is
         tried, up to `tries` orders, so a cell always gets the same wiring.
         """
-        missing = [net for net in self.pieces if net not in order]
+        missing = [net for net in {**self.pieces, **self.metal} if net not in order]
         if missing:
             raise LayoutError(f"{self.name}: nets left out of the routing order: {missing}")
         # A pin that the cell's own met1 leaves no via on gets a keep-out around its square,
@@ -388,6 +423,11 @@ class Cell:
         for net, rects in self.pieces.items():
             for rect in rects:
                 router.add_shape(grid.LI, net, rect)
+        for net, rects in self.metal.items():
+            for rect in rects:
+                router.add_shape(grid.MET1, net, rect)
+        for net, cut in self.cuts:
+            router.add_mcon(net, cut)
         for net, y in (("VGND", 0.0), ("VPWR", ROW_HEIGHT)):
             router.add_shape(grid.MET1, net, (0, y - RAIL_HALF, self.width, y + RAIL_HALF))
             for cut in self._rail_mcons(y):
@@ -401,10 +441,41 @@ class Cell:
         failures = []
         for net in order:
             try:
-                router.route(net, [(grid.LI, rect) for rect in self.pieces[net]])
+                router.route(net, self.terminals(net))
             except grid.RoutingError as error:
                 failures.append(str(error))
         return router, failures
+
+    def terminals(self, net):
+        """The net's pieces for the router, with those that hand wiring already joins as one list.
+
+        Pieces join where they touch and one of them is drawn by hand, and an li piece and a
+        met1 piece join where a hand-drawn mcon lies in both. Cells without hand wiring keep
+        one terminal per piece.
+        """
+        items = [(grid.LI, rect) for rect in self.pieces.get(net, [])]
+        items += [(grid.MET1, rect) for rect in self.metal.get(net, [])]
+        cuts = [cut for other, cut in self.cuts if other == net]
+        group = list(range(len(items)))
+
+        def find(index):
+            while group[index] != index:
+                group[index] = group[group[index]]
+                index = group[index]
+            return index
+
+        for first, second in itertools.combinations(range(len(items)), 2):
+            (layer_a, a), (layer_b, b) = items[first], items[second]
+            if layer_a == layer_b:
+                joined = grid._gap(a, b) <= 1e-9 and (items[first] in self.hand or items[second] in self.hand)
+            else:
+                joined = any(_inside(cut, a) and _inside(cut, b) for cut in cuts)
+            if joined:
+                group[find(first)] = find(second)
+        found = {}
+        for index, item in enumerate(items):
+            found.setdefault(find(index), []).append(item)
+        return [members if len(members) > 1 else members[0] for members in found.values()]
 
     def _draw_routes(self, router):
         merged = {}
@@ -414,11 +485,14 @@ class Cell:
                 continue
             target = LI if layer == grid.LI else MET1
             merged.setdefault((target, net), []).append(gdstk.rectangle(rect[:2], rect[2:]))
+        for layer, rect in self.hand:
+            net = next(net for net, rects in (self.pieces if layer == grid.LI else self.metal).items() if rect in rects)
+            merged.setdefault((LI if layer == grid.LI else MET1, net), [])
         # close each net's notches narrower than the spacing rule, which a same-net wire
         # beside a via pad leaves and which the decks flag like any spacing
         for (layer, net), shapes in sorted(merged.items()):
-            if layer == LI:
-                shapes += [gdstk.rectangle(rect[:2], rect[2:]) for rect in self.pieces.get(net, [])]
+            hand = self.pieces if layer == LI else self.metal
+            shapes += [gdstk.rectangle(rect[:2], rect[2:]) for rect in hand.get(net, [])]
             gap = grid.SPACE[grid.LI if layer == LI else grid.MET1] / 2
             grown = gdstk.offset(shapes, gap, join="miter", precision=1e-4)
             for polygon in gdstk.offset(grown, -gap, join="miter", precision=1e-4,

@@ -94,7 +94,10 @@ class Router:
         return nodes
 
     def route(self, net, terminals):
-        """terminals: list of (layer, rect) pieces of the net, joined in the order given."""
+        """terminals: the net's pieces, joined in the order given.
+
+        A terminal is one (layer, rect), or a list of them that are already joined.
+        """
         if len(terminals) < 2:
             return
         legal = {}
@@ -113,19 +116,27 @@ class Router:
                 via_ok[(i, j)] = self._via_legal(net, self.xs[i], self.ys[j])
             return via_ok[(i, j)]
 
-        tree = set(self._nodes_in(*terminals[0]))
+        def nodes(terminal):
+            parts = terminal if isinstance(terminal, list) else [terminal]
+            return {node for part in parts for node in self._nodes_in(*part)}
+
+        def where(terminal):
+            layer, rect = terminal[0] if isinstance(terminal, list) else terminal
+            return f"{rect} on {layer}"
+
+        tree = nodes(terminals[0])
         if not tree:
             raise RoutingError(f"{net}: no grid point inside its first piece")
-        for layer, rect in terminals[1:]:
-            targets = set(self._nodes_in(layer, rect))
+        for terminal in terminals[1:]:
+            targets = nodes(terminal)
             if not targets:
-                raise RoutingError(f"{net}: no grid point inside a piece at {rect}")
+                raise RoutingError(f"{net}: no grid point inside a piece at {where(terminal)}")
             if tree & targets:
                 tree |= targets
                 continue
             path = self._search(net, tree, targets, ok, via)
             if path is None:
-                raise RoutingError(f"{net}: no route to the piece at {rect} on {layer}")
+                raise RoutingError(f"{net}: no route to the piece at {where(terminal)}")
             self._commit(net, path)
             tree |= set(path) | targets
 
