@@ -35,22 +35,22 @@ GATE_SP = 5.235
 SN = 5.445
 GATE_SPN = 5.655
 SUM_RIGHT = 5.865
-PAD_PN = 6.295
+PAD_PN = 6.225
 
 # CON = P ? CIN : BN; BN and CIN swap sides between the rows
-CARRY_LEFT = 6.725
-GATE_KPN = 6.935
-CON = 7.145
-GATE_KP = 7.355
-CARRY_RIGHT = 7.565
-PAD_KP = 7.985
+CARRY_LEFT = 6.585
+GATE_KPN = 6.795
+CON = 7.005
+GATE_KP = 7.215
+CARRY_RIGHT = 7.425
+PAD_KP = 7.845
 
 # output inverters
-CO = 8.325
-GATE_CON = 8.665
-RAIL_OUT = 8.905
-GATE_SN = 9.145
-S = 9.485
+CO = 8.185
+GATE_CON = 8.525
+RAIL_OUT = 8.765
+GATE_SN = 9.005
+S = 9.345
 
 GATES = {GATE_A: ("XMNA", "XMPA"), GATE_B: ("XMNB", "XMPB"), GATE_XB: ("XMNXN", "XMPXA"),
          GATE_XBN: ("XMNXA", "XMPXN"), GATE_CI: ("XMNC", "XMPC"), GATE_P: ("XMNP", "XMPP"),
@@ -65,6 +65,7 @@ LOW = 0.53
 UNDER = 0.885
 PADS = 1.21
 OVER = 1.535
+RISEN = 1.565
 HIGH = 1.89
 RAISED = 1.95
 TOP = 2.25
@@ -77,7 +78,7 @@ MET1_HALF = 0.07
 
 
 def draw(name, devices):
-    cell = Cell(name, 22, devices, unit=1, contact_end=0.04)
+    cell = Cell(name, 21, devices, unit=1, contact_end=0.04)
 
     def li_column(net, x, y0, y1):
         cell.wire(net, LI, x - LI_HALF, y0, x + LI_HALF, y1)
@@ -187,8 +188,8 @@ def draw(name, devices):
 
     # PN: to the pad between the pass pairs
     cell.via("PN", PN, OVER, turned=True)
-    cell.wire("PN", LI, PAD_PN - LI_HALF, 0.995, PAD_PN + LI_HALF, OVER + LI_HALF)
-    cell.via("PN", PAD_PN, OVER, turned=True)
+    cell.wire("PN", LI, PAD_PN - LI_HALF, 0.995, PAD_PN + LI_HALF, RISEN + LI_HALF)
+    cell.via("PN", PAD_PN, RISEN, turned=True)
     row("PN", OVER, PN, PAD_PN)
 
     # CI: its pad, and the two ends of the sum pair on the pad track
