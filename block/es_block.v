@@ -2,7 +2,8 @@
 // route every eslice row cell beside sky130_fd_sc_hd. The carry-in is used only when
 // chain is high (es_and2m_1), the overflow is the XOR of the last two carries
 // (es_xor2m_1), and range_n is low when the sum is out of range: on carry-out in
-// unsigned mode and on overflow when sgn is high (es_muxg2_1, which inverts).
+// unsigned mode and on overflow when sgn is high (es_muxg2_1, which inverts). s8 is the
+// ninth bit of the sum of the sign-extended operands, a[7] + b[7] + carry-out (es_fatg_1).
 
 module es_block (
     input        clk,
@@ -12,6 +13,7 @@ module es_block (
     input        chain,
     input        sgn,
     output [7:0] s,
+    output       s8,
     output       co,
     output       range_n
 );
@@ -23,6 +25,7 @@ module es_block (
     wire       sgn_q;
     wire [8:0] carry;
     wire [7:0] sum;
+    wire       sum8;
     wire       carry_in;
     wire       overflow;
     wire       overflow_buf;
@@ -66,6 +69,9 @@ module es_block (
     es_fah10r_1 fa_6 (.A(a_q[6]), .B(b_q[6]), .CI(carry[6]), .S(sum[6]), .CO(carry[7]));
     es_fah10r_1 fa_7 (.A(a_q[7]), .B(b_q[7]), .CI(carry[7]), .S(sum[7]), .CO(carry[8]));
 
+    // ninth sum bit in signed mode; its carry-out is not used
+    es_fatg_1 sign_fa (.A(a_q[7]), .B(b_q[7]), .CI(carry[8]), .S(sum8), .CO());
+
     // overflow and range flag
     es_xor2m_1 overflow_xor (.A(carry[7]), .B(carry[8]), .X(overflow));
     sky130_fd_sc_hd__buf_2 overflow_xor_buf (.A(overflow), .X(overflow_buf));
@@ -81,6 +87,7 @@ module es_block (
     sky130_fd_sc_hd__dfxtp_1 s_reg_6 (.CLK(clk), .D(sum[6]), .Q(s[6]));
     sky130_fd_sc_hd__dfxtp_1 s_reg_7 (.CLK(clk), .D(sum[7]), .Q(s[7]));
 
+    sky130_fd_sc_hd__dfxtp_1 s8_reg    (.CLK(clk), .D(sum8),     .Q(s8));
     sky130_fd_sc_hd__dfxtp_1 co_reg    (.CLK(clk), .D(carry[8]), .Q(co));
     sky130_fd_sc_hd__dfxtp_1 range_reg (.CLK(clk), .D(range_d),  .Q(range_n));
 

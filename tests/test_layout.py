@@ -236,3 +236,78 @@ def test_pin_next_to_another_mcon_is_unreachable(tmp_path):
     bars = [(0.75, 0.0, 2.0, 3.0)]
     assert reachable(tmp_path, bars) is True
     assert reachable(tmp_path, bars, cuts=cuts) is False
+
+
+# hand wiring
+
+def test_wire_just_under_the_li_width_fails(tmp_path):
+    cell = inverter(tmp_path)
+    with pytest.raises(LayoutError, match="narrower than 0.17"):
+        cell.wire("Y", gdscell.LI, 0.0, 0.0, 0.165, 1.0)
+    cell.wire("Y", gdscell.LI, 0.0, 0.0, 0.17, 1.0)
+
+
+def test_wire_just_under_the_met1_width_fails(tmp_path):
+    cell = inverter(tmp_path)
+    with pytest.raises(LayoutError, match="narrower than 0.14"):
+        cell.wire("Y", gdscell.MET1, 0.0, 0.5, 1.0, 0.635)
+    cell.wire("Y", gdscell.MET1, 0.0, 0.5, 1.0, 0.64)
+
+
+def test_wire_on_another_layer_fails(tmp_path):
+    cell = inverter(tmp_path)
+    with pytest.raises(LayoutError, match="li1 or met1"):
+        cell.wire("Y", gdscell.POLY, 0.0, 0.0, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("turned, size", [(False, (0.23, 0.29)), (True, (0.29, 0.23))])
+def test_via_draws_the_kit_pad(tmp_path, turned, size):
+    cell = inverter(tmp_path)
+    cell.via("Y", 1.0, 1.2, turned=turned)
+    pad = cell.metal["Y"][0]
+    assert (pad[2] - pad[0], pad[3] - pad[1]) == pytest.approx(size)
+    assert cell.cuts == [("Y", pytest.approx((0.915, 1.115, 1.085, 1.285)))]
+
+
+def test_hand_via_joins_li_and_met1_of_its_net(tmp_path):
+    cell = inverter(tmp_path)
+    cell.via("Y", 1.0, 1.2)
+    cell.wire("Y", gdscell.MET1, 0.93, 1.13, 2.0, 1.27)
+    terminals = cell.terminals("Y")
+    joined = [terminal for terminal in terminals if isinstance(terminal, list)]
+    assert len(joined) == 1
+    assert {layer for layer, _ in joined[0]} == {grid.LI, grid.MET1}
+
+
+def test_met1_without_a_via_stays_apart(tmp_path):
+    cell = inverter(tmp_path)
+    cell.wire("Y", gdscell.LI, 0.915, 1.115, 1.085, 1.285)
+    cell.wire("Y", gdscell.MET1, 0.93, 1.13, 2.0, 1.27)
+    assert not any(isinstance(terminal, list) and {layer for layer, _ in terminal} == {grid.LI, grid.MET1}
+                   for terminal in cell.terminals("Y"))
+
+
+def test_contacts_without_hand_wiring_stay_one_terminal_each(tmp_path):
+    cell = inverter(tmp_path)
+    assert all(not isinstance(terminal, list) for terminal in cell.terminals("Y"))
+    assert len(cell.terminals("Y")) == len(cell.pieces["Y"])
+
+
+def test_hand_column_joins_both_contacts_so_nothing_is_routed(tmp_path):
+    cell = inverter(tmp_path)
+    cell.pin("A", 0.46, 1.16)
+    # Y's contacts at x = 0.92 joined by an li column through the band
+    cell.wire("Y", gdscell.LI, 0.835, 0.27, 1.005, 2.24)
+    router = cell.route(["Y", "A", "VGND", "VPWR"])
+    assert cell.failures == []
+    assert not [shape for layer, net, shape in router.result if net == "Y"]
+
+
+def test_router_takes_a_joined_group_as_one_terminal():
+    router = grid.Router([0.92, 2.0], [0.445, 1.0, 2.06], {
+        grid.LI: (0, 0, 3.0, 2.72), grid.MET1: (0, 0.3, 3.0, 2.4)})
+    group = [(grid.LI, (0.835, 0.27, 1.005, 0.62)), (grid.LI, (0.835, 1.89, 1.005, 2.24))]
+    router.route("Y", [group])
+    assert router.result == []
+    with pytest.raises(grid.RoutingError, match="no grid point"):
+        router.route("Y", [group, [(grid.LI, (2.5, 0.0, 2.6, 0.1))]])

@@ -19,38 +19,38 @@ GATE_XB = 1.96
 P = 2.17
 GATE_XBN = 2.38
 XOR_RIGHT = 2.59
-PAD_BN = 2.92
+PAD_BN = 2.93
 
 # inverters on CI and P; the CI pfet is the wider, so its gate steps 0.475 from P's
-CIN = 3.26
-GATE_CI = 3.60
-RAIL_CP = 3.835
-GATE_P = 4.075
-PN = 4.285
-PAD_P = 4.625
+CIN = 3.27
+GATE_CI = 3.61
+RAIL_CP = 3.845
+GATE_P = 4.085
+PN = 4.295
+PAD_P = 4.635
 
 # SN = P ? CI : CIN; CI and CIN swap sides between the rows
-SUM_LEFT = 5.025
-GATE_SP = 5.235
-SN = 5.445
-GATE_SPN = 5.655
-SUM_RIGHT = 5.865
-PAD_PN = 6.225
+SUM_LEFT = 4.99
+GATE_SP = 5.2
+SN = 5.41
+GATE_SPN = 5.62
+SUM_RIGHT = 5.83
+PAD_PN = 6.19
 
 # CON = P ? CIN : BN; BN and CIN swap sides between the rows
-CARRY_LEFT = 6.585
-GATE_KPN = 6.795
-CON = 7.005
-GATE_KP = 7.215
-CARRY_RIGHT = 7.425
-PAD_KP = 7.845
+CARRY_LEFT = 6.55
+GATE_KPN = 6.76
+CON = 6.97
+GATE_KP = 7.18
+CARRY_RIGHT = 7.39
+PAD_KP = 7.78
 
 # output inverters
-CO = 8.185
-GATE_CON = 8.525
-RAIL_OUT = 8.765
-GATE_SN = 9.005
-S = 9.345
+CO = 8.18
+GATE_CON = 8.52
+RAIL_OUT = 8.76
+GATE_SN = 9.0
+S = 9.34
 
 GATES = {GATE_A: ("XMNA", "XMPA"), GATE_B: ("XMNB", "XMPB"), GATE_XB: ("XMNXN", "XMPXA"),
          GATE_XBN: ("XMNXA", "XMPXN"), GATE_CI: ("XMNC", "XMPC"), GATE_P: ("XMNP", "XMPP"),
@@ -139,7 +139,7 @@ def draw(name, devices):
     for x, net in ((AN, "AN"), (BN, "BN"), (P, "P"), (CIN, "CIN"), (PN, "PN"), (SN, "SN"), (CON, "CON")):
         li_column(net, x, N_CONTACT[0], P_CONTACT[1])
     li_column("CO", CO, 0.3, 2.31)
-    li_column("S", S, 0.3, 2.0)
+    li_column("S", S, 0.3, 2.31)
 
     # AN: n side under the XOR, p side over it
     for x, y in ((AN, LOW), (XOR_LEFT, LOW), (AN, HIGH), (XOR_RIGHT, RAISED)):
@@ -159,14 +159,15 @@ def draw(name, devices):
     column("A", XOR_RIGHT, LOW, UNDER)
 
     # B: the pin reaches into the break beside BN's column
-    li_row("B", POLY_CONTACT_Y, BN + 0.34, XOR_LEFT)
-    cell.wire("B", LI, BN + 0.255, 0.995, XOR_LEFT + LI_HALF, 1.325)
+    cell.wire("B", LI, BN + 0.255, 0.995, XOR_LEFT + LI_HALF, 1.605)
 
-    # BN: to its pad, then along the top to the carry pair
-    cell.via("BN", BN, OVER)
+    # BN: to its pad on the li top track, which leaves the band over B's pin free, then
+    # along the top in met1 to the carry pair
+    li_column("BN", BN, P_CONTACT[0], LI_TOP + LI_HALF)
+    li_row("BN", LI_TOP, BN, PAD_BN)
+    li_column("BN", PAD_BN, 0.995, LI_TOP + LI_HALF)
     cell.wire("BN", LI, PAD_BN - 0.16, 0.995, PAD_BN + LI_HALF, OVER + LI_HALF)
     cell.via("BN", PAD_BN - 0.045, OVER, turned=True)
-    row("BN", OVER, BN, PAD_BN)
     column("BN", PAD_BN, OVER, TOP)
     row("BN", TOP, PAD_BN, CARRY_RIGHT)
     li_column("BN", CARRY_RIGHT, PADS - LI_HALF, 2.31)
@@ -182,9 +183,10 @@ def draw(name, devices):
     row("P", PADS, P, jog)
     column("P", jog, UNDER, PADS)
     row("P", UNDER, jog, PAD_KP)
-    for x in (PAD_P, PAD_KP):
-        cell.wire("P", LI, x - LI_HALF, UNDER - LI_HALF, x + LI_HALF, 1.325)
-        cell.via("P", x, UNDER, turned=True)
+    # the vias on the two pads sit a little low, clear of the vias of CI, BN and CIN beside them
+    for x, y in ((PAD_P, 0.855), (PAD_KP, 0.87)):
+        cell.wire("P", LI, x - LI_HALF, y - LI_HALF, x + LI_HALF, 1.325)
+        cell.via("P", x, y, turned=True)
 
     # PN: to the pad between the pass pairs
     cell.via("PN", PN, OVER, turned=True)

@@ -64,8 +64,9 @@ above.
 | es_and2m_1 | 7 | 3.22 um | sky130_fd_sc_hd__and2_1 | 2.30 um | gdstk generator |
 | es_muxg2_1 | 7 | 3.22 um | sky130_fd_sc_hd__mux2i_1 | 3.68 um | gdstk generator |
 | es_fah10r_1 | 16 | 7.36 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator |
+| es_fatg_1 | 21 | 9.66 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, wired by hand |
 
-Widths are the LEF sizes written by `make lef` on 2026-12-19. es_xor2m_1's restoring pair
+Widths are the LEF sizes written by `make lef` (es_fatg_1 on 2026-12-20, the others on 2026-12-19). es_xor2m_1's restoring pair
 has gates on different nets (B on the pfet, BN on the nfet), so its two poly halves split
 and leave to two pads on the right, which costs a site. es_muxg2_1 draws its pass devices
 as two fingers each, 0.63 um pfets and 0.42 um nfets either side of the shared node M.
@@ -117,6 +118,39 @@ with
 Every item of those checks passed for all four cells, and lvs caught the planted fault
 fah10r_cut_xor. The three older cells build to the same GDS as before the generator
 changes (compared with cmp).
+
+### es_fatg_1
+
+The transmission-gate adder has twelve gate columns in six strips: the inverters on A and
+B, the XOR pair, the inverters on CI and P, the sum pair, the carry pair and the two output
+inverters. It is 21 sites (9.66 um, 26.3 um²), five sites and 6.3 um² more than
+sky130_fd_sc_hd__fa_1. Every gate runs straight, and the select lines of the pass pairs (B,
+BN, P and PN) run as poly bars under the contacts to pads in the breaks, so P and PN need
+one pad for two gates each.
+
+The router could not finish this cell on its own. Each pass pair swaps its two inputs
+between the rows (the n row passes CI on the left and CIN on the right, the p row the
+other way round), so every pair needs one net in li1 and the other in met1 where they
+cross, and the output column of the pair sits in between. A 17-site arrangement (four
+breaks, both pairs in one strip around a shared CIN) was tried first, then 18 sites with
+the p row broken between the pairs, where the router left six nets open in every one of
+120 net orders. At 19, 20 and 23 sites, with the pads moved into the breaks, runs of up
+to 300 random net orders (not committed) still left two to four nets without a route at
+best. The layout source therefore draws the signal wiring itself with `Cell.wire` and
+`Cell.via` (hand-drawn li1 and met1 pieces and mcons), on six met1 heights and one li1
+track above the p contacts, and the router only joins the rails. The router takes the
+pieces that hand wiring already joins as one terminal, so the four older cells route and
+build to the same GDS as before (compared with cmp).
+
+These hold the width:
+
+- Nine columns join their two rows with li1 (AN, BN, P, CIN, PN, SN, CON, CO and S), so
+  a gate pad beside one of them must stand 0.34 um from it, not 0.21 um. That costs
+  0.13 um at A, CI, CO and S.
+- The pads of P, PN and P in the breaks around the pass pairs must keep that distance on
+  both sides, and their vias must clear the vias of CI and BN on the pad track, which
+  makes those three breaks 0.74, 0.72 and 0.76 um against 0.52 um.
+- The two output gates carry pads at the same height, so they stand 0.48 um apart.
 
 ## The lclayout attempt
 
