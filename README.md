@@ -13,6 +13,7 @@ The cells available today:
 | es_and2m_1 | X = A & B | modified GDI AND, 6 transistors, full swing |
 | es_muxg2_1 | Y = !(S ? A1 : A0) | 2-transistor GDI mux with an output inverter |
 | es_fah10r_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 10-transistor hybrid GDI and pass-transistor full adder with two restoring inverters on each output |
+| es_fatg_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | transmission-gate full adder, 24 transistors, every output inverter-driven |
 
 Each cell has one folder, `cells/CELL/`, holding its hand-written schematic (`CELL.cdl`),
 its layout source (`layout.py`, drawn by our gdstk generator in `eslice/layout`), and
@@ -22,11 +23,13 @@ extracted netlists as `doc/characterisation.md` describes. The measured levels, 
 comparison with the kit's peer cells and the open rows of the specification are in
 `doc/spec.md` and `signoff/pending`.
 es_muxg2_1 and es_fah10r_1 miss the specification's -40 C rows, and doc/spec.md gives the
-temperatures at which each settles to its rails.
+temperatures at which each settles to its rails. es_fatg_1 meets every row at every
+temperature, so it is the full adder that synthesised designs should map to.
 
 es_block (`block/`) places and routes the cells beside sky130_fd_sc_hd with
 OpenROAD-flow-scripts: an 8-bit ripple adder of es_fah10r_1 between registers, with one
-instance of each other cell. doc/block.md describes it.
+instance of each other cell (es_fatg_1 forms the ninth sum bit in signed mode).
+doc/block.md describes it.
 
 ## Setting up
 

@@ -9,8 +9,10 @@ has there.
 
 The carry-in reaches the adder only when `chain` is high (es_and2m_1), the overflow is the
 XOR of the carries into and out of the top bit (es_xor2m_1), and es_muxg2_1 picks the
-range flag from the carry-out or the overflow. Every path ends in a register that drives
-an output port, so the flow removes nothing.
+range flag from the carry-out or the overflow. es_fatg_1 adds the top bits of the operands
+and the carry-out, which gives the ninth bit of the sum of the sign-extended operands, and
+its own carry-out is left open. Every path ends in a register that drives an output port,
+so the flow removes nothing.
 
 | port | direction | meaning |
 |---|---|---|
@@ -20,6 +22,7 @@ an output port, so the flow removes nothing.
 | chain | input | carry-in enable, high in the upper word of a multi-word add |
 | sgn | input | signed mode |
 | s[7:0] | output | sum |
+| s8 | output | ninth sum bit of the sign-extended operands, a[7] ^ b[7] ^ co |
 | co | output | carry-out |
 | range_n | output | low when the sum is out of range: carry-out when sgn is low, overflow when sgn is high |
 
@@ -31,8 +34,9 @@ Every input and output is registered, one cycle each way.
 | carry_in_and | es_and2m_1 | ci AND chain |
 | overflow_xor | es_xor2m_1 | carry into bit 7 XOR carry out |
 | range_mux | es_muxg2_1 | range_n = !(sgn ? overflow : carry-out) |
+| sign_fa | es_fatg_1 | s8 |
 | carry_in_buf, overflow_xor_buf | sky130_fd_sc_hd__buf_2 | followers of es_and2m_1 and es_xor2m_1 |
-| 19 input and 10 output registers | sky130_fd_sc_hd__dfxtp_1 | registers |
+| 19 input and 11 output registers | sky130_fd_sc_hd__dfxtp_1 | registers |
 
 ### Followers
 
@@ -97,6 +101,14 @@ tests/test_block.py found every es_ instance of the netlist with its master.
 |---|---|---|---|---|
 | tt | kit tt_025C_1v80 and ours | 20 ns | 11.52 ns | 0.156 ns |
 | ss | kit ss_100C_1v60 and ours | 20 ns | 7.86 ns | 0.535 ns |
+
+es_fatg_1 joined the block after this run. Its outputs are driven by inverters, and
+Liberty lets them drive the last table load (157 fF at tt), so it needs no follower.
+`make JOBS=4` ran the flow again with it on 2026-12-20 (the flow took 103 s and finished
+at 11:00 UTC), and build/block/timing.txt then read 11.54 ns of setup slack and 0.150 ns
+of hold slack at tt and 7.93 ns and 0.524 ns at ss. The signoff run described in
+doc/spec.md passed the routed check on that database and GDS. The other figures of this
+section were not taken again.
 
 The worst setup path runs from b_reg_0 through all eight carries, the overflow XOR, its
 follower and the range mux to range_reg, 11.7 ns of data arrival at ss. fa_0 takes 2.62 ns

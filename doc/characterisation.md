@@ -52,6 +52,8 @@ The loads in each column are the second, third and fourth entries of that cell's
 
 The committed Liberty was made by `make lib` and `make views` on 2026-12-20 at 02:00 UTC, with eight workers. A rebuild gives the same files byte for byte, and on two cores in CI the characterisation of the four cells at both corners takes 80 to 85 s (the closing note of each landing gives the time). `signoff run signoff/eslice.toml -j 4` on that build (ended 02:04 UTC) passed liberty and arcs. The worst arcs entry whose ngspice figure came from one side state was 2.5% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns, 165 ps against 160.9 ps).
 
+es_fatg_1 joined the Liberty through `make JOBS=4 views` on 2026-12-20 (10:43 to 10:50 UTC), and `make JOBS=4` then rebuilt both files identical to lib/. Its sessions are the longest of the library. A run of the characteriser on that cell alone, `python3 -m eslice.characterise --cells es_fatg_1 --jobs 2` into a private folder (11:11 UTC, on the 8-core machine shared with other work, load average 0.6 at the start and 4.5 at the end), took 352 s at tt and 389 s at ss. Inside the two make runs above, with four workers beside other jobs, it took 394 to 449 s at tt and 425 to 460 s at ss, against 308 to 385 s and 362 to 411 s for es_fah10r_1 in the same runs. We did not measure it on two cores.
+
 ## Second opinion on the figures
 
 signoff simulates the delay and slew tables again, and holds pin capacitance, three leakage states and each pin's rise plus fall energy to a factor of 1.35. Three kinds of figure are left to us, and each was compared once on es_xor2m_1 at tt: one internal energy entry by itself, the loaded capacitance of the diffusion inputs with the max_capacitance that comes from it, and the split of energy between rise_power and fall_power. The hand calculation and a deck of our own are in study/liberty_second_opinion.py, which writes study/liberty_second_opinion.sp, runs it in build/study/liberty_second_opinion and prints every figure below. The deck shares none of the characteriser's code. It includes the kit's combined models with `.lib ... sky130.lib.spice tt` and the netlist in build/extracted, gives each case an instance with its own supply, drives the moving input with a straight ramp (20% to 80% in the slew) and integrates the source currents with `meas ... integ` from 0.5 ns before each edge to 10 ns after it. It runs with one thread, gear, reltol 1e-4 and a 5 ps largest step. A copy with a 1 ps step moved no printed figure by more than 0.1%. The supply current at the end of every window was below 0.1 nA, so no standing current is subtracted.
@@ -123,6 +125,12 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | tt | es_fah10r_1 | A to S | 122.5 | 8.82 | 2087 / 597 | 2031 / 538 | 8.83 / 6.73 |
 | tt | es_fah10r_1 | B to S | 122.5 | 8.82 | 2098 / 568 | 2088 / 520 | 9.69 / 6.03 |
 | tt | es_fah10r_1 | CI to S | 122.5 | 8.82 | 990 / 545 | 934 / 494 | 6.60 / 4.52 |
+| tt | es_fatg_1 | A to CO | 122.5 | 8.85 | 385 / 226 | 504 / 481 | 10.75 / 6.73 |
+| tt | es_fatg_1 | B to CO | 122.5 | 8.85 | 350 / 226 | 433 / 455 | 3.30 / 6.03 |
+| tt | es_fatg_1 | CI to CO | 122.5 | 8.85 | 236 / 224 | 250 / 430 | 8.30 / 4.52 |
+| tt | es_fatg_1 | A to S | 122.5 | 8.82 | 447 / 597 | 464 / 538 | 10.75 / 6.73 |
+| tt | es_fatg_1 | B to S | 122.5 | 8.82 | 450 / 568 | 439 / 520 | 3.30 / 6.03 |
+| tt | es_fatg_1 | CI to S | 122.5 | 8.82 | 238 / 545 | 252 / 494 | 8.30 / 4.52 |
 | tt | es_xor2m_1 | A to X | 122.5 | 6.20 | 125 / 220 | 115 / 201 | 4.10 / 4.38 |
 | tt | es_xor2m_1 | B to X | 122.5 | 6.20 | 135 / 199 | 139 / 182 | 6.27 / 4.34 |
 | tt | es_muxg2_1 | A0 to Y | 122.5 | 5.86 | 717 / 191 | 117 / 103 | 4.58 / 2.21 |
@@ -136,6 +144,12 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | ss | es_fah10r_1 | A to S | 223.6 | 13.03 | 4154 / 1305 | 1815 / 1266 | 7.28 / 6.50 |
 | ss | es_fah10r_1 | B to S | 223.6 | 13.03 | 3677 / 1238 | 1913 / 1214 | 10.14 / 5.85 |
 | ss | es_fah10r_1 | CI to S | 223.6 | 13.03 | 2795 / 1190 | 1002 / 1171 | 6.82 / 4.40 |
+| ss | es_fatg_1 | A to CO | 223.6 | 13.06 | 690 / 490 | 850 / 1121 | 10.73 / 6.50 |
+| ss | es_fatg_1 | B to CO | 223.6 | 13.06 | 629 / 487 | 715 / 1059 | 3.22 / 5.85 |
+| ss | es_fatg_1 | CI to CO | 223.6 | 13.06 | 445 / 480 | 432 / 1005 | 8.33 / 4.40 |
+| ss | es_fatg_1 | A to S | 223.6 | 13.03 | 771 / 1305 | 789 / 1266 | 10.73 / 6.50 |
+| ss | es_fatg_1 | B to S | 223.6 | 13.03 | 763 / 1238 | 777 / 1214 | 3.22 / 5.85 |
+| ss | es_fatg_1 | CI to S | 223.6 | 13.03 | 448 / 1190 | 439 / 1171 | 8.33 / 4.40 |
 | ss | es_xor2m_1 | A to X | 223.6 | 8.99 | 232 / 446 | 264 / 407 | 4.24 / 4.41 |
 | ss | es_xor2m_1 | B to X | 223.6 | 8.99 | 252 / 440 | 312 / 374 | 6.46 / 4.38 |
 | ss | es_muxg2_1 | A0 to Y | 223.6 | 8.45 | 1119 / 396 | 226 / 263 | 4.87 / 2.23 |
@@ -144,6 +158,6 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | ss | es_and2m_1 | A to X | 223.6 | 12.97 | 256 / 394 | 253 / 432 | 2.90 / 1.40 |
 | ss | es_and2m_1 | B to X | 223.6 | 12.97 | 183 / 398 | 172 / 474 | 3.86 / 1.42 |
 
-The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 02:02 UTC, from the committed Liberty described under Running it.
+The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 02:02 UTC, from the committed Liberty described under Running it. The es_fatg_1 rows were added from the same command at 11:01 UTC, on the Liberty committed with that cell, and the other rows of that run read as above.
 
-es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is only 4.2 to 4.8 fF. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is two to four times slower than fa_1 on the arcs from A and B, and its sum and carry falls take around 2 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 10 to 75 % more capacitance than fa_1's.
+es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is only 4.2 to 4.8 fF. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is two to four times slower than fa_1 on the arcs from A and B, and its sum and carry falls take around 2 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 10 to 75 % more capacitance than fa_1's. es_fatg_1 is faster than fa_1 on every arc into S at both corners (0.37 to 0.86 of fa_1's delay) and on CI to CO falling (0.58 at tt, 0.43 at ss), and level with it on CI to CO rising (236 against 224 ps at tt, 445 against 480 ps at ss). The arcs from A and B into a rising CO are 1.3 to 1.7 times fa_1's, because they pass the XOR pair, the P inverter and the carry pair before the output inverter, and A to CO falling is 5 % slower at tt. Its A input carries 1.6 times fa_1's capacitance, because A drives the XOR pair's diffusion as well as its inverter, and CI 1.8 to 1.9 times, because a chained CI also charges the sum pair's output node while its bit propagates. B drives only gates and carries half of fa_1's.

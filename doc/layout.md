@@ -124,9 +124,9 @@ changes (compared with cmp).
 The transmission-gate adder has twelve gate columns in six strips: the inverters on A and
 B, the XOR pair, the inverters on CI and P, the sum pair, the carry pair and the two output
 inverters. It is 21 sites (9.66 um, 26.3 um²), five sites and 6.3 um² more than
-sky130_fd_sc_hd__fa_1. Every gate runs straight, and the select lines of the pass pairs (B,
-BN, P and PN) run as poly bars under the contacts to pads in the breaks, so P and PN need
-one pad for two gates each.
+sky130_fd_sc_hd__fa_1 (1.31 times its area). Every gate runs straight, and the select
+lines of the pass pairs (B, BN, P and PN) run as poly bars under the contacts to pads in
+the breaks, so one pad serves the two B gates, two of the three P gates and both PN gates.
 
 The router could not finish this cell on its own. Each pass pair swaps its two inputs
 between the rows (the n row passes CI on the left and CIN on the right, the p row the
@@ -139,18 +139,27 @@ to 300 random net orders (not committed) still left two to four nets without a r
 best. The layout source therefore draws the signal wiring itself with `Cell.wire` and
 `Cell.via` (hand-drawn li1 and met1 pieces and mcons), on six met1 heights and one li1
 track above the p contacts, and the router only joins the rails. The router takes the
-pieces that hand wiring already joins as one terminal, so the four older cells route and
-build to the same GDS as before (compared with cmp).
+pieces that hand wiring already joins as one terminal, and a cell without hand wiring
+keeps one terminal per piece, so the four older cells build to the same GDS as with the
+generator before this change (compared with cmp).
 
 These hold the width:
 
 - Nine columns join their two rows with li1 (AN, BN, P, CIN, PN, SN, CON, CO and S), so
   a gate pad beside one of them must stand 0.34 um from it, not 0.21 um. That costs
   0.13 um at A, CI, CO and S.
-- The pads of P, PN and P in the breaks around the pass pairs must keep that distance on
-  both sides, and their vias must clear the vias of CI and BN on the pad track, which
-  makes those three breaks 0.74, 0.72 and 0.76 um against 0.52 um.
+- The pads of BN, P, PN and P in the breaks must keep that distance from the columns
+  beside them, and their vias must clear the vias of CI, BN and CIN around them, which
+  makes those four breaks 0.68, 0.70, 0.72 and 0.79 um against 0.52 um.
 - The two output gates carry pads at the same height, so they stand 0.48 um apart.
+
+The first block run with the cell stopped in pin access (`[ERROR DRT-0073] No access point
+for sign_fa/B`), although the generator's own check had found a via position on B. That
+position cleared A's met1 below and BN's met1 above by exactly 0.14 um, and the block
+router found no access point there. BN now reaches its
+pad along the li1 track above the p contacts instead of met1, which leaves 0.58 um of
+height free over B, and CO and S keep room for a via beside their li1 columns in the same
+way. The block then routed.
 
 ## The lclayout attempt
 

@@ -18,8 +18,11 @@ Limits are in signoff/eslice.limits.toml. All rows are in % of VDD and are judge
 | rail_fah10r | levels.fah10r_rail_pct | at most 2 | tt 25 C, ss 100 C |
 | rail_fah10r_cold | levels.fah10r_rail_pct | at most 2 | -40 C at tt and ss |
 | errors_fah10r | adders.fah10r_errors | 0 | tt 25 C, ss 100 C |
+| rail_fatg | levels.fatg_rail_pct | at most 2 | tt 25 C, ss 100 C |
+| rail_fatg_cold | levels.fatg_rail_pct | at most 2 | -40 C at tt and ss |
+| errors_fatg | adders.fatg_errors | 0 | tt 25 C, ss 100 C |
 
-The corners are tt (1.80 V) and ss (1.60 V). A rail figure is the worst distance of the output from the rail it should be on. A wrong output therefore reads close to 100. xor2m_low00 is the same figure taken only over the transitions that end at A = B = 0. fah10r_rail_pct takes S and CO together. errors_fah10r counts the readings of the adders bench in which S or CO is on the wrong side of VDD/2.
+The corners are tt (1.80 V) and ss (1.60 V). A rail figure is the worst distance of the output from the rail it should be on. A wrong output therefore reads close to 100. xor2m_low00 is the same figure taken only over the transitions that end at A = B = 0. fah10r_rail_pct and fatg_rail_pct take S and CO together. errors_fah10r and errors_fatg count the readings of the adders bench in which S or CO is on the wrong side of VDD/2.
 
 ## The levels bench
 
@@ -29,7 +32,7 @@ The inputs walk an Eulerian circuit of the complete directed graph on the input 
 
 The deck writes one file per cell (levels_KEY.txt, with VDD, the inputs and the outputs). `python3 -m eslice.levels post` reads them from the run folder ($SIGNOFF_DIR), checks that every input sits on the rail the walk expects, and prints the figures. It fails with a message when a file, a column or a reading is missing or a line cannot be parsed. A new cell is added as one entry of CELLS, followed by regenerating the deck.
 
-The adders bench (benches/adders.sp, written by `python3 -m eslice.adders deck`) runs the same walk for each full adder of its list, all 56 transitions in one ngspice session, and `python3 -m eslice.adders post` prints KEY_errors, the number of readings in which S or CO sits on the wrong side of VDD/2. A level exactly at VDD/2 counts as wrong. es_fah10_1 and es_fatg_1 join the list when they are built.
+The adders bench (benches/adders.sp, written by `python3 -m eslice.adders deck`) runs the same walk for each full adder of its list, all 56 transitions in one ngspice session, and `python3 -m eslice.adders post` prints KEY_errors, the number of readings in which S or CO sits on the wrong side of VDD/2. A level exactly at VDD/2 counts as wrong. es_fatg_1 is on the list beside es_fah10r_1, and es_fah10_1 joins it when it is built.
 
 ## Measured levels
 
@@ -157,6 +160,100 @@ Three kinds of attempt were made on rail_fah10r_cold, each with `python3 study/f
 
 No attempt met the cold row. Skewing the inverters that read the weak nodes high helps at tt -40 C (one wrong reading of 56 at best) and breaks ss 100 C, because the weak 1 at ss 1.60 V sits lower than the weak 0 at tt -40 C. A keeper makes things worse: it holds the node's old value against a pass device that is barely on, and an nfet keeper strong enough to matter pulls the inputs' buffers off their rails through the pass devices. At ss -40 C the GDI node reads 45 % to 55 % of VDD for both values (design review R12), so no inverter behind it can decide, and the row stays pending with these attempts. The datasheet will give the working range. A variant that meets every row would need full-swing devices in the XOR, which is a cell of its own.
 
+## es_fatg_1
+
+es_fatg_1 is the transmission-gate full adder. It has the ports of es_fah10r_1 and the
+function of sky130_fd_sc_hd__fa_1, with true S and CO, so it can replace fa_1 pin for pin.
+Every level is passed by a complementary pair, so no node sits a threshold away from its
+rail, and every output is driven by an inverter.
+
+| part | devices | function | widths, p / n (um) |
+|---|---|---|---|
+| inverters on A and B | XMPA, XMNA, XMPB, XMNB | AN = !A, BN = !B | 0.42 / 0.42 |
+| XOR pairs | XMPXA, XMNXA, XMPXN, XMNXN | P = B ? AN : A = A ^ B | 0.42 / 0.42 |
+| inverter on P | XMPP, XMNP | PN = !P | 0.42 / 0.42 |
+| inverter on CI | XMPC, XMNC | CIN = !CI | 0.675 / 0.42 |
+| sum pairs | XMPSC, XMNSC, XMPSN, XMNSN | SN = P ? CI : CIN = !S | 0.42 / 0.42 |
+| sum output | XMPS, XMNS | S = !SN | 0.675 / 0.65 |
+| carry pairs | XMPKC, XMNKC, XMPKB, XMNKB | CON = P ? CIN : BN = !CO | 0.42 / 0.42 |
+| carry output | XMPO, XMNO | CO = !CON | 0.675 / 0.65 |
+
+The carry pair passes BN while P is low, when A = B and so AN = BN. It could pass AN
+just as well (the study below gives the same levels and delays to within a few ps), and
+BN was taken because it keeps AN local to the XOR in the layout. CI reaches CO through
+the CI inverter, one carry pair and the carry output, which is the short path that a
+chained carry needs. A chained CO drives the next CI inverter and, while that bit
+propagates, the next sum pair's SN node through XMPSC and XMNSC.
+
+### Sizing
+
+The study script `study/fatg_sizing.py` writes copies of the circuit with their own
+widths, runs each through the walk of the levels bench (eslice.levels, all 56 ordered
+pairs of input vectors, read 5 ns after each edge, one inv_1 on each output) and through a
+chain of four copies with every bit propagating, each CI driven by the CO before it, at
+tt 25 C, ss 100 C, tt -40 C and ss -40 C. The chain gives the delay of one bit from CI
+to CO at 50 % of VDD. Each entry is rail_pct (worst distance of S or CO from its rail, %
+of VDD), the number of wrong readings of 56, and the carry delay per bit rising and
+falling.
+
+The carry path was sized first. With the other devices at 0.42 um, 48 sizings of the CI
+inverter, the carry pair and the carry output were run. Wider carry pairs made the
+carry slower, because their own diffusion loads CIN and CON. A wider CI inverter pfet
+and a 0.65 um output nfet helped most. A 1.35 um pfet in the CI inverter gains a further
+10 to 20 ps at ss -40 C but needs a second finger, a gate column and so a site, so the
+cell keeps every device in one finger (0.675 um at most for a pfet). The devices off the
+carry path stay at 0.42 um, except the sum output, which takes the carry output's
+widths for the same drive. That costs 4 to 6 ps a bit, because a propagating bit's CI
+charges SN and with it the gates of the sum output, and a wider sum pair costs more for
+the same reason. Wider inverters on A, B or P, or wider XOR pairs, moved no figure by
+more than 1 ps.
+
+Figures from `python3 study/fatg_sizing.py cell form carry area --workers 3`, run from 10:25 to 10:58 UTC on 2026-12-20 (schematics, no wiring). Each entry is rail_pct in % of VDD, wrong readings of 56, and the carry delay of one bit, rising and falling, in ps. The width sum counts every device once. The script prints all 48 carry-path sizings and 12 changes off the carry path, of which the table shows those that decided the cell.
+
+| variant | width sum (um) | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|---|
+| every device 0.42, carry pair from AN | 10.08 | 0.018 / 0 / 113, 124 | 0.011 / 0 / 180, 200 | 0.023 / 0 / 112, 127 | 0.012 / 0 / 184, 225 |
+| every device 0.42, carry pair from BN | 10.08 | 0.018 / 0 / 113, 124 | 0.010 / 0 / 180, 200 | 0.018 / 0 / 112, 127 | 0.012 / 0 / 184, 225 |
+| carry pair 1.35 / 1.3, carry output 0.675 / 0.65 | 14.18 | 0.025 / 0 / 120, 161 | 0.014 / 0 / 192, 251 | 0.029 / 0 / 116, 168 | 0.013 / 0 / 190, 301 |
+| CI inverter 0.675 / 0.42, carry output 0.675 / 0.65 | 10.82 | 0.027 / 0 / 102, 103 | 0.013 / 0 / 164, 159 | 0.029 / 0 / 100, 105 | 0.015 / 0 / 166, 184 |
+| CI inverter 1.35 / 0.65 (two fingers), carry output 0.675 / 0.65 | 11.73 | 0.027 / 0 / 105, 89 | 0.015 / 0 / 158, 137 | 0.026 / 0 / 104, 90 | 0.017 / 0 / 166, 151 |
+| the cell with sum pair 0.675 / 0.42 | 11.81 | 0.026 / 0 / 112, 109 | 0.015 / 0 / 180, 169 | 0.034 / 0 / 110, 111 | 0.019 / 0 / 181, 193 |
+| the cell with sum output 0.42 / 0.42 | 10.82 | 0.027 / 0 / 102, 103 | 0.013 / 0 / 164, 159 | 0.029 / 0 / 100, 105 | 0.015 / 0 / 166, 184 |
+| the cell (CDL) | 11.30 | 0.027 / 0 / 107, 105 | 0.016 / 0 / 170, 162 | 0.034 / 0 / 104, 108 | 0.015 / 0 / 172, 188 |
+
+Every sizing met the rail rows at all four points with no wrong reading, because no
+level is passed by a single device. The slowest carry of the cell is CO falling at
+ss -40 C, 188 ps a bit.
+
+### Schematic levels
+
+The walk of the levels and adders benches themselves, on the CDL, with
+`signoff sim signoff/eslice.toml levels --schematic --corner tt,ss --at temp=-40,25,100`
+and the same for the adders bench on 2026-12-20 (11:07 UTC). The levels differ from the
+study's in the third digit, because signoff runs the deck with its own simulator options.
+
+| figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|
+| fatg_rail_pct (% of VDD) | 0.0267 | 0.018 | 0.0316 | 0.015 |
+| fatg_errors (of 56) | 0 | 0 | 0 | 0 |
+
+The same runs read no wrong output at tt 100 C or ss 25 C either, and at most 0.0274 %.
+
+### Levels after extraction
+
+On the netlist that `signoff extract` writes from the drawn layout (16.64 fF of wiring),
+`signoff run signoff/eslice.toml -j 4` on 2026-12-20 (11:01 to 11:05 UTC) judged the rows,
+and `signoff sim signoff/eslice.toml adders --corner tt,ss --at temp=-40,25,100` (11:07 UTC)
+added the error counts at -40 C, which are not a row.
+
+| figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|
+| fatg_rail_pct (% of VDD) | 0.0166 | 0.0056 | 0.0113 | 0.0044 |
+| fatg_errors (of 56) | 0 | 0 | 0 | 0 |
+
+es_fatg_1 meets rail_fatg, rail_fatg_cold and errors_fatg with a wide margin, so it is the
+full adder that designs should be mapped to, and it is not marked dont_use.
+
 ## Kit peers
 
 The peers bench puts each central cell beside the sky130_fd_sc_hd cell it would replace and measures both in one deck. The pins are mapped by function.
@@ -164,6 +261,7 @@ The peers bench puts each central cell beside the sky130_fd_sc_hd cell it would 
 | key | our cell | kit peer | pins that differ (ours to the kit's) |
 |---|---|---|---|
 | fah10r | es_fah10r_1 | sky130_fd_sc_hd__fa_1 | CI to CIN, CO to COUT, S to SUM |
+| fatg | es_fatg_1 | sky130_fd_sc_hd__fa_1 | CI to CIN, CO to COUT, S to SUM |
 | xor2m | es_xor2m_1 | sky130_fd_sc_hd__xor2_1 | none |
 | muxg2 | es_muxg2_1 | sky130_fd_sc_hd__mux2i_1 | none (both invert) |
 | and2m | es_and2m_1 | sky130_fd_sc_hd__and2_1 | none |
@@ -265,6 +363,27 @@ After extraction, all four cells beside their extracted kit peers, from `signoff
 
 es_and2m_1 was drawn again after this run, so that the block router can reach its pin A (doc/block.md). `signoff run signoff/eslice.toml -j 4` on 2026-12-20 (ended 02:04 UTC) gave it 266.0 / 254.1 ps (1.05) and 24.34 / 24.35 fJ (1.00) at tt, 390.6 / 401.3 ps (0.97) and 19.47 / 19.42 fJ (1.00) at ss, and rail_and2m read 0.0029 % at tt and 0.0010 % at ss, with 0.0040 % and 0.0010 % at -40 C. The other cells' figures in that run are the ones in these tables.
 
+es_fatg_1 was measured later beside the same fa_1, on its schematic with
+`signoff sim signoff/eslice.toml peers --schematic --corner tt,ss` (2026-12-20, 11:08 to
+11:10 UTC) and extracted in `signoff run signoff/eslice.toml -j 4` (11:01 to 11:05 UTC).
+The other cells read as in the tables above in both runs.
+
+| key | netlists | corner | delay ours (ps) | delay kit (ps) | delay ratio | energy ours (fJ) | energy kit (fJ) | energy ratio |
+|---|---|---|---|---|---|---|---|---|
+| fatg | schematic | tt | 304.5 | 463.7 | 0.66 | 46.13 | 43.40 | 1.06 |
+| fatg | schematic | ss | 468.6 | 753.0 | 0.62 | 36.07 | 33.68 | 1.07 |
+| fatg | extracted | tt | 554.9 | 748.8 | 0.74 | 75.53 | 63.44 | 1.19 |
+| fatg | extracted | ss | 879.8 | 1263.9 | 0.70 | 59.97 | 49.97 | 1.20 |
+
+es_fatg_1 takes 0.74x fa_1's worst delay at tt and 0.70x at ss, and so meets
+peer_delay_fatg, but it spends 1.19x and 1.20x fa_1's energy per edge and misses the
+stretch row peer_energy_fatg. On the schematics the energy is within 7 % of fa_1's, and
+extraction adds more to ours. The cell is five sites wider than fa_1 and carries 16.64 fF
+of wiring, and its A input, which drives the XOR pair's diffusion, takes 10.8 fF from its
+buffer against 6.7 fF on fa_1, which the bench counts because the buffers share the
+cell's supply. Unlike es_fah10r_1 it leaves no inverter partly on after an edge: it draws
+0.31 nA at tt and 2.0 nA at ss at the end of a step, close to fa_1's 1.6 and 1.9 nA.
+
 The three older cells read the same as in the run of 22:20 UTC, which had es_fah10r_1 on its schematic. After extraction, es_xor2m_1 beats xor2_1 on both counts at both corners, and es_and2m_1 is level with and2_1, within 5% either way. es_muxg2_1 is three times slower than mux2i_1. Its worst arcs are the weak ones, a 0 passed by the GDI pfet at tt and a 1 passed by the nfet at ss, into an output inverter of 0.50 and 0.45 µm that drives the four loads. It also spends more per edge once the current that it still draws at the end of a step is counted (130 nA at ss against 1.3 nA). An earlier rough run read 0.94 for its energy ratio at tt, which fits the shorter steps of the sweep above.
 
-es_fah10r_1 is about three times slower than fa_1 and spends twice the energy per edge at tt. Its slow arcs are those that end on a weak node, which creeps to the switching point of the inverter behind it. It still draws 682 nA at tt and 580 nA at ss at the end of a step, against 1.6 and 1.9 nA for fa_1, because a weak level leaves an inverter partly on, and at tt that current, flowing through a whole 20 ns step at 1.8 V, comes to about 25 fJ of the 130 fJ per edge. The xnor2m, or2m and fatg rows stay unmeasured until those cells exist.
+es_fah10r_1 is about three times slower than fa_1 and spends twice the energy per edge at tt. Its slow arcs are those that end on a weak node, which creeps to the switching point of the inverter behind it. It still draws 682 nA at tt and 580 nA at ss at the end of a step, against 1.6 and 1.9 nA for fa_1, because a weak level leaves an inverter partly on, and at tt that current, flowing through a whole 20 ns step at 1.8 V, comes to about 25 fJ of the 130 fJ per edge. The xnor2m and or2m rows stay unmeasured until those cells exist.
