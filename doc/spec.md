@@ -192,23 +192,27 @@ widths, runs each through the walk of the levels bench (eslice.levels, all 56 or
 pairs of input vectors, read 5 ns after each edge, one inv_1 on each output) and through a
 chain of four copies with every bit propagating, each CI driven by the CO before it, at
 tt 25 C, ss 100 C, tt -40 C and ss -40 C. The chain gives the delay of one bit from CI
-to CO at 50 % of VDD. Each entry is rail_pct (worst distance of S or CO from its rail, %
-of VDD), the number of wrong readings of 56, and the carry delay per bit rising and
-falling.
+to CO at 50 % of VDD.
 
 The carry path was sized first. With the other devices at 0.42 um, 48 sizings of the CI
 inverter, the carry pair and the carry output were run. Wider carry pairs made the
 carry slower, because their own diffusion loads CIN and CON. A wider CI inverter pfet
-and a 0.65 um output nfet helped most. A 1.35 um pfet in the CI inverter gains a further
-10 to 20 ps at ss -40 C but needs a second finger, a gate column and so a site, so the
-cell keeps every device in one finger (0.675 um at most for a pfet). The devices off the
+and a 0.65 um output nfet helped most. A 1.35 um pfet in the CI inverter cuts the worst
+carry of a bit at ss -40 C from 184 to 166 ps, but it needs a second finger, a gate
+column and so a site, so the cell keeps every device in one finger (0.675 um at most for a
+pfet). The devices off the
 carry path stay at 0.42 um, except the sum output, which takes the carry output's
 widths for the same drive. That costs 4 to 6 ps a bit, because a propagating bit's CI
 charges SN and with it the gates of the sum output, and a wider sum pair costs more for
 the same reason. Wider inverters on A, B or P, or wider XOR pairs, moved no figure by
 more than 1 ps.
 
-Figures from `python3 study/fatg_sizing.py cell form carry area --workers 3`, run from 10:25 to 10:58 UTC on 2026-12-20 (schematics, no wiring). Each entry is rail_pct in % of VDD, wrong readings of 56, and the carry delay of one bit, rising and falling, in ps. The width sum counts every device once. The script prints all 48 carry-path sizings and 12 changes off the carry path, of which the table shows those that decided the cell.
+The figures are from `python3 study/fatg_sizing.py cell form carry area --workers 3`,
+run from 10:25 to 10:58 UTC on 2026-12-20 on the schematics, without wiring. Each entry
+is rail_pct (worst distance of S or CO from its rail, % of VDD), the number of wrong
+readings of 56, and the carry delay of one bit rising and falling, in ps. The width sum
+counts every device once. The script prints all 48 carry-path sizings and 12 changes off
+the carry path, and the table shows those that decided the cell.
 
 | variant | width sum (um) | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|---|
@@ -230,7 +234,7 @@ ss -40 C, 188 ps a bit.
 The walk of the levels and adders benches themselves, on the CDL, with
 `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss --at temp=-40,25,100`
 and the same for the adders bench on 2026-12-20 (11:07 UTC). The levels differ from the
-study's in the third digit, because signoff runs the deck with its own simulator options.
+study's in the third digit. We did not trace where the two decks differ.
 
 | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|
