@@ -1,13 +1,6 @@
-"""Sizing of es_fatg_1 on its schematic: the levels walk and a carry chain at four points.
+"""Sizing of es_fatg_1 on copies of its schematic: the levels walk and a propagating carry chain at four points.
 
-Run from the project's root with PDK_ROOT set:
-python3 study/fatg_sizing.py [cell|carry|area|form ...] [--workers N]
-Each variant is a copy of the circuit with its own widths, run in its own folder under
-build/study/fatg. The levels walk is the bench's own (eslice.levels, all 56 ordered pairs of
-input vectors, read 5 ns after each edge, one inv_1 on each output), and prints rail_pct (worst
-distance of S or CO from its rail, % of VDD) and errors (readings with S or CO on the wrong side
-of VDD/2). The chain puts four copies in a row with every bit propagating, so that each CI is
-driven by the CO before it, and prints the delay of one bit from CI to CO, rising and falling.
+Run from the project's root with PDK_ROOT set: python3 study/fatg_sizing.py [cell|form|carry|area ...] [--workers N]
 """
 
 import argparse
