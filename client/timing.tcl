@@ -27,14 +27,16 @@ foreach corner [dict keys $corners] {
 set counts [dict create]
 set logic 0
 set area 0.0
-foreach inst [[ord::get_db_block] getInsts] {
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+foreach inst [$block getInsts] {
   set master [$inst getMaster]
   set name [$master getName]
   if {[regexp {__(fill|decap|tapvpwrvgnd)_} $name]} {
     continue
   }
   incr logic
-  set area [expr {$area + [$master getWidth] * [$master getHeight] / 1e6}]
+  set area [expr {$area + double([$master getWidth]) * [$master getHeight] / ($micron * $micron)}]
   if {[string match es_* $name]} {
     dict incr counts $name
   }

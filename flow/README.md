@@ -70,7 +70,8 @@ logs/1_synth.log:
 The flow's own pin swap (SwapPinsMove in repair_timing) may swap our adders' inputs as
 well, because their Liberty functions are symmetric, but it only works on the worst paths.
 With a map that put the carry on A on purpose and without the step, it moved two of the
-four chained carries of the client design and left the other two on A.
+four chained carries of the client design and left the other two on A (doc/client.md
+records that run and the others quoted here).
 
 When your config already sets POST_SYNTH_TCL, the include leaves it alone. End your own
 script with
