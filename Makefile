@@ -109,8 +109,8 @@ $(CLIENT)/6_final.odb $(CLIENT)/6_final.gds &: $(CLIENT_SOURCES) $(GDS) $(COMMIT
 	mkdir -p $(CLIENT)
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/client/config.mk \
-	    WORK_HOME=$(CURDIR)/$(CLIENT) RESULTS_DIR=$(CURDIR)/$(CLIENT) LOG_DIR=$(CURDIR)/$(CLIENT)/logs \
-	    REPORTS_DIR=$(CURDIR)/$(CLIENT)/reports OBJECTS_DIR=$(CURDIR)/$(CLIENT)/objects $(CLIENT_FLAGS) finish \
+	    WORK_HOME=$(abspath $(CLIENT)) RESULTS_DIR=$(abspath $(CLIENT)) LOG_DIR=$(abspath $(CLIENT))/logs \
+	    REPORTS_DIR=$(abspath $(CLIENT))/reports OBJECTS_DIR=$(abspath $(CLIENT))/objects $(CLIENT_FLAGS) finish \
 	    > $(CLIENT)/flow.log 2>&1; status=$$?; \
 	tail -n 25 $(CLIENT)/flow.log; echo "time client flow: $$(( $$(date +%s) - start )) s"; exit $$status
 
