@@ -45,8 +45,9 @@ should.
 ## Results
 
 `rm -rf build/client; taskset -c 0,1 make client CLIENT_FLAGS="ADDER_MAP_FILE=<copy>"`
-on Sun Dec 20 09:22:13 UTC 2026 ran the flow in 63 s on two cores, 64 s with the timing
-report. `pytest -m client` (09:23 UTC) then passed the carry and DRC tests and failed the
+on Sun Dec 20 09:24:42 UTC 2026 ran the flow in 61 s on two cores, 62 s with the timing
+report, and an earlier run of the same at 09:22:13 UTC gave the same figures in 64 s.
+`pytest -m client` (09:25 UTC) then passed the carry and DRC tests and failed the
 dont_use test on the five es_fah10r_1.
 
 | figure | value |
