@@ -15,8 +15,9 @@ accumulator with this line added.
 
 The LEF (`cells/CELL/CELL.lef`) and the Liberty (`lib/`) are committed, and the flow
 reads them as they are. The GDS is not committed. Run `make gds` in the eslice checkout
-once, and again after pulling a change to a cell. It needs only Python 3 with venv and
-builds build/gds/CELL.gds with our own generator. The flow will not start synthesis
+once, and again after pulling a change to a cell. It needs only Python 3 with venv, in which
+it installs the project's Python packages (build/venv), and it builds build/gds/CELL.gds
+with our own generator. The flow will not start synthesis
 while a GDS file is missing, because it lists every GDS file among the prerequisites of
 its first step.
 
