@@ -9,16 +9,18 @@ A second set of cases, S1 to S5, was taken from the plan and the specification
 without any simulation. The simulations quoted under S2 and S5 are the
 project's own runs, named where they appear.
 
-The tables show the state of the project on 2026-12-19. The repository, CI
-and the four central cells are built: es_xor2m_1, es_and2m_1, es_muxg2_1 and
-es_fah10r_1. Each has a hand-written CDL sized in ngspice and a layout drawn
-by our gdstk generator, which routes on a small li1/met1 grid. LEF comes from
-Magic, and signoff runs the levels, adders and peers benches on the extracted
-netlists. Our characteriser writes their Liberty at tt and ss, and es_block
-places and routes them beside the kit's cells. Nothing else is built yet:
-es_fah10_1, es_xnor2m_1, es_or2m_1, es_fatg_1, the slices, both datapaths,
-hd_adder8, the comparison and the PDP study. Every part marked "not built yet" below stays in
-signoff/pending until it is built, together with the test that will cover it.
+The tables show the state of the project on 2026-12-20. The repository, CI,
+the four central cells (es_xor2m_1, es_and2m_1, es_muxg2_1 and es_fah10r_1)
+and es_fatg_1 are built. Each has a hand-written CDL sized in ngspice and a
+layout drawn by our gdstk generator, which routes on a small li1/met1 grid.
+LEF comes from Magic, and signoff runs the levels, adders and peers benches on
+the extracted netlists. Our characteriser writes their Liberty at tt and ss,
+es_block places and routes them beside the kit's cells, and the client design
+takes them through a user's flow with flow/eslice.mk. Nothing else is built
+yet: es_fah10_1, es_xnor2m_1, es_or2m_1, the slices, both datapaths,
+hd_adder8, the comparison and the PDP study. Every part marked "not built
+yet" below stays in signoff/pending until it is built, together with the test
+that will cover it.
 
 First review
 ------------
@@ -206,8 +208,9 @@ Second review
        benches walk all 56 ordered pairs of the 8 vectors in one session,
        and errors_fah10r read 0 at tt and ss on the extracted cell in
        ``signoff run signoff/eslice.toml`` (2026-12-19, ended 23:24 UTC).
-       es_fah10_1 and es_fatg_1 join the adders bench when they are built.
-     - signoff/pending (es_fah10_1, es_fatg_1)
+       es_fatg_1 joined the adders bench and reads 0 (errors_fatg), and
+       es_fah10_1 joins it when it is built.
+     - signoff/pending (es_fah10_1)
    * - S3
      - A user's flow can swap the restored adder for the unrestored one.
      - Not built yet. The rule: es_fah10_1 is marked dont_use in every
@@ -371,6 +374,49 @@ Later findings
        CO = XNOR ? A : CI, which uses the same ten devices.
      - The adders bench (errors_fah10r) and the levels bench (rail_fah10r)
        on the extracted cell, and the probe table below.
+   * - R13
+     - A slice built from es_fah10r_1's circuit reads wrong outputs at -40 C
+       and is about three times slower than the fa_1 ripple, because single
+       devices pass its sum and carry.
+     - high
+     - The slice's adder gives every part full swing: the modified GDI XOR
+       for P, transmission gates for the sum and the carry, and an inverter
+       behind every output.
+     - Not built yet (es_slice_ripple_1). It will be covered by the slice's
+       rail rows and carry_ripple_cold.
+   * - R14
+     - With our Liberty in a user's flow, ABC mapped every mux2i_1 of the
+       flow's gcd design to es_muxg2_1, which reads a wrong output at ss
+       -40 C.
+     - high
+     - Every Liberty file marks dont_use on each cell that misses a row of
+       the specification, from the one list DONT_USE in eslice.library
+       (es_muxg2_1 and es_fah10r_1 today). The README lists the marked cells
+       and each cell's working temperatures.
+     - test_dont_use_follows_the_pending_rows (tests/test_library.py) holds
+       the list to the pending rows, and
+       test_dont_use_only_on_the_cells_that_miss_a_row (tests/test_liberty.py)
+       reads the mark back from the written Liberty. On the client design,
+       test_client_chose_no_dont_use_cell (tests/test_client.py)
+       reads build/client/6_final.odb. gcd synthesised with the include gave
+       16 mux2i_1 with the marked Liberty and 16 es_muxg2_1 without it
+       (doc/client.md).
+   * - R15
+     - The block's dont_touch hook stops a user's floorplan that swaps
+       arithmetic modules (ODB-0362), and without it Yosys's full-adder
+       extraction put the chained carry on pin A, the slow input, at every
+       bit.
+     - medium
+     - flow/eslice.mk, the include for a user's config, ships no dont_touch,
+       because runs without it showed that the flow swaps none of our cells
+       (no kit cell is equivalent to one of ours in OpenSTA). Its adder map
+       takes es_fatg_1, and a step after synthesis (flow/carry_on_ci.tcl)
+       moves each full adder's latest input onto CI.
+     - The client test test_client_chain_ends_on_ci (tests/test_client.py) on
+       build/client/6_final.odb, with tiny databases that put the carry on A
+       and on B. doc/client.md records the runs without dont_touch, with
+       SWAP_ARITH_OPERATORS, and the carry arrivals before and after the
+       step.
 
 The probe and the cell were run with ``python3 study/fah10r_attempts.py
 probe`` (2026-12-19, 22:08 UTC) on copies of the schematic, through the 56
