@@ -27,7 +27,7 @@ BLOCK_SOURCES = block/es_block.v block/config.mk block/constraint.sdc block/dont
 	block/supplies.tcl block/followers.tcl
 
 .PHONY: all drawn gds lef verilog lib views block client unit block-test client-test build test signoff clean \
-	lclayout-try venv
+	lclayout-try pin-access venv
 .SECONDEXPANSION:
 
 all: drawn lib block client
@@ -119,6 +119,24 @@ $(CLIENT)/timing.txt: $(CLIENT)/6_final.odb client/timing.tcl $(LIBS:build/%=%)
 	  CLIENT_RESULTS=$(CLIENT) openroad -no_init -no_splash -exit client/timing.tcl; } > $@.tmp
 	mv $@.tmp $@
 	sed -n 2,4p $@
+
+# The pin access study (doc/layout.md): every cell fixed in R0 and MX rows at each of the 17
+# offsets to the met1 tracks, routed by the flow to the end of detailed routing, and the
+# route violations counted by cell, orientation and offset. Not part of the build.
+PIN_ACCESS = build/pin_access
+
+pin-access: $(GDS) $(COMMITTED_LEF) $(TYPICAL_LIB) study/pin_access/config.mk study/pin_access/pin_access.v \
+		study/pin_access/constraint.sdc study/pin_access/place.tcl | venv
+	@test -f $(FLOW_HOME)/Makefile || { echo "OpenROAD-flow-scripts not found: FLOW_HOME=$(FLOW_HOME) holds no Makefile"; exit 1; }
+	rm -rf $(PIN_ACCESS)
+	mkdir -p $(PIN_ACCESS)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/study/pin_access/config.mk \
+	    WORK_HOME=$(abspath $(PIN_ACCESS)) RESULTS_DIR=$(abspath $(PIN_ACCESS)) LOG_DIR=$(abspath $(PIN_ACCESS))/logs \
+	    REPORTS_DIR=$(abspath $(PIN_ACCESS))/reports OBJECTS_DIR=$(abspath $(PIN_ACCESS))/objects route \
+	    > $(PIN_ACCESS)/flow.log 2>&1; status=$$?; \
+	tail -n 5 $(PIN_ACCESS)/flow.log; echo "time pin access flow: $$(( $$(date +%s) - start )) s"; exit $$status
+	$(PYTHON) -m eslice.pin_access $(PIN_ACCESS) > $(PIN_ACCESS)/tally.txt; status=$$?; cat $(PIN_ACCESS)/tally.txt; exit $$status
 
 build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py | venv
 	@mkdir -p build/benches
