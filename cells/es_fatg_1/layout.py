@@ -63,6 +63,10 @@ GATES = {GATE_A: ("XMNA", "XMPA"), GATE_B: ("XMNB", "XMPB"), GATE_XB: ("XMNXN", 
 # and an li track above the p contacts.
 LOW = 0.53
 UNDER = 0.885
+# CIN's n side and P run lower than LOW and UNDER, on the block router's met1 tracks, so
+# that a met2 via (a 0.26 tall pad) fits on CI's track at 1.19 between P and PN.
+CIN_LOW = 0.51
+P_LOW = 0.85
 PADS = 1.21
 OVER = 1.535
 RISEN = 1.565
@@ -181,8 +185,8 @@ def draw(name, devices):
     jog = PAD_BN + 0.28
     cell.via("P", P, PADS, turned=True)
     row("P", PADS, P, jog)
-    column("P", jog, UNDER, PADS)
-    row("P", UNDER, jog, PAD_KP)
+    column("P", jog, P_LOW, PADS)
+    row("P", P_LOW, jog, PAD_KP)
     # the vias on the two pads sit a little low, clear of the vias of CI, BN and CIN beside them
     for x, y in ((PAD_P, 0.855), (PAD_KP, 0.87)):
         cell.wire("P", LI, x - LI_HALF, y - LI_HALF, x + LI_HALF, 1.325)
@@ -203,8 +207,8 @@ def draw(name, devices):
 
     # CIN: n ends under everything, p ends over the sum pair and along the li top track
     for x in (CIN, SUM_RIGHT, CARRY_RIGHT):
-        cell.via("CIN", x, LOW)
-    row("CIN", LOW, CIN, CARRY_RIGHT)
+        cell.via("CIN", x, CIN_LOW, turned=True)
+    row("CIN", CIN_LOW, CIN, CARRY_RIGHT)
     cell.via("CIN", CIN, HIGH)
     cell.via("CIN", SUM_LEFT, HIGH)
     row("CIN", HIGH, CIN, SUM_LEFT)
