@@ -34,15 +34,58 @@ Its tiny cases build databases in openroad that break each rule, and a missing o
 database, Liberty or report must fail. The same file tests the carry step on a tiny chain
 with the carry on A at one bit and on B at the next.
 
-## es_fatg_1 is not built yet
-
-flow/adders.v maps every full adder to es_fatg_1, which is being drawn on another branch,
-so on this branch `make client` stops in synthesis (`check -assert` finds the unknown
-cell). Every run below used an uncommitted copy of the map with es_fah10r_1 in its place
-(same ports). es_fah10r_1 is dont_use, so the first check fails on those runs, as it
-should.
-
 ## Results
+
+flow/adders.v maps every full adder to es_fatg_1. `make JOBS=3`, started at 12:56:59 UTC on
+Sun Dec 20 2026, ran the client flow from 13:09 UTC in 74 s on three cores, with
+es_fatg_1 as changed for pin access (doc/layout.md) and the Liberty and LEF of
+`make views` after that change. `pytest -m client` (13:12 UTC) then passed all three of
+its tests on build/client: no dont_use cell, every chained carry on CI, and a clean route.
+
+| figure | value |
+|---|---|
+| logic cells | 174 (without fill, tap and decap cells) |
+| our cells | 5 es_fatg_1 at bits 1 to 5, all placed in MX |
+| kit full and half adders | 28 sky130_fd_sc_hd__ha_1 |
+| cell area | 1988 um² without fill, tap and decap cells, 2048 um² by the flow's report |
+| route DRC | 0 violations after detailed routing, empty 5_route_drc.rpt |
+| carry step | moved no input, the chain was already on CI |
+
+| corner | Liberty | worst setup slack | worst hold slack |
+|---|---|---|---|
+| tt | kit tt_025C_1v80 and ours | 6.014 ns | 0.465 ns |
+| ss | kit ss_100C_1v60 and ours | 2.632 ns | 0.946 ns |
+
+The latest arrival, of rise and fall, at each input of the five adders, in ns at tt / ss
+(build/client/timing.txt):
+
+| bit | instance | A | B | CI |
+|---|---|---|---|---|
+| 1 | _208_ | 0.657 / 1.246 | 0.611 / 1.172 | 0.795 / 1.513 (kit and2_1 _144_) |
+| 2 | _207_ | 0.667 / 1.262 | 0.605 / 1.162 | 1.102 / 1.940 (carry of _208_) |
+| 3 | _206_ | 0.667 / 1.261 | 0.608 / 1.168 | 1.341 / 2.309 (carry of _207_) |
+| 4 | _205_ | 0.680 / 1.283 | 0.618 / 1.183 | 1.578 / 2.676 (carry of _206_) |
+| 5 | _204_ | 0.711 / 1.331 | 0.658 / 1.246 | 1.827 / 3.096 (carry of _205_) |
+
+The carry takes 0.24 to 0.25 ns a bit from CI to CO at tt and 0.37 to 0.42 ns at ss. At
+both corners the worst path starts at the register of bit 1, runs through the carries of
+bits 1 to 4 and then through the kit's half adders up to bit 15. The run with the
+platform's own map in the next section (sky130_fd_sc_hd__fa_1 in the same five places,
+09:12:32 UTC) had 5.543 ns at tt and 0.614 ns at ss.
+
+The first run with es_fatg_1, the client flow of `make JOBS=3` started at 11:50:53 UTC (flow
+from 12:02 UTC), placed the five adders at the same sites and did not converge. Detailed
+routing left 13 to 19 violations at every report from iteration 5 to 25, all met1 spacing
+between the net on CI and the adder's own met1, and the run was stopped at iteration 25.
+doc/layout.md gives the cause and the change.
+
+## Earlier runs with es_fah10r_1
+
+Before es_fatg_1 was merged, `make client` stopped in synthesis (`check -assert` found the
+unknown cell), so every run in this section and the three after it used an uncommitted
+copy of the map with es_fah10r_1 in its place (same ports). es_fah10r_1 is dont_use, so
+the first client test fails on those runs, as it should. They are kept as the record of
+those runs.
 
 `rm -rf build/client; taskset -c 0,1 make client CLIENT_FLAGS="ADDER_MAP_FILE=<copy>"`
 on Sun Dec 20 09:24:42 UTC 2026 ran the flow in 61 s on two cores, 62 s with the timing
@@ -50,7 +93,7 @@ report, and an earlier run of the same at 09:22:13 UTC gave the same figures in 
 `pytest -m client` (09:25 UTC) then passed the carry and DRC tests and failed the
 dont_use test on the five es_fah10r_1.
 
-| figure | value |
+| figure | value (es_fah10r_1 standing in) |
 |---|---|
 | logic cells | 174 (without fill, tap and decap cells) |
 | our cells | 5 es_fah10r_1 at bits 1 to 5 |
@@ -65,9 +108,9 @@ dont_use test on the five es_fah10r_1.
 | ss | kit ss_100C_1v60 and ours | -0.867 ns | 0.927 ns |
 
 With the platform's own map (sky130_fd_sc_hd__fa_1 in the same five places, run at
-09:12:32 UTC) the worst slack is 5.543 ns at tt and 0.614 ns at ss. Much of the gap is
-the first adder, whose CO follows B after 1.88 ns at tt, and the rest is 0.74 ns per bit
-from CI against about 0.39 ns for fa_1.
+09:12:32 UTC) the worst slack is 5.543 ns at tt and 0.614 ns at ss. Much of the gap to
+es_fah10r_1 is the first adder, whose CO follows B after 1.88 ns at tt, and the rest is
+0.74 ns per bit from CI against about 0.39 ns for fa_1.
 
 The flow's default synthesis builds the 16-bit `+` as a Kogge-Stone prefix tree, and
 extract_fa finds only the five full adders and 28 half adders in it. With
@@ -77,8 +120,8 @@ adders and ABC also picks one es_xor2m_1. That run (09:02:53 UTC) missed timing 
 
 ## Which cells the flow swaps
 
-Without dont_touch the flow swapped none of our cells. Each run below compared the es_
-instances of 1_synth.odb with those of 6_final.odb.
+These runs used es_fah10r_1. Without dont_touch the flow swapped none of our cells. Each
+run below compared the es_ instances of 1_synth.odb with those of 6_final.odb.
 
 | run | es_ instances after synthesis | in 6_final.odb |
 |---|---|---|
@@ -103,11 +146,11 @@ not a kit cell taking the place of ours.
 
 ## The carry on CI
 
-To see the carry step at work, the copy of the map was changed once more to put the `$fa`
-carry on A. Without the step (09:01:04 UTC) the flow's own pin swap (SwapPinsMove, during
-the floorplan's repair_timing) moved the carry onto CI at bits 2 and 4 and left it on A at
-bits 3 and 5. With the step (09:11:13 UTC) every carry ends on CI. Arrivals in ns at tt /
-ss, from client/timing.tcl on each final database:
+These runs used es_fah10r_1 too. To see the carry step at work, the copy of the map was
+changed once more to put the `$fa` carry on A. Without the step (09:01:04 UTC) the flow's
+own pin swap (SwapPinsMove, during the floorplan's repair_timing) moved the carry onto CI
+at bits 2 and 4 and left it on A at bits 3 and 5. With the step (09:11:13 UTC) every carry
+ends on CI. Arrivals in ns at tt / ss, from client/timing.tcl on each final database:
 
 | bit | before: A | B | CI | after: A | B | CI |
 |---|---|---|---|---|---|---|
@@ -139,13 +182,13 @@ pin of the netlist with the step was tied low, so it does see a wrong connection
 
 ## SWAP_ARITH_OPERATORS
 
-With SWAP_ARITH_OPERATORS=1 and OPENROAD_HIERARCHICAL=1 the client design ran to the end
-at 10 ns (09:11:13 UTC), 5 ns (09:12:32 UTC) and 3 ns (09:19:57 UTC). The flow's own gcd
-design, whose config sets both and an empty ADDER_MAP_FILE, also ran to the end with the
-include added (09:16:30 UTC). No run logged ODB-0362. In gcd, with ABC free to choose, the
-16 multiplexers became sky130_fd_sc_hd__mux2i_1. The same synthesis with the Liberty of
-f6bb85e, which has no dont_use, gave 16 es_muxg2_1 (09:16 UTC), so the mark does keep
-ABC off that cell.
+The runs of this section used es_fah10r_1 as well. With SWAP_ARITH_OPERATORS=1 and
+OPENROAD_HIERARCHICAL=1 the client design ran to the end at 10 ns (09:11:13 UTC), 5 ns
+(09:12:32 UTC) and 3 ns (09:19:57 UTC). The flow's own gcd design, whose config sets both
+and an empty ADDER_MAP_FILE, also ran to the end with the include added (09:16:30 UTC). No
+run logged ODB-0362. In gcd, with ABC free to choose, the 16 multiplexers became
+sky130_fd_sc_hd__mux2i_1. The same synthesis with the Liberty of f6bb85e, which has no
+dont_use, gave 16 es_muxg2_1 (09:16 UTC), so the mark does keep ABC off that cell.
 
 The carry step sees only the adders that synthesis left. When replace_arith_modules
 exchanges a module, as in the 3 ns run, the new module's adders keep the input order that
@@ -153,7 +196,7 @@ extract_fa gave them. In that run the one chained carry of the new module was on
 
 ## Not done
 
-The runs above used es_fah10r_1. Every figure must be taken again with es_fatg_1 once it
-is merged, and `make client` on this branch alone stops in synthesis until then. The
-SS-corner slack of the client design and the comparison with fa_1 are recorded, not
-judged, since the specification has no row for them.
+The runs on which cells the flow swaps, the carry on A, SWAP_ARITH_OPERATORS and the logic
+simulation were not repeated with es_fatg_1. The SS-corner slack of the client design and
+the comparison with fa_1 are recorded, not judged, since the specification has no row for
+them.

@@ -161,6 +161,79 @@ pad along the li1 track above the p contacts instead of met1, which leaves 0.58 
 height free over B, and CO and S keep room for a via beside their li1 columns in the same
 way. The block then routed.
 
+The client design (doc/client.md) then did not converge in detailed routing. In the client
+flow of `make JOBS=3` (started 11:50 UTC on 2026-12-20, flow from 12:02 UTC) its five
+es_fatg_1 were all placed in MX, and after 20 iterations 19 violations were left, every
+one a met1 spacing between the net on CI and the cell's own met1. The pin access study
+below found the same at 16 of the 17 instances in each orientation, so the fault lay in
+the cell and not in the orientation.
+
+CI's met1 runs at y = 1.21 from its pad to both ends of the sum pair, between P's met1
+below (top at 0.955) and PN's above (bottom at 1.465). A via to met2 on the met1 track at
+1.19 needs its 0.26 um pad and 0.14 um on each side, 0.54 um, and there were 0.51 um. Left
+of PN, where the track at 1.53 passes over CI's pad, CIN's via above and P's jog beside it
+leave no room either, so no met2 via fitted on CI anywhere. The router put its vias where
+the met2 tracks cross CI, from x = 3.45 to 6.21 in the cell, less than 0.14 um from P, PN
+or the pad of BN. The generator's check had passed, because it asks only for an mcon whose
+0.23 um pad clears other nets, and one fits on CI's gate pad.
+
+P now runs at y = 0.85 instead of 0.885, and CIN's n side at 0.51 instead of 0.53 with its
+three vias turned, so that they stay 0.14 um under P. Both now sit on the flow's met1
+tracks. CI's met1 then takes a met2 via on the 1.19 track for any centre from x = 5.08 to
+5.745 um at least, between the pads of P and PN. That stretch is 0.665 um long, more than
+the 0.46 um met2 pitch, so a met2 track crosses it whatever the row's offset to the
+tracks. Nothing else moved, and the cell keeps its 21 sites.
+
+`signoff run signoff/eslice.toml` after `make views` (13:12 to 13:17 UTC) passed drc, lvs,
+abutment, lef, original, rebuilt, routed, liberty, arcs and logic with the changed cell,
+and left open only spec rows of the pending list. es_fatg_1's own rows read 0.017 % of VDD
+(rail_fatg) and 0.011 % (rail_fatg_cold) with no error vector, against 0.0166 % and
+0.0113 % in doc/spec.md.
+
+We did not tighten the generator's check to match. We tried a check that asks for a met2
+via where a met2 track crosses a met1 track, on the pin's met1 or on a met1 wire along the
+track from an mcon pad on its li1. It refuses the old CI, but it also refuses A of
+es_and2m_1 and B of es_fah10r_1, which the study routes clean in both orientations and at
+every offset. We have not worked out how the router reaches those two pins, so for now the
+study is the test of pin access.
+
+## Pin access study
+
+`make pin-access` places and routes study/pin_access, a design of our cells alone,
+through OpenROAD-flow-scripts with flow/eslice.mk, the way a user's design takes them. A
+site is 0.46 um and the vertical met1 tracks are 0.34 um apart, so a cell on a site sits
+at one of 17 offsets to those tracks, 0.02 um apart. Each of the five cells is placed once
+at every offset in R0 rows and once in MX rows, 170 instances in all
+(study/pin_access/place.tcl fixes them before global placement). Every output drives one
+input further along a chain, and the inputs left over share four registered inputs. The
+flow adds taps, flops and buffers around them, and detailed routing stops after 20
+iterations. The target is not part of `make` or `make test`.
+
+The run ends by counting the violations left in the route DRC report for each cell and
+orientation (eslice/pin_access.py, written to build/pin_access/tally.txt). A violation
+counts for the instance that the report names, or else for every instance that its box
+touches.
+
+| cell | orientation | violations before | instances hit before | violations after |
+|---|---|---|---|---|
+| es_fatg_1 | R0 | 58 | 16 of 17 | 0 |
+| es_fatg_1 | MX | 59 | 16 of 17 | 0 |
+| es_fah10r_1 | R0 | 1 | 1 of 17 | 0 |
+| es_fah10r_1 | MX | 1 | 1 of 17 | 0 |
+| es_xor2m_1, es_and2m_1, es_muxg2_1 | R0 and MX | 0 | none | 0 |
+
+The run before the change (`make pin-access` at 12:18 UTC on 2026-12-20, 11 min 17 s on
+three cores) ended its 20 iterations with 119 violations. Of those, 117 were met1 spacing
+at CI of es_fatg_1, and two were marks of non-sufficient metal overlap (NS Metal), 0.01 um
+tall, where the router's via met the edge of A's met1 on es_fah10r_1 at (2.12, 0.57) in
+the cell. After the change the route converged with no violation, in the run at 12:41 UTC
+(110 s) and again at 13:19 UTC (124 s), with the views of `make views` and the study as
+committed. es_fah10r_1 did not change between the runs, so its two marks depend on the
+routes around it and may come back in another design.
+
+The study places every row on the 0.46 um grid of the met2 tracks, as the flow's floorplan
+does, so it varies the offset to the met1 tracks only.
+
 ## The lclayout attempt
 
 lclayout was tried first on every cell, as the plan asks. `make lclayout-try` repeats the
