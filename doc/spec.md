@@ -258,6 +258,12 @@ added the error counts at -40 C, which are not a row.
 es_fatg_1 meets rail_fatg, rail_fatg_cold and errors_fatg with a wide margin, so it is the
 full adder that designs should be mapped to, and it is not marked dont_use.
 
+The layout was changed afterwards to make room for a met2 via on CI (doc/layout.md). On
+that layout `signoff run signoff/eslice.toml` (2026-12-20, 13:12 to 13:17 UTC) read
+0.017 % at tt, 0.0057 % at ss, 0.0112 % at tt -40 C and 0.0042 % at ss -40 C, no wrong
+output at tt or ss, and the peers ratios 0.74 and 0.70 for delay and 1.19 and 1.20 for
+energy at tt and ss.
+
 ## Kit peers
 
 The peers bench puts each central cell beside the sky130_fd_sc_hd cell it would replace and measures both in one deck. The pins are mapped by function.
