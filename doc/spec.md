@@ -21,6 +21,8 @@ Limits are in signoff/eslice.limits.toml. All rows are in % of VDD and are judge
 | rail_fatg | levels.fatg_rail_pct | at most 2 | tt 25 C, ss 100 C |
 | rail_fatg_cold | levels.fatg_rail_pct | at most 2 | -40 C at tt and ss |
 | errors_fatg | adders.fatg_errors | 0 | tt 25 C, ss 100 C |
+| rail_slice_ripple | levels.slice_ripple_rail_pct | at most 2 | tt 25 C, ss 100 C |
+| rail_slice_ripple_cold | levels.slice_ripple_rail_pct | at most 2 | -40 C at tt and ss |
 
 The corners are tt (1.80 V) and ss (1.60 V). A rail figure is the worst distance of the output from the rail it should be on. A wrong output therefore reads close to 100. xor2m_low00 is the same figure taken only over the transitions that end at A = B = 0. fah10r_rail_pct and fatg_rail_pct take S and CO together. errors_fah10r and errors_fatg count the readings of the adders bench in which S or CO is on the wrong side of VDD/2.
 
@@ -263,6 +265,57 @@ that layout `signoff run signoff/eslice.toml` (2026-12-20, 13:12 to 13:17 UTC) r
 0.017 % at tt, 0.0057 % at ss, 0.0112 % at tt -40 C and 0.0042 % at ss -40 C, no wrong
 output at tt or ss, and the peers ratios 0.74 and 0.70 for delay and 1.19 and 1.20 for
 energy at tt and ss.
+
+## es_slice_ripple_1
+
+es_slice_ripple_1 is one bit of the ripple datapath. It carries on two rails: CI and its
+complement CIN come in, CO and CON go out, and CIN = !CI is the only legal input. P = A ^ B
+comes from the modified GDI XOR of es_xor2m_1 with its restoring pair, and every level
+after it is passed by a transmission gate and restored by an inverter.
+
+| node | function | devices |
+|---|---|---|
+| BN | !B | inverter, 0.42 / 0.42 um |
+| P | A ^ B | GDI pair gated by A, restoring pair gated by B and BN |
+| PN | !P | inverter |
+| MCO | P ? CIN : BN | two transmission gates |
+| MCON | P ? CI : A | two transmission gates |
+| CO, CON | !MCO, !MCON | inverters, 0.675 um pfet and 0.42 um nfet |
+| SN | P ? CI : CIN | two transmission gates |
+| S | !SN | inverter |
+
+Every other device is 0.42 um wide. doc/slice_choice.md gives the choice of the dual-rail
+carry over a single-rail one, the sizing and the hazards.
+
+### Schematic levels
+
+`python3 study/slice_ripple.py cell --workers 4` (2026-12-20, 14:12 to 14:13 UTC) runs the
+CDL through every ordered pair of legal input vectors (56 steps, CIN always the complement
+of CI), each input through a sky130_fd_sc_hd__buf_1 and each output into one
+sky130_fd_sc_hd__inv_1, read 5 ns after each edge and never from the operating point, with
+1 fF on every internal node and 2 fF on every output for wiring.
+
+| point | worst output (% of VDD) | output and vector | wrong readings | worst internal node (% of VDD) |
+|---|---|---|---|---|
+| tt 25 C | 0.00011 | CON at A B CI = 001 | 0 | 0.00058 |
+| ss 100 C | 0.0003 | CON at 011 | 0 | 0.00049 |
+| tt -40 C | 0.00018 | CO at 110 | 0 | 0.00079 |
+| ss -40 C | 0.000097 | CON at 100 | 0 | 0.0007 |
+
+The same run chains eight slices beside eight sky130_fd_sc_hd__fa_1 and times the carry
+through all eight bits (doc/slice_choice.md describes the deck). Every one of the 369
+readings of S and CO settled right in both chains at every point.
+
+| point | slice, CI rising / falling (ps) | fa_1, CI rising / falling (ps) | delay ratio | energy per add, slice / fa_1 (fJ) | energy ratio |
+|---|---|---|---|---|---|
+| tt 25 C | 1011 / 1008 | 1472 / 2831 | 0.36 | 328.7 / 291.2 | 1.13 |
+| ss 100 C | 1604 / 1604 | 2437 / 4780 | 0.34 | 259.2 / 225.1 | 1.15 |
+| tt -40 C | 1035 / 1014 | 1465 / 2932 | 0.35 | 320.3 / 282.9 | 1.13 |
+| ss -40 C | 1833 / 1750 | 2562 / 5488 | 0.33 | 244.7 / 211.4 | 1.16 |
+
+These are schematic figures of our own study deck. The datapath's stretch rows
+(ripple_delay, ripple_energy) are judged by the chain bench on the extracted datapath,
+which does not exist yet.
 
 ## Kit peers
 
