@@ -1,5 +1,6 @@
 # Magic script: writes the LEF abstract of one cell from its GDS.
-# Environment: CELL, GDS, LEF, and CDL for the port order and directions (.PININFO).
+# Environment: CELL, GDS, LEF, CDL for the port order and directions (.PININFO), and SITE
+# (unithd unless given; es_slice for the double-height slices).
 set cell $::env(CELL)
 
 set pininfo {}
@@ -42,7 +43,7 @@ foreach field $pininfo {
 }
 
 property LEFclass "CORE"
-property LEFsite "unithd"
+property LEFsite [expr {[info exists ::env(SITE)] && $::env(SITE) ne "" ? $::env(SITE) : "unithd"}]
 property LEFsymmetry "X Y"
 lef write $::env(LEF)
 quit -noprompt

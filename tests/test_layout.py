@@ -311,3 +311,120 @@ def test_router_takes_a_joined_group_as_one_terminal():
     assert router.result == []
     with pytest.raises(grid.RoutingError, match="no grid point"):
         router.route("Y", [group, [(grid.LI, (2.5, 0.0, 2.6, 0.1))]])
+
+
+# double-height slices
+
+def boxes(cell, layer):
+    return sorted(tuple(round(value, 3) for corner in polygon.bounding_box() for value in corner)
+                  for polygon in cell.cell.polygons if (polygon.layer, polygon.datatype) == layer)
+
+
+def slice_cell(tmp_path, sites=4):
+    return Cell("cut", sites, read_devices(write(tmp_path, CDL)), rows=2)
+
+
+def test_slice_frame_has_three_rails_and_one_well(tmp_path):
+    cell = slice_cell(tmp_path)
+    assert cell.height == pytest.approx(5.44)
+    assert boxes(cell, gdscell.MET1) == [(0, -0.24, 1.84, 0.24), (0, 2.48, 1.84, 2.96), (0, 5.2, 1.84, 5.68)]
+    assert boxes(cell, gdscell.NWELL) == [(-0.19, 1.305, 2.03, 4.135)]
+    assert boxes(cell, gdscell.HVTP) == [(0, 2.34, 1.84, 3.1)]
+
+
+def test_three_rows_fail(tmp_path):
+    with pytest.raises(LayoutError, match="1 or 2 rows tall, not 3"):
+        Cell("cut", 4, read_devices(write(tmp_path, CDL)), rows=3)
+    with pytest.raises(LayoutError, match="not two"):
+        Cell("cut", 4, read_devices(write(tmp_path, CDL)), rows="two")
+
+
+def test_top_half_is_the_row_mirrored(tmp_path):
+    cell = slice_cell(tmp_path)
+    with cell.top():
+        cell.strip("n", [(2, "VGND"), (3, "XMN"), (4, "Y")])
+    assert boxes(cell, gdscell.DIFF) == [(0.315, 4.785, 1.065, 5.205)]
+    assert cell.pieces["Y"][-1] == pytest.approx((0.835, 4.82, 1.005, 5.17))
+
+
+def test_top_half_of_a_row_cell_fails(tmp_path):
+    cell = Cell("cut", 3, read_devices(write(tmp_path, CDL)))
+    with pytest.raises(LayoutError, match="only a slice"):
+        with cell.top():
+            pass
+
+
+def test_ptap_needs_a_slice(tmp_path):
+    cell = Cell("cut", 3, read_devices(write(tmp_path, CDL)))
+    with pytest.raises(LayoutError, match="kit's tap cells"):
+        cell.ptap(0.69)
+
+
+def test_ptap_just_past_the_side_fails(tmp_path):
+    cell = slice_cell(tmp_path)
+    with pytest.raises(LayoutError, match="past the cell's side"):
+        cell.ptap(0.205)
+    cell.ptap(0.21)
+    with cell.top():
+        cell.ptap(cell.width - 0.21)
+    assert boxes(cell, gdscell.DIFF_TAP) == [(0.125, 0.32, 0.295, 0.845), (1.545, 4.595, 1.715, 5.12)]
+
+
+def test_ptap_notches_the_nsdm_band(tmp_path):
+    cell = slice_cell(tmp_path)
+    cell.ptap(0.92)
+    cell._draw_middle()
+    cell._cut_nsdm()
+    notched = [polygon for polygon in cell.cell.polygons if (polygon.layer, polygon.datatype) == gdscell.NSDM
+               and polygon.bounding_box()[0][1] < 0]
+    assert len(notched) == 1
+    assert notched[0].area() == pytest.approx(1.84 * 1.205 - 0.42 * 0.825)
+
+
+def test_li_through_the_middle_opens_the_rail(tmp_path):
+    cell = slice_cell(tmp_path, sites=6)
+    cell.wire("X", gdscell.LI, 1.295, 2.2, 1.465, 3.24)
+    cell._draw_middle()
+    rail = sorted(rect for rect in cell.pieces["VPWR"] if rect[1] == pytest.approx(2.635))
+    assert rail == [pytest.approx((0, 2.635, 1.125, 2.805)), pytest.approx((1.635, 2.635, 2.76, 2.805))]
+    # the mcons of the two sites beside the crossing go, the others stay
+    assert [round((cut[0] + cut[2]) / 2, 3) for cut in cell.rail_mcons] == [0.23, 0.69, 2.07, 2.53]
+
+
+def test_rail_piece_under_the_least_area_fails(tmp_path):
+    cell = slice_cell(tmp_path, sites=6)
+    # leaves 0.32 of rail between the two gaps, just under 0.0561 um2 at 0.17 tall
+    cell.wire("X", gdscell.LI, 0.5, 2.2, 0.67, 3.24)
+    cell.wire("Z", gdscell.LI, 1.33, 2.2, 1.5, 3.24)
+    with pytest.raises(LayoutError, match="under the least area"):
+        cell._draw_middle()
+
+
+def test_poly_through_the_middle_opens_the_ntap(tmp_path):
+    cell = slice_cell(tmp_path, sites=6)
+    cell.gate_to(6, 1.0, 4.44)
+    cell._draw_middle()
+    taps = boxes(cell, gdscell.DIFF_TAP)
+    assert taps == [(0.135, 2.45, 1.25, 2.99), (1.51, 2.45, 2.625, 2.99)]
+
+
+def test_no_room_for_an_ntap_fails(tmp_path):
+    cell = slice_cell(tmp_path, sites=1)
+    cell.gate_to(1, 1.0, 4.44)
+    with pytest.raises(LayoutError, match="no room for a contacted n-tap"):
+        cell._draw_middle()
+
+
+@pytest.mark.parametrize("gaps", [[(1.0, 2.0), (3.0, 3.5)], [(3.0, 3.5), (1.0, 2.0)]])
+def test_open_stretches_in_either_order(gaps):
+    assert gdscell._open(0.0, 4.0, gaps) == [(0.0, 1.0), (2.0, 3.0), (3.5, 4.0)]
+
+
+def test_each_half_routes_its_own_vgnd(tmp_path):
+    cell = slice_cell(tmp_path)
+    cell.strip("n", [(2, "VGND"), (3, "XMN"), (4, "Y")])
+    with cell.top():
+        cell._draw_middle()
+    groups = cell._groups("VGND")
+    assert len(groups) == 2
+    assert all(len(group) == 1 or isinstance(group[0], list) for group in groups)

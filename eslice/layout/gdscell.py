@@ -1,5 +1,6 @@
-"""Our own gdstk generator for single-height cells on the kit's unithd row."""
+"""Our own gdstk generator for cells on the kit's unithd row and for double-height slices."""
 
+import contextlib
 import datetime
 import itertools
 import math
@@ -10,7 +11,7 @@ import gdstk
 
 from eslice.layout import router as grid
 from eslice.layout.kit import (
-    NWELL, NWELL_LABEL, PWELL_LABEL, NWELL_PIN, PWELL_PIN, DIFF,
+    NWELL, NWELL_LABEL, PWELL_LABEL, NWELL_PIN, PWELL_PIN, DIFF, DIFF_TAP,
     POLY, LICON, LI, LI_LABEL, LI_PIN, MCON,
     MET1, MET1_LABEL, MET1_PIN, NSDM, PSDM, NPC, HVTP, AREAID_SC, BOUNDARY,
 )
@@ -46,6 +47,26 @@ LI_WIDTH = 0.17
 LI_CONTACT_END = 0.09
 POLY_CONTACT_Y = 1.16
 GRID = 0.005
+# Double-height slices: VGND on both outer edges, VPWR in the middle, the top half drawn
+# as the row template mirrored about the middle. The n-tap runs under the VPWR rail, 0.29
+# clear of both pdiff rows; p-taps stand in the n rows where the kit's tap cell has them.
+SLICE_ROWS = 2
+NTAP_Y = (2.45, 2.99)
+MIDDLE_NSDM_Y = (2.305, 3.135)
+PTAP_Y = (0.32, 0.845)
+PTAP_CONTACT_Y = 0.64
+PTAP_WIDTH = 0.17
+# psdm around a p-tap stays clear of the nsdm that a neighbour row brings 0.19 past the edge
+PTAP_PSDM_Y = (0.19, 0.975)
+PTAP_PSDM_HALF = 0.21
+TAP_TO_POLY = 0.055
+TAP_TO_SIDE = 0.135
+TAP_CONTACT_END = 0.06
+# li1 encloses a licon by 0.08 along the rail, which is only as tall as the licon
+RAIL_CONTACT_ENCLOSURE = 0.08
+LI_SPACE = 0.17
+LI_AREA_MIN = 0.0561
+
 # met1 pads of the kit's li1-to-met1 vias (L1M1_PR and L1M1_PR_R in the technology LEF), x by y
 VIA_PADS = ((0.29, 0.23), (0.23, 0.29))
 
@@ -94,17 +115,25 @@ def snap(value):
 
 
 class Cell:
-    """A single-height cell drawn on the kit's grid."""
+    """A cell drawn on the kit's grid, one row tall or a double-height slice."""
 
-    def __init__(self, name, sites, devices, fingers=None, unit=SLOT, contact_end=DIFF_CONTACT_END):
+    def __init__(self, name, sites, devices, fingers=None, unit=SLOT, contact_end=DIFF_CONTACT_END, rows=1):
         """fingers: {device: count} for devices drawn as parallel gates of equal width.
 
         unit: the step of strip and gate positions in um; contact_end: diff past the
-        licon at the ends of a strip.
+        licon at the ends of a strip; rows: 1, or 2 for a slice.
         """
         if not contact_end >= CONTACT_END_MIN - 1e-9:
             raise LayoutError(f"{name}: diff end {contact_end} past the licon, under {CONTACT_END_MIN}")
+        if rows not in (1, SLICE_ROWS):
+            raise LayoutError(f"{name}: a cell is 1 or {SLICE_ROWS} rows tall, not {rows}")
         self.name = name
+        self.rows = rows
+        self.height = rows * ROW_HEIGHT
+        self.flipped = False
+        self.polys = []
+        self.ptaps = []
+        self.middle_drawn = False
         self.unit = unit
         self.contact_end = contact_end
         self.fingers = dict(fingers or {})
@@ -121,14 +150,42 @@ class Cell:
         self.failures = []
         self._frame()
 
+    @contextlib.contextmanager
+    def top(self):
+        """Draws in the top half of a slice, in the coordinates of a single row.
+
+        Everything drawn inside is mirrored about the middle rail, so the layout source
+        writes the top half as if it were a row of its own.
+        """
+        if self.rows != SLICE_ROWS:
+            raise LayoutError(f"{self.name}: only a slice has a top half")
+        self.flipped = True
+        try:
+            yield self
+        finally:
+            self.flipped = False
+
+    def placed(self, rect):
+        """A rectangle given in the current half's coordinates, in the cell's own."""
+        if not self.flipped:
+            return rect
+        x0, y0, x1, y1 = rect
+        y0, y1 = self.height - y1, self.height - y0
+        return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
     def rect(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = self.placed((x0, y0, x1, y1))
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         if x1 - x0 <= 0 or y1 - y0 <= 0:
             raise LayoutError(f"{self.name}: empty rectangle on {layer}")
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if layer == POLY:
+            self.polys.append((x0, y0, x1, y1))
 
     def label(self, layer, text, x, y):
+        if self.flipped:
+            y = self.height - y
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
     def _rail_mcons(self, y):
@@ -138,6 +195,9 @@ class Cell:
                 for x in (SITE_WIDTH / 2 + index * SITE_WIDTH for index in range(int(round(self.width / SITE_WIDTH))))]
 
     def _frame(self):
+        if self.rows == SLICE_ROWS:
+            self._slice_frame()
+            return
         width = self.width
         for y, net in ((0.0, "VGND"), (ROW_HEIGHT, "VPWR")):
             self.rect(MET1, 0, y - RAIL_HALF, width, y + RAIL_HALF)
@@ -163,10 +223,110 @@ class Cell:
         self.rect(AREAID_SC, 0, 0, width, ROW_HEIGHT)
         self.rect(BOUNDARY, 0, 0, width, ROW_HEIGHT)
 
+    def _slice_frame(self):
+        width, height = self.width, self.height
+        middle = ROW_HEIGHT
+        for y, net in ((0.0, "VGND"), (middle, "VPWR"), (height, "VGND")):
+            self.rect(MET1, 0, y - RAIL_HALF, width, y + RAIL_HALF)
+            self.rect(MET1_PIN, 0, y - RAIL_HALF, width, y + RAIL_HALF)
+            self.label(MET1_LABEL, net, SITE_WIDTH / 2, y)
+        for y in (0.0, height):
+            self.rect(LI, 0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF)
+            self.piece("VGND", (0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF))
+            for cut in self._rail_mcons(y):
+                self.rect(MCON, *cut)
+        # One n-well under both pfet rows and the middle rail. The slice's own taps tie the
+        # wells to the rails, so the wells carry no VPB or VNB label of their own.
+        self.rect(NWELL, -0.19, NWELL_Y[0], width + 0.19, height - NWELL_Y[0])
+        self.rect(PSDM, 0, PSDM_Y[0], width, MIDDLE_NSDM_Y[0])
+        self.rect(PSDM, 0, MIDDLE_NSDM_Y[1], width, height - PSDM_Y[0])
+        self.rect(NSDM, 0, MIDDLE_NSDM_Y[0], width, MIDDLE_NSDM_Y[1])
+        # the hvtp bands of both halves meet along the VPWR rail as one band 0.76 tall
+        self.rect(HVTP, 0, HVTP_Y[0], width, height - HVTP_Y[0])
+        self.rect(AREAID_SC, 0, 0, width, height)
+        self.rect(BOUNDARY, 0, 0, width, height)
+
+    def ptap(self, x):
+        """A p-tap in the n row of the current half, tied to its VGND rail, as the kit's tap cell has it.
+
+        Its psdm cuts a notch into the nsdm band, so it needs PTAP_PSDM_HALF clear of any ndiff.
+        """
+        if self.rows != SLICE_ROWS:
+            raise LayoutError(f"{self.name}: a row cell leaves its taps to the kit's tap cells")
+        half = PTAP_WIDTH / 2
+        if x - PTAP_PSDM_HALF < -1e-9 or x + PTAP_PSDM_HALF > self.width + 1e-9:
+            raise LayoutError(f"{self.name}: p-tap at x = {x} reaches past the cell's side")
+        self.rect(DIFF_TAP, x - half, PTAP_Y[0], x + half, PTAP_Y[1])
+        contact = CONTACT / 2
+        self.rect(LICON, x - contact, PTAP_CONTACT_Y - contact, x + contact, PTAP_CONTACT_Y + contact)
+        rect = (x - LI_WIDTH / 2, 0, x + LI_WIDTH / 2, PTAP_CONTACT_Y + contact + LI_CONTACT_END)
+        self.rect(LI, *rect)
+        self.piece("VGND", rect)
+        box = (x - PTAP_PSDM_HALF, PTAP_PSDM_Y[0], x + PTAP_PSDM_HALF, PTAP_PSDM_Y[1])
+        self.rect(PSDM, *box)
+        self.ptaps.append(self.placed(box))
+
+    def _draw_middle(self):
+        """The VPWR li1 rail, its mcons and the n-tap under it, around what crosses the middle.
+
+        The li1 rail opens wherever another net's li1 comes within the spacing rule, and the
+        n-tap wherever poly crosses it. Each n-tap piece takes licons only under the rail.
+        """
+        if self.rows != SLICE_ROWS or self.middle_drawn:
+            return
+        self.middle_drawn = True
+        width, middle = self.width, ROW_HEIGHT
+        rail = (middle - LI_RAIL_HALF, middle + LI_RAIL_HALF)
+        li_gaps = [(rect[0] - LI_SPACE, rect[2] + LI_SPACE)
+                   for net, rects in self.pieces.items() if net != "VPWR" for rect in rects
+                   if rect[1] < rail[1] + LI_SPACE - 1e-9 and rect[3] > rail[0] - LI_SPACE + 1e-9]
+        tap_gaps = [(rect[0] - TAP_TO_POLY, rect[2] + TAP_TO_POLY) for rect in self.polys
+                    if rect[1] < NTAP_Y[1] + TAP_TO_POLY - 1e-9 and rect[3] > NTAP_Y[0] - TAP_TO_POLY + 1e-9]
+        rails = _open(0.0, width, li_gaps)
+        for x0, x1 in rails:
+            if (x1 - x0) * (rail[1] - rail[0]) < LI_AREA_MIN - 1e-9:
+                raise LayoutError(f"{self.name}: VPWR li1 rail piece from {x0:.3f} to {x1:.3f} under the least area")
+            self.rect(LI, x0, rail[0], x1, rail[1])
+            self.piece("VPWR", (x0, rail[0], x1, rail[1]))
+        self.rail_mcons = [cut for cut in self._rail_mcons(middle) if any(_inside(cut, (x0, rail[0], x1, rail[1]))
+                                                                          for x0, x1 in rails)]
+        for cut in self.rail_mcons:
+            self.rect(MCON, *cut)
+        contact = CONTACT / 2
+        taps = 0
+        for x0, x1 in _open(TAP_TO_SIDE, width - TAP_TO_SIDE, tap_gaps):
+            licons = [x for x in (SITE_WIDTH / 2 + index * SITE_WIDTH for index in range(int(round(width / SITE_WIDTH))))
+                      if x0 + contact + TAP_CONTACT_END <= x + 1e-9 and x <= x1 - contact - TAP_CONTACT_END + 1e-9
+                      and any(a + RAIL_CONTACT_ENCLOSURE + contact <= x + 1e-9 and x <= b - RAIL_CONTACT_ENCLOSURE - contact + 1e-9
+                              for a, b in rails)]
+            if not licons:
+                continue
+            self.rect(DIFF_TAP, x0, NTAP_Y[0], x1, NTAP_Y[1])
+            for x in licons:
+                self.rect(LICON, x - contact, middle - contact, x + contact, middle + contact)
+            taps += 1
+        if not taps:
+            raise LayoutError(f"{self.name}: no room for a contacted n-tap under the VPWR rail")
+
+    def _cut_nsdm(self):
+        """The nsdm bands of the n rows, with a notch over each p-tap's psdm."""
+        if self.rows != SLICE_ROWS:
+            return
+        width, height = self.width, self.height
+        bands = [gdstk.rectangle((0, NSDM_Y[0]), (width, NSDM_Y[1])),
+                 gdstk.rectangle((0, height - NSDM_Y[1]), (width, height - NSDM_Y[0]))]
+        notches = []
+        for x0, y0, x1, y1 in self.ptaps:
+            low = y0 < height / 2
+            notches.append(gdstk.rectangle((x0, y0 if low else height - NSDM_Y[1]),
+                                           (x1, NSDM_Y[1] if low else y1)))
+        for polygon in gdstk.boolean(bands, notches, "not", layer=NSDM[0], datatype=NSDM[1]):
+            self.cell.add(polygon)
+
     # devices
 
     def piece(self, net, rect):
-        self.pieces.setdefault(net, []).append(rect)
+        self.pieces.setdefault(net, []).append(self.placed(rect))
 
     def strip(self, kind, items, contacts=None):
         """A diffusion strip: items are (position, name) pairs that alternate terminal and gate.
@@ -286,14 +446,14 @@ class Cell:
                 raise LayoutError(f"{self.name}: li1 piece of {net} at {rect} narrower than {LI_WIDTH}")
             self.rect(LI, *rect)
             self.piece(net, rect)
-            self.hand.add((grid.LI, rect))
+            self.hand.add((grid.LI, self.placed(rect)))
         elif layer == MET1:
             width = grid.WIDTH[grid.MET1]
             if rect[2] - rect[0] < width - 1e-9 or rect[3] - rect[1] < width - 1e-9:
                 raise LayoutError(f"{self.name}: met1 piece of {net} at {rect} narrower than {width}")
             self.rect(MET1, *rect)
-            self.metal.setdefault(net, []).append(rect)
-            self.hand.add((grid.MET1, rect))
+            self.metal.setdefault(net, []).append(self.placed(rect))
+            self.hand.add((grid.MET1, self.placed(rect)))
         else:
             raise LayoutError(f"{self.name}: a wire is li1 or met1, not {layer}")
 
@@ -305,7 +465,7 @@ class Cell:
         half = CONTACT / 2
         cut = (snap(x - half), snap(y - half), snap(x + half), snap(y + half))
         self.rect(MCON, *cut)
-        self.cuts.append((net, cut))
+        self.cuts.append((net, self.placed(cut)))
         self.wire(net, LI, *cut)
         pad_x, pad_y = VIA_PADS[0] if turned else VIA_PADS[1]
         self.wire(net, MET1, x - pad_x / 2, y - pad_y / 2, x + pad_x / 2, y + pad_y / 2)
@@ -346,11 +506,12 @@ class Cell:
     def pin(self, net, x, y):
         """Li pin square on a piece of the net; met1 keeps off it so the block router can reach it."""
         half = CONTACT / 2
-        square = (x - half, y - half, x + half, y + half)
+        local = (x - half, y - half, x + half, y + half)
+        square = self.placed(local)
         pieces = [rect for rect in self.pieces.get(net, []) if _inside(square, rect)]
         if not pieces:
             raise LayoutError(f"{self.name}: pin {net} at ({x}, {y}) is not on a piece of {net}")
-        self.rect(LI_PIN, *square)
+        self.rect(LI_PIN, *local)
         self.label(LI_LABEL, net, x, y)
         self.pins.append((net, square, pieces[0]))
 
@@ -362,6 +523,8 @@ class Cell:
         Nets are routed one by one in `order`; when one fails, the next permutation is
         tried, up to `tries` orders, so a cell always gets the same wiring.
         """
+        self._draw_middle()
+        self._cut_nsdm()
         missing = [net for net in {**self.pieces, **self.metal} if net not in order]
         if missing:
             raise LayoutError(f"{self.name}: nets left out of the routing order: {missing}")
@@ -409,16 +572,23 @@ class Cell:
                 blocked.append(net)
         return blocked
 
+    def _rails(self):
+        """(net, y, mcons) of each met1 rail."""
+        if self.rows == 1:
+            return [("VGND", 0.0, self._rail_mcons(0.0)), ("VPWR", ROW_HEIGHT, self._rail_mcons(ROW_HEIGHT))]
+        return [("VGND", 0.0, self._rail_mcons(0.0)), ("VPWR", ROW_HEIGHT, self.rail_mcons),
+                ("VGND", self.height, self._rail_mcons(self.height))]
+
     def _route_once(self, order, keepouts=frozenset()):
         xs = {snap(0.0575 * i) for i in range(int(self.width / 0.0575) + 1)}
-        ys = {snap(0.04 * j) for j in range(int(ROW_HEIGHT / 0.04) + 1)}
+        ys = {snap(0.04 * j) for j in range(int(self.height / 0.04) + 1)}
         for rects in self.pieces.values():
             for rect in rects:
                 xs.add(snap((rect[0] + rect[2]) / 2))
                 ys.add(snap((rect[1] + rect[3]) / 2))
         # wires keep half a spacing from the sides, where a neighbour's may come as close
-        area = {grid.LI: (0.085, -LI_RAIL_HALF, self.width - 0.085, ROW_HEIGHT + LI_RAIL_HALF),
-                grid.MET1: (0.07, -RAIL_HALF, self.width - 0.07, ROW_HEIGHT + RAIL_HALF)}
+        area = {grid.LI: (0.085, -LI_RAIL_HALF, self.width - 0.085, self.height + LI_RAIL_HALF),
+                grid.MET1: (0.07, -RAIL_HALF, self.width - 0.07, self.height + RAIL_HALF)}
         router = grid.Router(sorted(xs), sorted(ys), area)
         for net, rects in self.pieces.items():
             for rect in rects:
@@ -428,9 +598,9 @@ class Cell:
                 router.add_shape(grid.MET1, net, rect)
         for net, cut in self.cuts:
             router.add_mcon(net, cut)
-        for net, y in (("VGND", 0.0), ("VPWR", ROW_HEIGHT)):
+        for net, y, cuts in self._rails():
             router.add_shape(grid.MET1, net, (0, y - RAIL_HALF, self.width, y + RAIL_HALF))
-            for cut in self._rail_mcons(y):
+            for cut in cuts:
                 router.add_mcon(net, cut)
         for net, square, _ in self.pins:
             router.block(grid.MET1, square)
@@ -440,11 +610,50 @@ class Cell:
                 router.block(grid.MET1, (x - reach_x, y - reach_y, x + reach_x, y + reach_y))
         failures = []
         for net in order:
-            try:
-                router.route(net, self.terminals(net))
-            except grid.RoutingError as error:
-                failures.append(str(error))
+            for group in self._groups(net):
+                try:
+                    router.route(net, group)
+                except grid.RoutingError as error:
+                    failures.append(str(error))
         return router, failures
+
+    def _groups(self, net):
+        """The net's terminals in the groups that the router joins, one group in a row cell.
+
+        In a slice the pieces on one rail are joined through the rail's met1 and mcons, so
+        they form one terminal, and the two VGND rails are joined by the grid above, so each
+        half's VGND is routed on its own.
+        """
+        terminals = self.terminals(net)
+        if self.rows == 1 or net not in ("VGND", "VPWR"):
+            return [terminals]
+
+        def parts(terminal):
+            return terminal if isinstance(terminal, list) else [terminal]
+
+        def rail_of(terminal):
+            for layer, rect in parts(terminal):
+                for _, y, _ in self._rails():
+                    if layer == grid.LI and abs(rect[1] - (y - LI_RAIL_HALF)) < 1e-6 \
+                            and abs(rect[3] - (y + LI_RAIL_HALF)) < 1e-6:
+                        return y
+            return None
+
+        groups = {}
+        for terminal in terminals:
+            centre = sum((rect[1] + rect[3]) / 2 for _, rect in parts(terminal)) / len(parts(terminal))
+            key = "middle" if net == "VPWR" else ("bottom" if centre < self.height / 2 else "top")
+            groups.setdefault(key, {"rails": {}, "other": []})
+            rail = rail_of(terminal)
+            if rail is None:
+                groups[key]["other"].append(terminal)
+            else:
+                groups[key]["rails"].setdefault(rail, []).extend(parts(terminal))
+        result = []
+        for key in sorted(groups):
+            rails = [members for _, members in sorted(groups[key]["rails"].items())]
+            result.append(rails + groups[key]["other"])
+        return result
 
     def terminals(self, net):
         """The net's pieces for the router, with those that hand wiring already joins as one list.
@@ -509,6 +718,20 @@ class Cell:
         if missing:
             raise LayoutError(f"{self.name}: devices of the schematic not drawn: {sorted(missing)}")
         return self.cell
+
+
+def _open(start, end, gaps):
+    """The stretches of [start, end] that no gap covers."""
+    stretches, at = [], start
+    for gap_start, gap_end in sorted(gaps):
+        if gap_start > at + 1e-9:
+            stretches.append((at, min(gap_start, end)))
+        at = max(at, gap_end)
+        if at >= end - 1e-9:
+            break
+    if at < end - 1e-9:
+        stretches.append((at, end))
+    return [(snap(a), snap(b)) for a, b in stretches if b - a > 1e-9]
 
 
 def _joined(start, rects):
