@@ -405,7 +405,9 @@ def test_poly_through_the_middle_opens_the_ntap(tmp_path):
     cell.gate_to(6, 1.0, 4.44)
     cell._draw_middle()
     taps = boxes(cell, gdscell.DIFF_TAP)
-    assert taps == [(0.135, 2.45, 1.25, 2.99), (1.51, 2.45, 2.625, 2.99)]
+    assert taps == [(0.135, 2.45, 1.245, 2.99), (1.515, 2.45, 2.625, 2.99)]
+    # the two pieces keep the diffusion spacing across the 0.15 gate
+    assert taps[1][0] - taps[0][2] == pytest.approx(0.27)
 
 
 def test_no_room_for_an_ntap_fails(tmp_path):
@@ -428,3 +430,33 @@ def test_each_half_routes_its_own_vgnd(tmp_path):
     groups = cell._groups("VGND")
     assert len(groups) == 2
     assert all(len(group) == 1 or isinstance(group[0], list) for group in groups)
+
+
+def test_halves_need_a_slice(tmp_path):
+    cell = inverter(tmp_path)
+    with pytest.raises(LayoutError, match="only a slice's signal nets route by halves"):
+        cell.route(["Y", "A", "VGND", "VPWR"], halves=["A"])
+
+
+def test_halves_refuse_a_rail(tmp_path):
+    cell = slice_cell(tmp_path)
+    with pytest.raises(LayoutError, match=r"not \['VGND'\]"):
+        cell.route(["VGND", "VPWR"], halves=["VGND"])
+
+
+def test_rail_sliver_at_the_side_is_dropped(tmp_path):
+    cell = slice_cell(tmp_path, sites=6)
+    # the gap ends 0.005 from the left side; that sliver goes, the rest of the rail stays
+    cell.wire("X", gdscell.LI, 0.175, 2.2, 0.345, 3.24)
+    cell._draw_middle()
+    rail = sorted(rect for rect in cell.pieces["VPWR"] if rect[1] == pytest.approx(2.635))
+    assert rail == [pytest.approx((0.515, 2.635, 2.76, 2.805))]
+
+
+@pytest.mark.parametrize("gap, legal", [(0.139, False), (0.14, True)])
+def test_spacing_holds_across_a_bucket_edge(gap, legal):
+    # the other net's shape ends on a bucket edge, and the wire starts just across it
+    router = grid.Router([0.0], [0.0], {grid.LI: (-5, -5, 5, 5), grid.MET1: (-5, -5, 5, 5)})
+    router.add_shape(grid.MET1, "OTHER", (0.3, 0.2, grid.BUCKET, 0.4))
+    wire = (grid.BUCKET + gap, 0.2, grid.BUCKET + gap + 0.14, 0.4)
+    assert router._legal(grid.MET1, "NET", wire) is legal

@@ -59,7 +59,8 @@ PTAP_WIDTH = 0.17
 # psdm around a p-tap stays clear of the nsdm that a neighbour row brings 0.19 past the edge
 PTAP_PSDM_Y = (0.19, 0.975)
 PTAP_PSDM_HALF = 0.21
-TAP_TO_POLY = 0.055
+# 0.055 from poly (poly.5), and tap pieces either side of a 0.15 gate stay 0.27 apart
+TAP_TO_POLY = 0.06
 TAP_TO_SIDE = 0.135
 TAP_CONTACT_END = 0.06
 # li1 encloses a licon by 0.08 along the rail, which is only as tall as the licon
@@ -282,10 +283,14 @@ class Cell:
                    if rect[1] < rail[1] + LI_SPACE - 1e-9 and rect[3] > rail[0] - LI_SPACE + 1e-9]
         tap_gaps = [(rect[0] - TAP_TO_POLY, rect[2] + TAP_TO_POLY) for rect in self.polys
                     if rect[1] < NTAP_Y[1] + TAP_TO_POLY - 1e-9 and rect[3] > NTAP_Y[0] - TAP_TO_POLY + 1e-9]
-        rails = _open(0.0, width, li_gaps)
-        for x0, x1 in rails:
-            if (x1 - x0) * (rail[1] - rail[0]) < LI_AREA_MIN - 1e-9:
+        # a sliver left at the cell's side is dropped; the neighbour's rail ends there anyway
+        rails = []
+        for x0, x1 in _open(0.0, width, li_gaps):
+            if (x1 - x0) * (rail[1] - rail[0]) >= LI_AREA_MIN - 1e-9:
+                rails.append((x0, x1))
+            elif x0 > 1e-9 and x1 < width - 1e-9:
                 raise LayoutError(f"{self.name}: VPWR li1 rail piece from {x0:.3f} to {x1:.3f} under the least area")
+        for x0, x1 in rails:
             self.rect(LI, x0, rail[0], x1, rail[1])
             self.piece("VPWR", (x0, rail[0], x1, rail[1]))
         self.rail_mcons = [cut for cut in self._rail_mcons(middle) if any(_inside(cut, (x0, rail[0], x1, rail[1]))
@@ -517,12 +522,17 @@ class Cell:
 
     # wiring
 
-    def route(self, order, tries=120):
+    def route(self, order, tries=120, halves=()):
         """Joins the pieces of each net with li1 and met1.
 
         Nets are routed one by one in `order`; when one fails, the next permutation is
-        tried, up to `tries` orders, so a cell always gets the same wiring.
+        tried, up to `tries` orders, so a cell always gets the same wiring. In a slice, the
+        nets in `halves` are joined across the middle by poly, so each half is routed alone.
         """
+        unknown = [net for net in halves if self.rows != SLICE_ROWS or net in ("VGND", "VPWR")]
+        if unknown:
+            raise LayoutError(f"{self.name}: only a slice's signal nets route by halves, not {unknown}")
+        self.halves = set(halves)
         self._draw_middle()
         self._cut_nsdm()
         missing = [net for net in {**self.pieces, **self.metal} if net not in order]
@@ -625,7 +635,7 @@ class Cell:
         half's VGND is routed on its own.
         """
         terminals = self.terminals(net)
-        if self.rows == 1 or net not in ("VGND", "VPWR"):
+        if self.rows == 1 or net not in ("VGND", "VPWR", *getattr(self, "halves", ())):
             return [terminals]
 
         def parts(terminal):

@@ -37,13 +37,44 @@ def _square(x, y, half_x, half_y=None):
     return (x - half_x, y - half_y, x + half_x, y + half_y)
 
 
+# side of the buckets that index the shapes, so a legality test reads only the shapes nearby
+BUCKET = 0.5
+
+
+class Shapes(list):
+    """(net, rect) pairs of one layer, indexed by bucket as they are added."""
+
+    def __init__(self):
+        super().__init__()
+        self.buckets = {}
+
+    def append(self, item):
+        super().append(item)
+        for key in _buckets(item[1]):
+            self.buckets.setdefault(key, []).append(item)
+
+    def near(self, rect, reach):
+        seen = set()
+        for key in _buckets(rect, reach):
+            for item in self.buckets.get(key, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    yield item
+
+
+def _buckets(rect, reach=0.0):
+    x0, y0 = int((rect[0] - reach) // BUCKET), int((rect[1] - reach) // BUCKET)
+    x1, y1 = int((rect[2] + reach) // BUCKET), int((rect[3] + reach) // BUCKET)
+    return [(i, j) for i in range(x0, x1 + 1) for j in range(y0, y1 + 1)]
+
+
 class Router:
     def __init__(self, xs, ys, area):
         """xs, ys: grid coordinates; area: {layer: (x0, y0, x1, y1)} that wires may use."""
         self.xs = list(xs)
         self.ys = list(ys)
         self.area = area
-        self.shapes = {LI: [], MET1: []}   # (net, rect)
+        self.shapes = {LI: Shapes(), MET1: Shapes()}   # (net, rect)
         self.mcons = []                    # (net, rect)
         self.blocked = {LI: [], MET1: []}  # rects no routed wire may touch, any net
         self.result = []                   # (layer, net, rect) and ("mcon", net, rect)
@@ -59,7 +90,7 @@ class Router:
         if rect[0] < area[0] - 1e-9 or rect[1] < area[1] - 1e-9 or rect[2] > area[2] + 1e-9 or rect[3] > area[3] + 1e-9:
             return False
         space = SPACE[layer]
-        for other, shape in self.shapes[layer]:
+        for other, shape in self.shapes[layer].near(rect, space):
             if other != net and _gap(rect, shape) < space - 1e-9:
                 return False
         for shape in self.blocked[layer]:
