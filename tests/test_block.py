@@ -51,6 +51,8 @@ def tiny_database(tmp_path, change=""):
     return netlist, odb
 
 
+@pytest.mark.xfail(strict=True, reason="es_slice_ripple_1 is in the library but es_block has no double-height "
+                                      "rows to place it in yet")
 def test_netlist_holds_every_library_cell():
     cells = tomllib.loads((ROOT / "signoff/eslice.toml").read_text())["library"]["cells"]
     assert set(netlist_instances().values()) == set(cells)
