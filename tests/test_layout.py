@@ -370,6 +370,11 @@ def test_ptap_just_past_the_side_fails(tmp_path):
     assert boxes(cell, gdscell.DIFF_TAP) == [(0.125, 0.32, 0.295, 0.845), (1.545, 4.595, 1.715, 5.12)]
 
 
+def test_ptap_not_a_number_fails(tmp_path):
+    with pytest.raises(LayoutError, match="past the cell's side"):
+        slice_cell(tmp_path).ptap(float("nan"))
+
+
 def test_ptap_notches_the_nsdm_band(tmp_path):
     cell = slice_cell(tmp_path)
     cell.ptap(0.92)

@@ -255,7 +255,7 @@ class Cell:
         if self.rows != SLICE_ROWS:
             raise LayoutError(f"{self.name}: a row cell leaves its taps to the kit's tap cells")
         half = PTAP_WIDTH / 2
-        if x - PTAP_PSDM_HALF < -1e-9 or x + PTAP_PSDM_HALF > self.width + 1e-9:
+        if not math.isfinite(x) or x - PTAP_PSDM_HALF < -1e-9 or x + PTAP_PSDM_HALF > self.width + 1e-9:
             raise LayoutError(f"{self.name}: p-tap at x = {x} reaches past the cell's side")
         self.rect(DIFF_TAP, x - half, PTAP_Y[0], x + half, PTAP_Y[1])
         contact = CONTACT / 2

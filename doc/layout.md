@@ -56,6 +56,10 @@ flag like any spacing.
 Met1 is kept off the pin squares so that the block router can reach each pin from
 above.
 
+The router keeps every shape in buckets of 0.5 um, so a legality test reads only the
+shapes nearby. That made one net order of the slice take seconds instead of a minute, and
+the row cells build to the same GDS as before.
+
 ## The cells
 
 | cell | sites | width | the kit's peer | peer width | drawn by |
@@ -65,8 +69,9 @@ above.
 | es_muxg2_1 | 7 | 3.22 um | sky130_fd_sc_hd__mux2i_1 | 3.68 um | gdstk generator |
 | es_fah10r_1 | 16 | 7.36 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator |
 | es_fatg_1 | 21 | 9.66 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, wired by hand |
+| es_slice_ripple_1 | 20, double height | 9.20 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, mostly wired by hand |
 
-Widths are the LEF sizes written by `make lef` (es_fatg_1 on 2026-12-20, the others on 2026-12-19). es_xor2m_1's restoring pair
+Widths are the LEF sizes written by `make lef` (es_slice_ripple_1 and es_fatg_1 on 2026-12-20, the others on 2026-12-19). es_xor2m_1's restoring pair
 has gates on different nets (B on the pfet, BN on the nfet), so its two poly halves split
 and leave to two pads on the right, which costs a site. es_muxg2_1 draws its pass devices
 as two fingers each, 0.63 um pfets and 0.42 um nfets either side of the shared node M.
@@ -196,6 +201,113 @@ track from an mcon pad on its li1. It refuses the old CI, but it also refuses A 
 es_and2m_1 and B of es_fah10r_1, which the study routes clean in both orientations and at
 every offset. We have not worked out how the router reaches those two pins, so for now the
 study is the test of pin access.
+
+## Double-height slices
+
+A slice is two rows tall and sits on a site of its own, es_slice, 0.46 by 5.44 um
+(tech/es_slice_site.lef). The bottom half is the row template in R0, the top half is the
+same template mirrored about the middle, so VGND runs along both outer edges and VPWR
+along the middle, as in an even row and the odd row above it. The site declares
+SYMMETRY X Y. X holds because the VGND, VPWR, VGND stack maps onto itself when a slice or
+a row is flipped about its middle. Y holds because a left-right flip keeps the rails, and
+only turns the carry chain round. `Cell(..., rows=2)` draws the template, and the layout
+source draws the top half inside `with cell.top():` in the coordinates of a single row.
+
+| item | value |
+|---|---|
+| height | 5.44 um, width a multiple of the 0.46 um site |
+| rails | met1 0.48 um wide on y = 0 and 5.44 (VGND) and 2.72 (VPWR), li1 0.17 um under each |
+| rail mcons | one in every site, except where li1 crosses the middle rail |
+| n-well | one well from y = 1.305 to 4.135, 0.19 um past both sides |
+| hvtp | one band from y = 2.34 to 3.10, the two halves' bands joined along VPWR |
+| n-tap | y = 2.45 to 2.99 under the VPWR rail, 0.135 um inside the sides, licons only under the li1 rail |
+| nsdm | the n rows' bands as in the row template, and y = 2.305 to 3.135 over the n-tap |
+| psdm | y = 1.355 to 2.305 and 3.135 to 4.085 |
+| p-tap | 0.17 um wide from y = 0.32 to 0.845 in an n row (mirrored above), li1 down to the rail, psdm 0.42 um wide from 0.19 to 0.975 notched into the nsdm |
+
+The n-tap stays 0.29 um clear of both pdiff rows. Wherever poly crosses the middle it
+opens 0.06 um either side of the poly, so that the tap pieces on either side of a 0.15 um
+gate keep 0.27 um. Wherever another net's li1 crosses the middle, the VPWR li1 rail opens
+0.17 um either side and the mcons of the sites it leaves are dropped. A p-tap stands in a
+break of an n row, 0.27 um from the diffusion on either side, where the kit's
+tapvpwrvgnd_1 has its own. Because the slice taps its own wells, its schematic puts every
+body on VPWR or VGND and has no VPB or VNB port. With those ports kept, signoff's lvs read
+VPB shorted to VPWR and VNB to VGND.
+
+The router takes each rail's li1 pieces as one terminal and routes each half's VGND on
+its own, since the grid above joins the two VGND rails. A net that a poly column carries
+across the middle (`route(..., halves=[...])`) is also routed half by half.
+
+The template was first checked on a probe of two inverters, one in each half, through a
+private configuration that is not committed (`signoff run build/probe/probe.toml --only
+drc,lvs,lef,pex,abutment`, last at 15:30 UTC on 2026-12-20). It passed all five once the
+probe's bodies sat on the rails.
+
+### es_slice_ripple_1
+
+The ripple slice is 20 sites wide (9.20 um, 50.0 um², 2.5 times the 20.0 um² of
+sky130_fd_sc_hd__fa_1, against the 16-site target). The bottom half holds the carry: the
+CON pair (MCON = P ? CI : A), the CO pair (MCO = P ? CIN : BN) and the two carry
+inverters, 12 devices. The top half holds the sum pair, the modified GDI XOR, the
+inverters on B and P and the sum inverter, 14 devices. The carry path from CI and CIN
+through a pass pair to its inverter and out on CO or CON stays in the bottom half.
+
+| port | layer | place (x, y in um) | reached |
+|---|---|---|---|
+| CI | li1 track touching the left side | y = 0.445, at the CON pair's n contact | by abutment |
+| CO | li1 track touching the right side | y = 0.445 | by abutment |
+| CIN | li1 track touching the left side | y = 1.16, in the band | by abutment |
+| CON | li1 track touching the right side | y = 1.16 | by abutment |
+| A | li1 | (3.72, 3.215), under the middle rail | from above |
+| B | li1 | (6.70, 4.44), the B inverter's lower pad | from above |
+| S | li1 | (0.30, 4.995), the sum inverter's n contact | from above |
+| VGND, VPWR | met1 rails | y = 0 and 5.44, y = 2.72 | rails |
+
+Slice n+1 joins slice n by abutment alone: CO of n meets CI of n+1 at y = 0.445 and CON
+meets CIN at 1.16.
+
+The P and PN gates of the pass pairs run as full columns through both halves. The sum
+pair sits over the CON pair with the same gates, so its P and PN pads in the top band
+also drive the pair below. A poly bar under the band joins the CON pair's PN gate to the
+CO pair's, and the CO pair's P gate is the P inverter's gate above. A reaches the CON pair
+on the XOR's gate column, from the A pad in the top band to a pad in the break between the
+pairs. CI, CIN and BN cross the middle on li1. Each pass pair swaps its outer nets between
+its rows, and each pair is wired the same way: one of the two nets runs inside the pair on
+met1 (down the contact column, along the pad track, up the other column) and the other
+goes round the pair on the li1 track above the p contacts or on the met1 track under the
+rail.
+
+These hold the width:
+
+- Every pass pair takes a column 0.34 um outside itself for the net that goes round it,
+  and the pairs' middle columns join their rows on li1 through the band, so a gate pad
+  beside one must stand 0.34 um from it. The sum pair and the CON pair under it are
+  therefore 1.10 um between their end contacts instead of 0.84 um.
+- The top half's XOR carries six met1 tracks (BN, P, A, B and PN, with CIN's under the
+  rail ending beside it) with turned vias, and neighbouring via pads on different tracks
+  only clear when its columns stand 0.40 to 0.42 um apart.
+- The sum inverter sits at the top half's left end, so that SN reaches its pad over the
+  sum pair. It pushes the sum pair and the CON pair 0.8 um to the right, and the bottom
+  half's first 1.6 um hold only the two carry tracks and CI's way round its pair.
+- The shared columns fix the halves against each other: the CO pair sits under the P
+  inverter, and the XOR, whose gate column carries A down, sits over the break between the
+  pairs, which is therefore 2.75 um wide.
+
+Within the 20 sites the top half's devices and wiring span 7.6 um from its left side, and
+the bottom half's 7.6 um from the CON pair to its right side. An earlier floorplan that
+left the pass pairs' wiring to the router, with both carry inverters at the right end and
+the sum pair's pads 0.21 um from its middle column, did not route: in 232 net orders,
+drawn at random and with the failing nets moved to the front (not committed), the router
+left two to six nets open every time. Nothing in the circuit was changed for the layout
+apart from the bodies.
+
+`signoff run signoff/eslice.toml --only drc,lvs,abutment,lef,original,pex -v` (2026-12-20,
+15:22 UTC) passed drc, lvs (26 devices, 9 ports), lef, original and pex (18.87 fF of wiring)
+for the slice and the five row cells. Abutment passed between slices and failed where the
+check placed kit cells (sky130_fd_sc_hd__nand2_1, __dfxtp_1) beside the slice: their li1
+near their sides comes within 0.17 um of the carry tracks, which touch the slice's side by
+design (li.3). In a block only another slice may abut a slice's side. `signoff extract
+signoff/eslice.toml es_slice_ripple_1` writes build/extracted/es_slice_ripple_1.spice.
 
 ## Pin access study
 
