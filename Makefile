@@ -158,15 +158,15 @@ views: drawn lib
 
 # each step prints its wall time for the CI log
 unit: venv
-	@start=$$(date +%s); $(PYTHON) -m pytest -q -m "not block and not client" tests; status=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -rxX -m "not block and not client" tests; status=$$?; \
 	echo "time unit: $$(( $$(date +%s) - start )) s"; exit $$status
 
 block-test: build
-	@start=$$(date +%s); $(PYTHON) -m pytest -q -m block tests; status=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -rxX -m block tests; status=$$?; \
 	echo "time block-test: $$(( $$(date +%s) - start )) s"; exit $$status
 
 client-test: build
-	@start=$$(date +%s); $(PYTHON) -m pytest -q -m client tests; status=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -rxX -m client tests; status=$$?; \
 	echo "time client-test: $$(( $$(date +%s) - start )) s"; exit $$status
 
 build: 

@@ -12,7 +12,7 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # The GDS list follows the LEF list, so that a cell whose GDS was not built stops the
 # flow instead of dropping out of the block.
-export ADDITIONAL_LEFS = $(ESLICE_LEFS)
+export ADDITIONAL_LEFS = $(ESLICE_ROOT)/tech/es_slice_site.lef $(ESLICE_LEFS)
 export ADDITIONAL_LIBS = $(ESLICE_ROOT)/lib/eslice__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(patsubst %.lef,$(ESLICE_ROOT)/build/gds/%.gds,$(notdir $(ESLICE_LEFS)))
 

@@ -13,7 +13,8 @@ ESLICE_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ESLICE_ROOT := $(abspath $(ESLICE_FLOW)/..)
 ESLICE_CELLS := $(sort $(notdir $(basename $(wildcard $(ESLICE_ROOT)/cells/*/*.lef))))
 
-# views
+# views; the site LEF comes first, because the slices' LEF names its site
+export ADDITIONAL_LEFS += $(ESLICE_ROOT)/tech/es_slice_site.lef
 export ADDITIONAL_LEFS += $(foreach cell,$(ESLICE_CELLS),$(ESLICE_ROOT)/cells/$(cell)/$(cell).lef)
 export ADDITIONAL_LIBS += $(ESLICE_ROOT)/lib/eslice__tt_025C_1v80.lib
 export ADDITIONAL_GDS += $(ESLICE_CELLS:%=$(ESLICE_ROOT)/build/gds/%.gds)
