@@ -512,10 +512,14 @@ Its scripts stayed in that worktree's build/ and are not in the repository.
        cannot hold with the drawn widths: es_fah10r_1 alone is 16 sites, and
        a top half of es_xor2m_1, es_and2m_1 and es_muxg2_1 is 22, so a
        datapath comes to about 440 um², 2.75 times the kit's 160 um².
-     - Not built yet. The reviewer proposes taking P from the adder's own
-       restored XNOR, which makes the top half an AND and a mux (14 sites)
-       and the slice 16 sites, 320 um² a datapath.
-     - signoff/pending (plan:slice:width)
+     - Settled by es_slice_ripple_1, drawn double height at 20 sites
+       (9.20 x 5.44 um, 50.05 um² a bit, 400 um² a datapath, 2.5 times the
+       kit's). The slice shares one XOR for P between its sum and carry,
+       as the reviewer proposed, but its 26 devices still need 20 sites,
+       held by the crossing nets of its three transmission-gate muxes
+       (doc/layout.md). The aim of 16 sites was not reached.
+     - signoff/pending (plan:slice:width) until the skip slices show
+       whether they fit the same width.
    * - F4
      - max_capacitance was the last table load within the factor-of-2 rule.
        es_and2m_1 at ss missed its 4.38 fF load by 0.23 % and got 1.48 fF,
