@@ -10,8 +10,8 @@ where P = A ^ B comes from the modified GDI XOR of es_xor2m_1 and BN is that XOR
 inverted B. When P is low A equals B, so BN is already !A and the second rail needs no
 inverter of its own. Because the full adder is self-dual, every slice is the same cell and
 the carry path is one transmission gate and one inverter a bit. The sum takes both rails as
-well, S = !(P ? CI : CIN). Bit 0 of a datapath needs CIN = !CI, which the datapath makes
-with an inverter of its own.
+well, S = !(P ? CI : CIN). Bit 0 of a datapath needs CIN = !CI. The study makes it with an inverter of 1.0/0.65 um,
+but no cell holds that inverter yet, and the datapath must bring one (design review R18).
 
 The other candidate was the single-rail carry, CM = P ? CI : A through a transmission gate
 and then two inverters, with a local inverter on CI for the sum. It has two devices fewer
@@ -23,7 +23,12 @@ carry path.
 Both forms were run on the schematic deck of study/slice_ripple.py: eight slices chained
 beside eight sky130_fd_sc_hd__fa_1 in one deck, every input through buf_1, every output
 into inv_1, wiring as 1 fF on every internal node (inside both kinds of cell too) and 2 fF
-on every output. The delay is the worst from the CI edge at 50 % to the last S or CO
+on every output. That favours the slice a little, because six of fa_1's twelve internal
+nodes only join two devices in series and carry no wire. With 1 fF on wired nodes only
+(tests/cases/review_slice/fair_wiring.py, 15:30 UTC) the delay ratio of the chosen cell
+reads 0.40 at tt 25 C and 0.37 at ss -40 C instead of 0.36 and 0.33, and the energy
+ratio 1.18 at tt instead of 1.13. Both ratios also rest on fa_1's slow falling edge. With
+CI rising alone the chosen cell reads 1011 ps against fa_1's 1472 ps at tt 25 C (0.69). The delay is the worst from the CI edge at 50 % to the last S or CO
 crossing 50 %, with every bit propagating, over both edges, and the ratio divides it by the
 same figure of the fa_1 chain. Energy is per add over 32 fixed random adds, from the supply
 that feeds the chain and its input buffers. The figures come from
@@ -41,14 +46,20 @@ At least widths the dual-rail slice is faster and spends less than the single-ra
 a single-rail slice sized to come near it in delay spends 17 % more than the chosen cell.
 The dual-rail slice also glitches less: its sums crossed 50 % 50 times more often than
 their final values needed over the 32 adds at tt 25 C, against 110 for the single-rail
-slice and 58 for fa_1. Every form gave right, settled outputs in every reading. We took the
-dual-rail form.
+slice and 58 for fa_1. Every form gave right, settled outputs in every reading at tt 25 C and ss -40 C, the two
+points this comparison ran. We took the dual-rail form, and the chosen cell was then run
+at all four points (doc/spec.md).
 
 ## Sizing
 
+The study keeps a run folder whose deck has not changed and reads its data again, so a
+command prints the figures of the first run of each deck. The times below are those of
+the prints.
+
 Wider carry devices buy delay with energy. The carry inverters matter most. Wider carry
-pass gates do not help on their own and make the chain slower at 1.35/1.3 um, because each rail already drives two pass gates of the next slice
-and the sum gate, and a wider gate adds its own diffusion to that load. The quick runs
+pass gates do not help on their own and make the chain slower at 1.35/1.3 um, because each rail already reaches two
+transmission gates of the next slice (one carry mux and the sum mux), and a wider gate adds
+its own diffusion to that load. The quick runs
 below time the directed steps only, from `python3 study/slice_ripple.py carry --quick
 --points 0,3` (pass gates k and inverters o, the rest at 0.42 um; 14:12 UTC). The energy column comes
 from `python3 study/slice_ripple.py carry --points 0`, the full run at tt 25 C (14:22 to
@@ -89,17 +100,20 @@ slice reach internal nodes through pass devices, while the cells themselves draw
 
 Three hazards of the transmission-gate carry were looked for on the same deck.
 
-- While P changes, both gates of a carry mux conduct for a moment and tie CI to A and CIN
-  to BN. In the slice alone, with every input driven by buf_1, a held CI dips by 21 % to
-  31 % of VDD (worst from A B CI = 111 to 011, where MCON still holds the falling A when
-  the CI gate opens), a held CIN by 10 % to 13 %, and the XOR's BN, which the previous
-  slice's carry inverter fights, by 12 % to 16 %. In the chain, where a real carry inverter
+- While P changes, both gates of every mux conduct for a moment. The carry muxes tie CI
+  to A and CIN to BN, and the sum mux ties the two carry rails to each other, which always
+  hold opposite levels. In the slice alone, with every input driven by buf_1, a held CI
+  dips by 21 % to 31 % of VDD (worst from A B CI = 111 to 011), a held CIN by 10 % to 13 %,
+  and the XOR's BN, which the previous slice's carry inverter fights, by 12 % to 16 %.
+  Most of the CI dip comes through the sum mux. Fed from copies of CI and CIN, the sum mux
+  leaves a CI dip of 13.1 % instead of 28.0 % at tt 25 C and 16.0 % instead of 42.7 % at
+  sf -40 C, the worst of the corners tried, while the CIN dip hardly moves
+  (tests/cases/review_slice/sum_mux_tie.py, 16:01 UTC). In the chain, where a real carry inverter
   drives each rail, a held carry rail still dips by 19.5 % (ss 100 C) to 27.7 % (tt -40 C)
   of VDD, worst on the rail into bit 1, and a held BN by 12.6 % to 16.4 %
-  (`python3 study/slice_ripple.py cell --workers 4`, 14:12 UTC, which doc/spec.md quotes
-  in full). No reading went wrong and no glitch reached half of VDD
-  at any point. Taking the carry data from inverters of their own removes the BN fight but
-  not the dip on A and B, which comes from the XOR's own pass devices, and it costs 15 %
+  (`python3 study/slice_ripple.py cell`, which doc/spec.md quotes in full). No reading went wrong and no glitch reached half of VDD
+  at any point tried, though 42.7 % at sf -40 C is close. Taking the carry data from inverters
+  of their own removes the BN fight but not the dip on A and B, nor the sum mux's tie, which comes from the XOR's own pass devices, and it costs 15 %
   more energy with no gain in delay, so we kept A and BN.
 - A and B drive diffusion. A feeds the XOR's restoring pair and the CON mux, and B the
   XOR's GDI pfet, so their buffers charge P and MCON through those devices. This is the
@@ -112,8 +126,9 @@ Three hazards of the transmission-gate carry were looked for on the same deck.
   6 to 8 % lower.
 - Skew between the rails can glitch the sum. The rails cross each other at every
   boundary (CO of bit k is CI of bit k+1, built from CIN of bit k), so the skew that bit
-  0's CIN inverter makes stays in the chain, 68 ps at tt 25 C and 125 ps at ss -40 C at the
-  worst boundary. While P holds, the sum mux passes only one rail, so the skew cannot reach
+  0's CIN inverter makes stays in the chain. With CI falling it grows along the chain, from
+  57 to 68 ps at tt 25 C and from 94 to 125 ps at ss -40 C
+  (tests/cases/review_slice/skew_per_bit.py). While P holds, the sum mux passes only one rail, so the skew cannot reach
   S. Over the random adds our sums glitched less than fa_1's (50 extra crossings against
   58 at tt 25 C, 50 against 60 at ss -40 C).
 

@@ -289,11 +289,13 @@ carry over a single-rail one, the sizing and the hazards.
 
 ### Schematic levels
 
-`python3 study/slice_ripple.py cell --workers 4` (2026-12-20, 14:12 to 14:13 UTC) runs the
-CDL through every ordered pair of legal input vectors (56 steps, CIN always the complement
+`python3 study/slice_ripple.py cell` runs the CDL through every ordered pair of legal input vectors (56 steps, CIN always the complement
 of CI), each input through a sky130_fd_sc_hd__buf_1 and each output into one
 sky130_fd_sc_hd__inv_1, read 5 ns after each edge and never from the operating point, with
-1 fF on every internal node and 2 fF on every output for wiring.
+1 fF on every internal node and 2 fF on every output for wiring. The study reuses a run
+folder whose deck has not changed, so the print of 14:13 UTC on 2026-12-20 read decks run
+earlier that day. A run in a clean folder with two workers (14:16 to 14:38 UTC) printed
+the same figures.
 
 | point | worst output (% of VDD) | output and vector | wrong readings | worst internal node (% of VDD) |
 |---|---|---|---|---|
