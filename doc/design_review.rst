@@ -16,8 +16,10 @@ layout drawn by our gdstk generator, which routes on a small li1/met1 grid.
 LEF comes from Magic, and signoff runs the levels, adders and peers benches on
 the extracted netlists. Our characteriser writes their Liberty at tt and ss,
 es_block places and routes them beside the kit's cells, and the client design
-takes them through a user's flow with flow/eslice.mk. Nothing else is built
-yet: es_fah10_1, es_xnor2m_1, es_or2m_1, the slices, both datapaths,
+takes them through a user's flow with flow/eslice.mk. The ripple slice
+es_slice_ripple_1 is drawn double height on its own site with the same
+generator and has the same views. Nothing else is built
+yet: es_fah10_1, es_xnor2m_1, es_or2m_1, the skip slices, both datapaths,
 hd_adder8, the comparison and the PDP study. Every part marked "not built
 yet" below stays in signoff/pending until it is built, together with the test
 that will cover it.
@@ -543,3 +545,85 @@ instances of the four cells in every orientation and at every offset to the
 met1 tracks, OpenROAD's detailed router found an access point for all 4500
 pins and finished without a violation. It notes that the check does not ask
 for an escape path out of the pad.
+
+Review of the slice
+-------------------
+
+The dual-rail ripple slice (es_slice_ripple_1) changes the architecture, so
+one more reviewer started afresh from the requirements and the change alone:
+the slice's CDL, doc/slice_choice.md and the study's decks, but not its
+layout or views. It ran its own cases on the schematic, which are kept in
+tests/cases/review_slice/ with their commands and times, and found no wrong
+logic and no level outside 2 % of its rail. It tried ff, fs and sf at -40 C
+and 100 C, tt and ss at 125 C, the eight-bit chain at sf and ff -40 C, and
+32 slices driven by clkinvlp_2 into 10 fF. Its findings are about hazards,
+the study's comparison and what the documents claimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - While P changes, the sum mux (SN = P ? CI : CIN) connects the two
+       carry rails, which always hold opposite levels. A held CI dips by
+       42.7 % of VDD at sf -40 C in the slice alone, and by 16.0 % when the
+       sum mux is fed from copies of CI and CIN. The document had blamed the
+       carry mux.
+     - low
+     - None in the circuit: any mux of the two rails on P has the same
+       overlap. doc/slice_choice.md names the path. The extracted slice is
+       judged at tt and ss only, so the sf corner stays a schematic figure.
+     - tests/cases/review_slice/sum_mux_tie.py (not in make test), and the
+       slice's rail rows on the extracted cell at tt and ss.
+   * - R17
+     - The rows rail_slice_ripple and rail_slice_ripple_cold say "every
+       ordered pair of input vectors", but the slice gives no adder outputs
+       while CIN equals CI: the 120 readings with CIN = CI are 100 % off.
+     - medium
+     - The figure is taken over the legal vectors only (CIN = !CI), as the
+       issue that asks for the slice defines it, and signoff reads the same
+       pair from the cell's ``legal`` key. doc/spec.md says so.
+     - tests/cases/review_slice/every_vector.py stays as an expected
+       failure.
+   * - R18
+     - Bit 0 needs CIN = !CI, but no cell holds that inverter and no size is
+       fixed. With CIN tied like CI at bit 0 the chain read 0x55 for 0xFF
+       and CO equal to CON, and recovered on the next legal step.
+     - medium
+     - Not built yet: es_dp8_ripple must bring the inverter, in its tiled
+       LVS and in the equivalence proof.
+     - signoff/pending (plan:datapath:es_dp8_ripple);
+       tests/cases/review_slice/illegal_cin.py.
+   * - R19
+     - The study put 1 fF on all twelve internal nodes of fa_1, six of which
+       carry no wire. With wired nodes only, the delay ratio reads 0.40
+       (tt 25 C) and 0.37 (ss -40 C) instead of 0.36 and 0.33, and the
+       energy ratio 1.18 instead of 1.13.
+     - low
+     - doc/slice_choice.md gives both sets. The datapath's stretch rows are
+       judged by the chain bench on the extracted datapath, not by the study.
+     - tests/cases/review_slice/fair_wiring.py; plan:bench:chain.
+   * - R20
+     - The documents claimed more than was run: the choice rested on two
+       points where the text read as all, the four-point run of the cell was
+       not cited, the skew was said to stay constant (it grows along the
+       chain, 57 to 68 ps at tt 25 C and 94 to 125 ps at ss -40 C), and the
+       study's run times hid that it reuses decks it has already run.
+     - low
+     - doc/slice_choice.md and doc/spec.md name the points and runs of
+       every claim.
+     - tests/cases/review_slice/skew_per_bit.py.
+
+The reviewer also raised three suspicions that it could not show, because
+the parts do not exist yet. The skip slices will need the block carry on two
+rails as well, which is a fifth edge track or an inverter with the same
+CI = CIN window at every block boundary. The equivalence proof of the slice
+netlist will need CIN0 = !CI0, built into the datapath or stated as a
+constraint. And the energy ratio comes from 32 random adds, not from the
+row's fixed vector set in tests/cases, which does not exist yet. Each is
+listed with the part it belongs to in signoff/pending.
