@@ -138,7 +138,7 @@ pin-access: $(GDS) $(COMMITTED_LEF) $(TYPICAL_LIB) study/pin_access/config.mk st
 	tail -n 5 $(PIN_ACCESS)/flow.log; echo "time pin access flow: $$(( $$(date +%s) - start )) s"; exit $$status
 	$(PYTHON) -m eslice.pin_access $(PIN_ACCESS) > $(PIN_ACCESS)/tally.txt; status=$$?; cat $(PIN_ACCESS)/tally.txt; exit $$status
 
-build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py | venv
+build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py eslice/slices.py | venv
 	@mkdir -p build/benches
 	$(PYTHON) -m eslice.$* deck $@
 

@@ -66,9 +66,12 @@ def rows(ours, kit, corner, pairs=PAIRS):
     kit_cells = cells(kit, [pair.peer for pair in pairs])
     lines = []
     for pair in pairs:
-        identity = {port: port for port in (*pair.cell.inputs, *pair.cell.outputs)}
+        identity = {port: port for port in (*pair.cell.pins, *pair.cell.outputs)}
         our_cell, kit_cell = ours_cells[pair.cell.name], kit_cells[pair.peer]
-        our_delays, kit_delays = worst_delays(our_cell, identity), worst_delays(kit_cell, pair.peer_pins)
+        # arcs from a complement or into an output that the peer lacks have nothing to stand beside
+        shared = set(pair.peer_pins.values())
+        our_delays = {key: value for key, value in worst_delays(our_cell, identity).items() if set(key) <= shared}
+        kit_delays = worst_delays(kit_cell, pair.peer_pins)
         if set(our_delays) != set(kit_delays):
             raise BesideError(f"{pair.cell.name} and {pair.peer} have different arcs")
         our_caps, kit_caps = capacitances(our_cell, identity), capacitances(kit_cell, pair.peer_pins)

@@ -16,7 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from eslice import liberty, library, peers
-from eslice.library import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER, input_states, senses, side_states, switching, when
+from eslice.library import (DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER, input_states, moved, senses, side_states, switching,
+                            when)
 
 COMMAND = "python3 -m eslice.characterise"
 LIMITS = Path("signoff/eslice.limits.toml")
@@ -171,12 +172,15 @@ def kit_indices(path, wanted):
 
 
 def peer_pins():
-    """{(our cell, our output): (kit cell, kit pin)} from the peers bench's pairs."""
+    """{(our cell, our output): (kit cell, kit pin)} from the peers bench's pairs.
+
+    An output that the peer lacks (CON of the slice) takes the pin of the output it is like.
+    """
     found = {}
     for pair in peers.PAIRS:
         ours = {mine: theirs for theirs, mine in pair.peer_pins.items()}
         for output in library.CELLS[pair.cell.name].outputs:
-            found[pair.cell.name, output] = (pair.peer, ours[output])
+            found[pair.cell.name, output] = (pair.peer, ours[pair.alike.get(output, output)])
     return found
 
 
@@ -379,6 +383,11 @@ class Plan:
         return library.CELLS[self.cell].inputs
 
     @property
+    def pins(self):
+        """Every driven pin, complements too."""
+        return library.pins(self.cell)
+
+    @property
     def outputs(self):
         return tuple(library.CELLS[self.cell].outputs)
 
@@ -411,14 +420,19 @@ def pwl(points):
 
 
 def stimulus(plan, row, pin_levels, moving):
-    """{input: PWL points} of one instance: moving rises at the first edge and falls at the second."""
+    """{input: PWL points} of one instance: moving rises at the first edge and falls at the second.
+
+    A complement of moving gets the mirrored ramp at the same times, so the pair never sits at one level.
+    """
     vdd = plan.corner.vdd
     ramp = plan.ramp(row)
     rise, fall = plan.edges
+    complements = library.CELLS[plan.cell].complements
     found = {}
     for pin, level in pin_levels.items():
-        if pin == moving:
-            found[pin] = [(0, 0), (rise - ramp / 2, 0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0)]
+        if pin == moving or (moving and complements.get(pin) == moving):
+            low, high = (0, vdd) if pin == moving else (vdd, 0)
+            found[pin] = [(0, low), (rise - ramp / 2, low), (rise + ramp / 2, high), (fall - ramp / 2, high), (fall + ramp / 2, low)]
         else:
             found[pin] = [(0, level * vdd), (1e-9, level * vdd)]
     return found
@@ -437,7 +451,7 @@ def deck(plan):
     ]
     for number, (row, column) in enumerate(plan.points):
         lines.append(f"vvdd_{number} vdd_{number} 0 {corner.vdd:g}")
-        for pin in plan.inputs:
+        for pin in plan.pins:
             lines.append(f"v{pin.lower()}_{number} {plan.node(pin, number)} 0 pwl(0 0 1n 0)")
         lines.append(f"x{number} {' '.join(plan.node(port, number) for port in ports)} {cell}")
         for output in plan.outputs:
@@ -447,9 +461,9 @@ def deck(plan):
     for run, (moving, side) in enumerate(plan.runs):
         saved = []
         for number, (row, _) in enumerate(plan.points):
-            for pin, points in stimulus(plan, row, side | {moving: 0}, moving).items():
+            for pin, points in stimulus(plan, row, side | moved(cell, moving, 0), moving).items():
                 lines.append(f"alter @v{pin.lower()}_{number}[pwl] = [ {pwl(points)} ]")
-            saved += [f"i(vvdd_{number})", f"i(v{moving.lower()}_{number})"]
+            saved += [f"i(vvdd_{number})", *(f"i(v{pin.lower()}_{number})" for pin in moved(cell, moving, 0))]
             saved += [f"v({plan.node(output, number)})" for output in plan.outputs]
         lines += ["delete all", f"save {' '.join(saved)}", f"tran {MAX_STEP / 100:.4g} {plan.stop:.6g} 0 {MAX_STEP:.4g}",
                   f"write run{run}.raw", "destroy all"]
@@ -459,7 +473,7 @@ def deck(plan):
         for instance, (row, _) in enumerate(plan.points):
             for pin, points in stimulus(plan, row, levels, None).items():
                 lines.append(f"alter @v{pin.lower()}_{instance}[pwl] = [ {pwl(points)} ]")
-        saved = ["i(vvdd_0)", *(f"i(v{pin.lower()}_0)" for pin in plan.inputs), *(f"v({plan.node(output, 0)})" for output in plan.outputs)]
+        saved = ["i(vvdd_0)", *(f"i(v{pin.lower()}_0)" for pin in plan.pins), *(f"v({plan.node(output, 0)})" for output in plan.outputs)]
         lines += ["delete all", f"save {' '.join(saved)}", "op", f"write leakage{number}.raw", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -534,10 +548,12 @@ def figures(plan, folder):
         times = waves.get("time")
         if times is None:
             raise CharacteriseError(f"{folder / f'run{run}.raw'}: no time vector")
-        moved = switching(cell, moving, side)
+        switched = switching(cell, moving, side)
+        driven = moved(cell, moving, 0)
         for rising in (1, 0):
-            record = {"delay": {}, "slew": {}, "charge": np.zeros((rows, columns)), "energy": np.zeros((rows, columns))}
-            for output in moved:
+            record = {"delay": {}, "slew": {}, "charge": {pin: np.zeros((rows, columns)) for pin in driven},
+                      "energy": np.zeros((rows, columns))}
+            for output in switched:
                 record["delay"][output] = np.zeros((rows, columns))
                 record["slew"][output] = np.zeros((rows, columns))
             for number, (row, column) in enumerate(plan.points):
@@ -551,11 +567,11 @@ def figures(plan, folder):
                 settled = start
                 for output in plan.outputs:
                     volts = vector(waves, f"v({plan.node(output, number)})")[inside]
-                    final = library.output_value(cell, output, side | {moving: rising}) * vdd
+                    final = library.output_value(cell, output, side | moved(cell, moving, rising)) * vdd
                     if abs(volts[-1] - final) > (1 - SLEW_UPPER) * vdd:
                         raise CharacteriseError(f"{what}: {output} ends at {volts[-1]:.4g} V where the function gives {final / vdd:g}")
-                    if output in moved:
-                        delay, slew = edge_timing(times[inside], volts, edge, 0.0, vdd, moved[output] == rising, f"{what}, {output}")
+                    if output in switched:
+                        delay, slew = edge_timing(times[inside], volts, edge, 0.0, vdd, switched[output] == rising, f"{what}, {output}")
                         record["delay"][output][row, column] = delay
                         record["slew"][output][row, column] = slew
                         # the far slew threshold lies half a slew after the 50% point
@@ -564,11 +580,12 @@ def figures(plan, folder):
                 close += ENERGY_AFTER
                 if max(close, settled) > end:
                     raise CharacteriseError(f"{what}: the outputs settle {(max(close, settled) - end) * 1e9:.3g} ns after the window closes")
-                pin_current = vector(waves, f"i(v{moving.lower()}_{number})")
                 supply_current = vector(waves, f"i(vvdd_{number})")
-                final_state = side | {moving: rising}
-                rest = currents[when({pin: final_state[pin] for pin in plan.inputs})]
-                record["charge"][row, column] = -charge(times, pin_current, start, close, rest[moving])
+                final_state = side | moved(cell, moving, rising)
+                rest = currents[when({pin: final_state[pin] for pin in plan.pins})]
+                for pin in driven:
+                    pin_current = vector(waves, f"i(v{pin.lower()}_{number})")
+                    record["charge"][pin][row, column] = -charge(times, pin_current, start, close, rest[pin])
                 record["energy"][row, column] = -vdd * charge(times, supply_current, start, close, rest["supply"])
             records[moving, tuple(side.items()), rising] = record
 
@@ -577,7 +594,7 @@ def figures(plan, folder):
     capacitance, loaded = capacitance_figures(plan, records)
     limits = {}
     for output in plan.outputs:
-        stated = {pin: capacitance[pin]["capacitance"] for pin in plan.inputs}
+        stated = {pin: capacitance[pin]["capacitance"] for pin in plan.pins}
         limits[output] = max_capacitance(plan.loads[output], loaded, stated, what=f"{cell} {corner.name} {output}")
     transitions = {}
     for output in plan.outputs:
@@ -592,16 +609,25 @@ def vector(waves, name):
     return waves[name]
 
 
+def edge_of(plan, records, pin, side, rising):
+    """The record of pin's edge in a side state. A complement's rising edge is its input's falling edge,
+    simulated in the same run, and the two ramps cross 50% together."""
+    opposed = library.CELLS[plan.cell].complements.get(pin)
+    if opposed:
+        return records[opposed, tuple(side.items()), 1 - rising]
+    return records[pin, tuple(side.items()), rising]
+
+
 def timing_arcs(plan, records):
     arcs = []
-    for output, related in itertools.product(plan.outputs, plan.inputs):
+    for output, related in itertools.product(plan.outputs, library.related_pins(plan.cell)):
         for sense, sides in senses(plan.cell, output, related).items():
             tables = {}
             # input edge that makes the output rise
             rising_input = 1 if sense == "positive_unate" else 0
             for key, kind, rising in (("cell_rise", "delay", rising_input), ("cell_fall", "delay", 1 - rising_input),
                                       ("rise_transition", "slew", rising_input), ("fall_transition", "slew", 1 - rising_input)):
-                tables[key] = slowest({when(side): records[related, tuple(side.items()), rising][kind][output] for side in sides})
+                tables[key] = slowest({when(side): edge_of(plan, records, related, side, rising)[kind][output] for side in sides})
             arcs.append(Arc(output, related, sense, tables))
     return arcs
 
@@ -611,8 +637,8 @@ def energy_figures(plan, records):
     vdd = plan.corner.vdd
     events = {}
     for (moving, side, rising), record in records.items():
-        moved = switching(plan.cell, moving, dict(side))
-        edges = {output: int(moved[output] == rising) for output in moved}
+        switched = switching(plan.cell, moving, dict(side))
+        edges = {output: int(switched[output] == rising) for output in switched}
         energy = record["energy"]
         rising_outputs = [output for output, edge in edges.items() if edge]
         if rising_outputs:
@@ -622,10 +648,12 @@ def energy_figures(plan, records):
         events[moving, side, rising] = (edges, energy)
 
     power = {}
-    for output, related in itertools.product(plan.outputs, plan.inputs):
+    complements = library.CELLS[plan.cell].complements
+    for output, related in itertools.product(plan.outputs, library.related_pins(plan.cell)):
         tables = {"rise": [], "fall": []}
         for (moving, side, rising), (edges, energy) in events.items():
-            if moving == related and output in edges:
+            # a complement's edges are its input's, and the output moves the same way on each
+            if moving == complements.get(related, related) and output in edges:
                 # Outputs that switch together share the event's energy.
                 tables["rise" if edges[output] else "fall"].append(energy / len(edges))
         if tables["rise"] and tables["fall"]:
@@ -634,12 +662,14 @@ def energy_figures(plan, records):
             raise CharacteriseError(f"{plan.cell}: {related} moves {output} one way only")
 
     input_power = []
-    for pin in plan.inputs:
+    for pin in library.related_pins(plan.cell):
         for side in side_states(plan.cell, pin):
             if not switching(plan.cell, pin, side):
-                key = (pin, tuple(side.items()))
+                opposed = complements.get(pin)
+                key = (opposed or pin, tuple(side.items()))
+                rise, fall = (0, 1) if opposed else (1, 0)
                 input_power.append((pin, when(side), {
-                    "rise": events[(*key, 1)][1][:, 0], "fall": events[(*key, 0)][1][:, 0]}))
+                    "rise": events[(*key, rise)][1][:, 0], "fall": events[(*key, fall)][1][:, 0]}))
     return power, input_power
 
 
@@ -651,11 +681,11 @@ def capacitance_figures(plan, records):
     """Charge over swing of each input: the largest over the side states at the lightest load, and at every load."""
     row, vdd = capacitance_row(plan), plan.corner.vdd
     stated, loaded = {}, {}
-    for pin in plan.inputs:
+    for pin in plan.pins:
         edges = {1: [], 0: []}
         for side in side_states(plan.cell, pin):
             for rising in (1, 0):
-                edges[rising].append(np.abs(records[pin, tuple(side.items()), rising]["charge"][row]) / vdd)
+                edges[rising].append(np.abs(edge_of(plan, records, pin, side, rising)["charge"][pin][row]) / vdd)
         rise, fall = np.max(edges[1], axis=0), np.max(edges[0], axis=0)
         stated[pin] = {"capacitance": float(max(rise[0], fall[0])), "rise_capacitance": float(rise[0]), "fall_capacitance": float(fall[0])}
         loaded[pin] = np.maximum(rise, fall)

@@ -69,6 +69,15 @@ class Cell:
     def inputs(self):
         return library.CELLS[self.definition].inputs
 
+    @property
+    def pins(self):
+        """Every driven pin: the inputs with their complements."""
+        return library.pins(self.definition)
+
+    @property
+    def complements(self):
+        return library.CELLS[self.definition].complements
+
     def net(self, port):
         if port == "VPWR" or port == "VPB":
             return SUPPLY
@@ -95,6 +104,10 @@ def full_sum(v):
 
 def full_carry(v):
     return (v["A"] & v["B"]) | (v["CI"] & (v["A"] ^ v["B"]))
+
+
+def carry_complement(v):
+    return 1 - full_carry(v)
 
 
 CELLS = (
@@ -131,6 +144,12 @@ CELLS = (
         outputs={"CO": full_carry, "S": full_sum},
         figures=(Figure("fatg_rail_pct", "rail", ("CO", "S")),),
     ),
+    Cell(
+        key="slice_ripple",
+        name="es_slice_ripple_1",
+        outputs={"CO": full_carry, "CON": carry_complement, "S": full_sum},
+        figures=(Figure("slice_ripple_rail_pct", "rail", ("CO", "CON", "S")),),
+    ),
 )
 
 
@@ -164,9 +183,19 @@ def eulerian_walk(count, allowed=None):
     return walk
 
 
+def legal_walk(cell, allowed=None):
+    """eulerian_walk over the cell's inputs, each vector over cell.pins with every complement opposite its input."""
+    # slices imports this module
+    from eslice import slices
+
+    derived = {pin: (lambda values, opposed=opposed: 1 - values[opposed]) for pin, opposed in cell.complements.items()}
+    form = slices.Slice(cell.inputs, {}, derived)
+    return [tuple(values[pin] for pin in cell.pins) for values in slices.legal_walk(form, allowed)]
+
+
 def schedule(cell):
     """Edge times of the walk's steps, ns: the walk starts settled at walk[0] and steps k >= 1 at edges[k - 1]."""
-    walk = eulerian_walk(len(cell.inputs))
+    walk = legal_walk(cell)
     edges = [START + STEP * index for index in range(len(walk) - 1)]
     return walk, edges
 
@@ -191,7 +220,7 @@ def pwl(values, edges):
 def cell_lines(cell):
     walk, edges = schedule(cell)
     lines = [f"* {cell.name}"]
-    for position, port in enumerate(cell.inputs):
+    for position, port in enumerate(cell.pins):
         net = cell.net(port)
         values = [vector[position] for vector in walk]
         lines.append(f"V{net} {net}_drive 0 {pwl(values, edges)}")
@@ -209,7 +238,7 @@ def data_file(cell):
 
 
 def columns(cell):
-    return [f"v({SUPPLY})"] + [f"v({cell.net(port)})" for port in (*cell.inputs, *cell.outputs)]
+    return [f"v({SUPPLY})"] + [f"v({cell.net(port)})" for port in (*cell.pins, *cell.outputs)]
 
 
 def control(stop_ns, max_step_ps, files):
@@ -307,7 +336,7 @@ def readings(cell, data, source="data"):
         vdd = sample(times, data[f"v({SUPPLY})"], at)
         if vdd <= 0:
             raise LevelsError(f"{source}: supply reads {vdd:g} V at {at * 1e9:g} ns")
-        inputs = dict(zip(cell.inputs, vector))
+        inputs = dict(zip(cell.pins, vector))
         for port, value in inputs.items():
             level = sample(times, data[f"v({cell.net(port)})"], at)
             if abs(level - value * vdd) > INPUT_TOLERANCE * vdd:

@@ -165,7 +165,7 @@ def cell(figures, lef=None):
         lines += [f'            related_bias_pin : "{bias}";'] if bias else ['            physical_connection : "device_layer";']
         lines += [f'            voltage_name : "{pin}";', "        }"]
 
-    for pin in definition.inputs:
+    for pin in library.pins(name):
         if pin not in figures.capacitance:
             raise LibertyError(f"{name}: no capacitance of {pin}")
         found = figures.capacitance[pin]
@@ -192,7 +192,7 @@ def cell(figures, lef=None):
                   f"            max_capacitance : {number(figures.max_capacitance[output] / PF)};",
                   f"            max_transition : {number(figures.max_transition[output] / NS)};",
                   '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
-        for related in definition.inputs:
+        for related in library.related_pins(name):
             energy = figures.power.get((output, related))
             if energy is None:
                 continue

@@ -1,7 +1,7 @@
 """The library's cells: ports in the schematic's order and each output's function."""
 
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 
 @dataclass(frozen=True)
@@ -10,6 +10,7 @@ class CellDefinition:
     inputs: tuple
     outputs: dict          # output port: Verilog expression of the inputs
     about: str
+    complements: dict = field(default_factory=dict)     # input pin: the input it always opposes
 
 
 CELLS = {
@@ -25,6 +26,12 @@ CELLS = {
     "es_fatg_1": CellDefinition("es_fatg_1", ("A", "B", "CI"),
                                 {"CO": "(A & B) | (CI & (A ^ B))", "S": "A ^ B ^ CI"},
                                 "transmission-gate full adder"),
+    # CIN is no input of its own: the slice before drives CI and CIN from CO and CON, so they
+    # always switch together and opposite.
+    "es_slice_ripple_1": CellDefinition("es_slice_ripple_1", ("A", "B", "CI"),
+                                        {"CO": "(A & B) | (CI & (A ^ B))", "CON": "!((A & B) | (CI & (A ^ B)))",
+                                         "S": "A ^ B ^ CI"},
+                                        "ripple slice bit with a dual-rail carry", {"CIN": "CI"}),
 }
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -44,10 +51,33 @@ SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 
 
+def pins(cell):
+    """Every input pin, each complement right after the input it opposes."""
+    definition = CELLS[cell]
+    found = []
+    for pin in definition.inputs:
+        found += [pin, *(other for other, opposed in definition.complements.items() if opposed == pin)]
+    return tuple(found)
+
+
 def ports(cell):
     """Ports in the order of the kit's cells: inputs, supplies, outputs."""
-    definition = CELLS[cell]
-    return definition.inputs + SUPPLIES + tuple(definition.outputs)
+    return pins(cell) + SUPPLIES + tuple(CELLS[cell].outputs)
+
+
+def related_pins(cell):
+    """The pins that Liberty's arcs start from.
+
+    A complement has arcs of its own, because the slice passes CIN to CO and CI to CON, so a path
+    through either carry rail is real. Its tables are those of the pair's common edge.
+    """
+    return pins(cell)
+
+
+def legal(cell):
+    """signoff's legal expression of the cell's complementary pairs, or None."""
+    pairs = [f"{opposed} ^ {pin}" for pin, opposed in CELLS[cell].complements.items()]
+    return " & ".join(f"({pair})" if len(pairs) > 1 else pair for pair in pairs) or None
 
 
 class FunctionError(ValueError):
@@ -146,15 +176,41 @@ def output_value(cell, output, levels):
 
 # the cell's logic
 
+def complete(cell, levels):
+    """levels with every complement whose input is given, in pin order."""
+    complements = CELLS[cell].complements
+    if unknown := set(levels) - set(pins(cell)):
+        raise FunctionError(f"{cell}: {', '.join(sorted(unknown))} not among its input pins")
+    found = {pin: levels[pin] if pin in levels else 1 - levels[complements[pin]]
+             for pin in pins(cell) if pin in levels or complements.get(pin) in levels}
+    for pin, opposed in complements.items():
+        if pin in found and opposed in found and found[pin] == found[opposed]:
+            raise FunctionError(f"{cell}: {pin} and {opposed} both at {found[pin]}, which is no legal state")
+    return found
+
+
+def moved(cell, pin, level):
+    """The levels of pin and of the input it moves with, when pin is at level."""
+    definition = CELLS[cell]
+    if pin in definition.complements:
+        return {definition.complements[pin]: 1 - level, pin: level}
+    if pin not in definition.inputs:
+        raise FunctionError(f"{cell}: {pin} is not an input")
+    return complete(cell, {pin: level})
+
+
 def side_states(cell, pin):
-    """Every level of the cell's other inputs, as dicts, in binary order."""
-    others = [other for other in CELLS[cell].inputs if other != pin]
-    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+    """Every legal level of the pins that do not move with pin, as dicts, in binary order of the inputs."""
+    definition = CELLS[cell]
+    moving = set(moved(cell, pin, 0))
+    others = [other for other in definition.inputs if other not in moving]
+    return [complete(cell, dict(zip(others, levels))) for levels in itertools.product((0, 1), repeat=len(others))]
 
 
 def input_states(cell):
+    """Every legal state of the input pins, as dicts, in binary order of the inputs."""
     inputs = CELLS[cell].inputs
-    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    return [complete(cell, dict(zip(inputs, levels))) for levels in itertools.product((0, 1), repeat=len(inputs))]
 
 
 def when(levels):
@@ -166,8 +222,8 @@ def switching(cell, pin, side):
     """{output: its level after pin rises} for the outputs that pin moves in this side state."""
     found = {}
     for output in CELLS[cell].outputs:
-        low = output_value(cell, output, side | {pin: 0})
-        high = output_value(cell, output, side | {pin: 1})
+        low = output_value(cell, output, side | moved(cell, pin, 0))
+        high = output_value(cell, output, side | moved(cell, pin, 1))
         if low != high:
             found[output] = high
     return found

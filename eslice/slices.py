@@ -31,10 +31,13 @@ DUAL = Slice(("A", "B", "CI"), {"CO": carry, "CON": lambda v: 1 - carry(v), "S":
              {"CIN": lambda v: 1 - v["CI"]})
 
 
-def legal_walk(form):
-    """Every ordered pair of legal vectors once, as dicts of every input, the derived ones filled in."""
+def legal_walk(form, allowed=None):
+    """Every ordered pair of legal vectors once, as dicts of every input, the derived ones filled in.
+
+    allowed(source, target) narrows the pairs as in eulerian_walk, for example to single-input edges.
+    """
     walk = []
-    for vector in eulerian_walk(len(form.free)):
+    for vector in eulerian_walk(len(form.free), allowed):
         values = dict(zip(form.free, vector))
         values.update({port: function(values) for port, function in form.derived.items()})
         walk.append(values)

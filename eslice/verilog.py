@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from eslice.library import CELLS, SUPPLIES, ports, senses, when
+from eslice.library import CELLS, SUPPLIES, pins, ports, related_pins, senses, when
 
 COMMAND = "python3 -m eslice.verilog"
 
@@ -45,7 +45,7 @@ def specify(cell, library_text):
     table = delays(library_text, cell)
     lines = ["    specify"]
     for output in definition.outputs:
-        for pin in definition.inputs:
+        for pin in related_pins(cell):
             found = senses(cell, output, pin)
             # a pin of one sense takes one path; a pin of both senses, one path per side state
             conditional = len(found) > 1
@@ -76,7 +76,7 @@ def model(cell, library_text, library_name):
         "",
         f"module {cell} ({', '.join(ports(cell))});",
     ]
-    for port in definition.inputs:
+    for port in pins(cell):
         lines.append(f"    input  wire {port};")
     for port in SUPPLIES:
         lines.append(f"    inout  wire {port};")

@@ -65,3 +65,21 @@ def test_command_fails_without_our_liberty(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert beside_kit.main([str(tmp_path)]) == 1
     assert "beside_kit:" in capsys.readouterr().err
+
+
+SLICE = next(pair for pair in PAIRS if pair.key == "slice_ripple")
+
+
+def adder(cell, inputs, outputs, extra=()):
+    pins = " ".join(f'pin ("{pin}") {{ direction : "input"; capacitance : 0.003; }}' for pin in inputs)
+    groups = " ".join(f'pin ("{output}") {{ direction : "output"; '
+                      f'{" ".join(timing(pin, 0.3, 0.3) for pin in (*inputs[:3], *extra))} }}' for output in outputs)
+    return parse_liberty(f'library (x) {{ cell ("{cell}") {{ {pins} {groups} }} }}')
+
+
+def test_slice_stands_beside_fa_1_on_the_arcs_they_share():
+    ours = adder("es_slice_ripple_1", ("A", "B", "CI", "CIN"), ("CO", "CON", "S"), extra=("CIN",))
+    kit_fa = adder("sky130_fd_sc_hd__fa_1", ("A", "B", "CIN"), ("COUT", "SUM"))
+    lines = beside_kit.rows(ours, kit_fa, "tt", pairs=(SLICE,))
+    assert [line.split(" | ")[2] for line in lines] == [
+        "A to CO", "B to CO", "CI to CO", "A to S", "B to S", "CI to S"]

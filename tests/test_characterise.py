@@ -392,14 +392,19 @@ def test_deck_steps_every_run_in_one_session(tmp_path, monkeypatch):
 
 # figures from made-up runs
 
-def fake_runs(folder, plan, delay=50 * PS, per_farad=1e3, pin_charge=3 * FF * VDD, supply_charge=10 * FF * VDD, standing=20e-9):
-    """Waveforms that ngspice might write: each output a straight edge a set delay after its input."""
+def fake_runs(folder, plan, delay=50 * PS, per_farad=1e3, pin_charge=3 * FF * VDD, supply_charge=10 * FF * VDD, standing=20e-9,
+              complement_charge=None):
+    """Waveforms that ngspice might write: each output a straight edge a set delay after its input.
+
+    A complement draws complement_charge (default pin_charge) on its own edges, opposite its input's.
+    """
     vdd = plan.corner.vdd
     times = np.unique(np.concatenate([np.linspace(0, plan.stop, 4001)] + [
         np.linspace(edge - 1 * NS, edge + 2 * NS, 6001) for edge in plan.edges]))
     for run, (moving, side) in enumerate(plan.runs):
         vectors = {"time": times}
         moved = characterise.switching(plan.cell, moving, side)
+        driven = library.moved(plan.cell, moving, 1)
         for number, (row, column) in enumerate(plan.points):
             load = plan.loads[plan.outputs[0]][column]
             supply = np.full_like(times, -standing)
@@ -411,9 +416,12 @@ def fake_runs(folder, plan, delay=50 * PS, per_farad=1e3, pin_charge=3 * FF * VD
                 pulse = (times >= edge) & (times < edge + 100 * PS)
                 supply[pulse] -= supply_charge / (100 * PS)
             vectors[f"i(vvdd_{number})"] = supply
-            vectors[f"i(v{moving.lower()}_{number})"] = pin
+            for driven_pin, level in driven.items():
+                share = 1 if driven_pin == moving else -(complement_charge or pin_charge) / pin_charge
+                vectors[f"i(v{driven_pin.lower()}_{number})"] = pin * share
             for output in plan.outputs:
-                levels = [library.output_value(plan.cell, output, side | {moving: level}) * vdd for level in (0, 1)]
+                levels = [library.output_value(plan.cell, output, side | library.moved(plan.cell, moving, level)) * vdd
+                          for level in (0, 1)]
                 values = np.full_like(times, levels[0])
                 if output in moved:
                     out_ramp = 2 * (delay + load * per_farad)
@@ -425,7 +433,7 @@ def fake_runs(folder, plan, delay=50 * PS, per_farad=1e3, pin_charge=3 * FF * VD
         write_raw(folder / f"run{run}.raw", vectors)
     for number, levels in enumerate(characterise.input_states(plan.cell)):
         vectors = {"i(vvdd_0)": [-1e-9 * (number + 1)]}
-        vectors |= {f"i(v{pin.lower()}_0)": [0.0] for pin in plan.inputs}
+        vectors |= {f"i(v{pin.lower()}_0)": [0.0] for pin in plan.pins}
         vectors |= {f"v({plan.node(output, 0)})": [library.output_value(plan.cell, output, levels) * vdd] for output in plan.outputs}
         write_raw(folder / f"leakage{number}.raw", vectors)
 
@@ -514,3 +522,101 @@ def test_timing_group_takes_the_slowest_side_state_it_allows():
     assert negative.tables["cell_rise"].tolist() == [[100.0, 100.0], [100.0, 100.0]]
     assert ("CO", "A", "negative_unate") not in arcs
     assert arcs["CO", "A", "positive_unate"].tables["cell_rise"].tolist() == [[50.0, 50.0], [50.0, 50.0]]
+
+
+# complementary pins
+
+SLICE = "es_slice_ripple_1"
+
+
+def pwl_levels(points, at):
+    times, volts = points[0::2], points[1::2]
+    return np.interp(at, times, volts)
+
+
+def test_slice_deck_never_holds_ci_at_cin(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
+    plan = small_plan(SLICE, Corner("ss", "ss", VDD, 100, "high", "high"))
+    text = characterise.deck(plan)
+    assert len(plan.runs) == 12 and text.count("\ntran ") == 12 and text.count("\nop\n") == 8
+    checked = 0
+    sources = {}
+    for line in text.splitlines():
+        if line.startswith("alter @vci") or line.startswith("alter @vcin"):
+            name = line.split("[")[0].removeprefix("alter @")
+            sources[name] = [float(word) for word in line.split("[ ")[1].split(" ]")[0].split()]
+        elif line.startswith(("tran ", "op")):
+            for number in range(len(plan.points)):
+                ci, cin = sources[f"vci_{number}"], sources[f"vcin_{number}"]
+                at = np.union1d(ci[0::2], cin[0::2])
+                assert pwl_levels(ci, at) + pwl_levels(cin, at) == pytest.approx(np.full(len(at), VDD), abs=1e-9)
+                checked += 1
+    assert checked == 20 * len(plan.points)
+
+
+def test_a_moving_ci_takes_cin_the_other_way_at_the_same_times():
+    plan = small_plan(SLICE)
+    found = characterise.stimulus(plan, 1, {"A": 1, "B": 0} | library.moved(SLICE, "CI", 0), "CI")
+    assert [time for time, _ in found["CI"]] == [time for time, _ in found["CIN"]]
+    assert [volts for _, volts in found["CI"]] == [0, 0, VDD, VDD, 0]
+    assert [volts for _, volts in found["CIN"]] == [VDD, VDD, 0, 0, VDD]
+    assert found["A"] == [(0, VDD), (1e-9, VDD)]
+
+
+def test_no_side_or_leakage_state_has_ci_equal_to_cin():
+    states = list(characterise.input_states(SLICE))
+    for pin in library.pins(SLICE):
+        for side in characterise.side_states(SLICE, pin):
+            states.append(side | library.moved(SLICE, pin, 0))
+            states.append(side | library.moved(SLICE, pin, 1))
+    assert len(states) == 8 + 4 * 4 * 2
+    assert all(state["CI"] != state["CIN"] for state in states)
+    assert all(set(state) == {"A", "B", "CI", "CIN"} for state in states)
+
+
+def test_a_state_with_ci_equal_to_cin_fails():
+    with pytest.raises(library.FunctionError, match="no legal state"):
+        library.complete(SLICE, {"A": 0, "CI": 1, "CIN": 1})
+    with pytest.raises(library.FunctionError, match="not among its input pins"):
+        library.complete(SLICE, {"A": 0, "CN": 1})
+
+
+@pytest.mark.parametrize("rise, fall", [(1.0, 2.0), (2.0, 1.0)])
+def test_cin_edge_is_the_opposite_edge_of_ci(rise, fall):
+    plan = small_plan(SLICE)
+    side = {"A": 0, "B": 1}
+    records = {("CI", tuple(side.items()), 1): {"delay": rise}, ("CI", tuple(side.items()), 0): {"delay": fall}}
+    assert characterise.edge_of(plan, records, "CIN", side, 1)["delay"] == fall
+    assert characterise.edge_of(plan, records, "CIN", side, 0)["delay"] == rise
+    assert characterise.edge_of(plan, records, "CI", side, 1)["delay"] == rise
+
+
+def test_figures_of_made_up_slice_runs(tmp_path):
+    plan = small_plan(SLICE)
+    fake_runs(tmp_path, plan, complement_charge=5 * FF * VDD)
+    found = characterise.figures(plan, tmp_path)
+
+    arcs = {(arc.output, arc.related, arc.sense): arc for arc in found.arcs}
+    related = library.related_pins(SLICE)
+    assert {key for key in arcs if key[0] == "CO"} == (
+        {("CO", pin, "positive_unate") for pin in ("A", "B", "CI")} | ({("CO", "CIN", "negative_unate")} if "CIN" in related else set()))
+    if "CIN" in related:
+        assert arcs["CON", "CIN", "positive_unate"].tables["cell_rise"] == pytest.approx(arcs["CON", "CI", "negative_unate"].tables["cell_rise"])
+        assert found.power["CO", "CIN"]["rise"] == pytest.approx(found.power["CO", "CI"]["rise"])
+    assert found.capacitance["CI"]["capacitance"] == pytest.approx(3 * FF, rel=1e-3)
+    assert found.capacitance["CIN"]["capacitance"] == pytest.approx(5 * FF, rel=1e-3)
+    assert found.capacitance["A"]["capacitance"] == pytest.approx(3 * FF, rel=1e-3)
+    assert set(found.leakage) == {"!A&!B&!CI&CIN", "!A&!B&CI&!CIN", "!A&B&!CI&CIN", "!A&B&CI&!CIN",
+                                  "A&!B&!CI&CIN", "A&!B&CI&!CIN", "A&B&!CI&CIN", "A&B&CI&!CIN"}
+    assert found.input_power == []
+
+
+def test_missing_cin_current_fails(tmp_path):
+    plan = small_plan(SLICE)
+    fake_runs(tmp_path, plan)
+    run = next(number for number, (moving, _) in enumerate(plan.runs) if moving == "CI")
+    waves = characterise.read_raw(tmp_path / f"run{run}.raw")
+    del waves["i(vcin_1)"]
+    write_raw(tmp_path / f"run{run}.raw", waves)
+    with pytest.raises(CharacteriseError, match="no vector i\\(vcin_1\\)"):
+        characterise.figures(plan, tmp_path)

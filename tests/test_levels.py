@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from eslice import levels, library
+from eslice import levels, library, slices
 from eslice.levels import CELLS, LevelsError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,14 +38,14 @@ def write_run(folder, cell, level, stop=None):
 
 def ideal(cell):
     def level(step, vector, port):
-        return VDD * cell.outputs[port](dict(zip(cell.inputs, vector)))
+        return VDD * cell.outputs[port](dict(zip(cell.pins, vector)))
     return level
 
 
 def with_offset(cell, offsets):
     """Ideal levels, moved away from the rail by offsets[step] % of VDD."""
     def level(step, vector, port):
-        value = cell.outputs[port](dict(zip(cell.inputs, vector)))
+        value = cell.outputs[port](dict(zip(cell.pins, vector)))
         shift = offsets.get(step, 0.0) * VDD / 100
         return VDD - shift if value else shift
     return level
@@ -105,7 +105,8 @@ def test_every_edge_is_read_before_the_next():
 def test_ideal_levels_read_zero(tmp_path):
     figures = run_figures(tmp_path, ideal)
     assert set(figures) == {
-        "xor2m_rail_pct", "xor2m_low00_pct", "and2m_rail_pct", "muxg2_rail_pct", "fah10r_rail_pct", "fatg_rail_pct"
+        "xor2m_rail_pct", "xor2m_low00_pct", "and2m_rail_pct", "muxg2_rail_pct", "fah10r_rail_pct", "fatg_rail_pct",
+        "slice_ripple_rail_pct",
     }
     assert all(value == pytest.approx(0, abs=1e-9) for value in figures.values())
 
@@ -249,3 +250,73 @@ def test_study_circuit_takes_ports_of_a_library_cell():
 def test_cell_outside_the_library_fails():
     with pytest.raises(levels.LevelsError, match="nokit_xor: not a cell of eslice.library"):
         levels.Cell(key="x", name="nokit_xor", outputs={"X": levels.xor2}, figures=())
+
+
+# the ripple slice and its complementary carry
+
+SLICE = cell("slice_ripple")
+
+
+def test_slice_walks_every_ordered_pair_of_legal_vectors():
+    walk, _ = levels.schedule(SLICE)
+    assert SLICE.pins == ("A", "B", "CI", "CIN")
+    assert walk == [tuple(values[pin] for pin in SLICE.pins) for values in slices.legal_walk(slices.DUAL)]
+    assert all(vector[3] == 1 - vector[2] for vector in walk)
+    assert len(set(zip(walk, walk[1:]))) == len(walk) - 1 == 56
+
+
+def test_slice_deck_drives_cin_from_its_own_complementary_source():
+    lines = levels.cell_lines(SLICE)
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    ci, cin = sources["Vslice_ripple_ci"], sources["Vslice_ripple_cin"]
+    flip = {"0": "{vdd}", "{vdd}": "0"}
+    ci_points, cin_points = ci.split("pwl(")[1].rstrip(")").split(), cin.split("pwl(")[1].rstrip(")").split()
+    assert ci_points[0::2] == cin_points[0::2]
+    assert [flip[value] for value in ci_points[1::2]] == cin_points[1::2]
+    assert f"Xslice_ripple_cin_buf slice_ripple_cin_drive 0 0 vdd vdd slice_ripple_cin {levels.DRIVER}" in lines
+    loads = [line for line in lines if line.endswith(levels.LOAD)]
+    assert [line.split()[1] for line in loads] == ["slice_ripple_co", "slice_ripple_con", "slice_ripple_s"]
+
+
+@pytest.mark.parametrize("port", ["CO", "CON", "S"])
+@pytest.mark.parametrize("offset, passes", [(2.01, False), (1.99, True)])
+def test_slice_output_either_side_of_two_percent(tmp_path, port, offset, passes):
+    def level(step, vector, name):
+        value = SLICE.outputs[name](dict(zip(SLICE.pins, vector)))
+        shift = offset * VDD / 100 if (step, name) == (17, port) else 0.0
+        return VDD - shift if value else shift
+    write_run(tmp_path, SLICE, level)
+    figures = levels.post(tmp_path, cells=(SLICE,))
+    assert figures["slice_ripple_rail_pct"] == pytest.approx(offset, abs=1e-4)
+    assert (figures["slice_ripple_rail_pct"] <= 2) is passes
+
+
+@pytest.mark.parametrize("first, second", [("CO", "CON"), ("CON", "CO")])
+def test_slice_worst_output_in_either_order(tmp_path, first, second):
+    shifts = {(3, first): 0.7, (40, second): 1.3}
+
+    def level(step, vector, name):
+        value = SLICE.outputs[name](dict(zip(SLICE.pins, vector)))
+        shift = shifts.get((step, name), 0.0) * VDD / 100
+        return VDD - shift if value else shift
+    write_run(tmp_path, SLICE, level)
+    assert levels.post(tmp_path, cells=(SLICE,))["slice_ripple_rail_pct"] == pytest.approx(1.3, abs=1e-4)
+
+
+def test_slice_cin_out_of_step_fails(tmp_path):
+    path = write_run(tmp_path, SLICE, ideal(SLICE))
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(slice_ripple_cin)")
+    fields = lines[5].split()
+    fields[column] = f"{VDD - float(fields[column]):.7e}"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(LevelsError, match="input CIN of es_slice_ripple_1 reads"):
+        levels.post(tmp_path, cells=(SLICE,))
+
+
+def test_slice_without_its_con_column_fails(tmp_path):
+    path = write_run(tmp_path, SLICE, ideal(SLICE))
+    path.write_text(path.read_text().replace("v(slice_ripple_con)", "v(slice_ripple_cn)", 1))
+    with pytest.raises(LevelsError, match=r"no column v\(slice_ripple_con\)"):
+        levels.post(tmp_path, cells=(SLICE,))

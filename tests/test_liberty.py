@@ -23,7 +23,7 @@ def made_up(cell, corner=TT, delay=100e-12):
     grid = np.add.outer(np.arange(7), np.arange(7)) * 1e-12
     definition = library.CELLS[cell]
     arcs, power = [], {}
-    for output, related in itertools.product(definition.outputs, definition.inputs):
+    for output, related in itertools.product(definition.outputs, library.related_pins(cell)):
         senses = {"positive_unate" if moved[output] else "negative_unate"
                   for side in characterise.side_states(cell, related)
                   if output in (moved := characterise.switching(cell, related, side))}
@@ -34,10 +34,10 @@ def made_up(cell, corner=TT, delay=100e-12):
         if senses:
             power[output, related] = {"rise": 1e-14 + grid * 1e-3, "fall": 2e-15 + grid * 1e-3}
     input_power = [(pin, characterise.when(side), {"rise": np.full(7, -1e-15), "fall": np.full(7, 2e-15)})
-                   for pin in definition.inputs for side in characterise.side_states(cell, pin)
+                   for pin in library.related_pins(cell) for side in characterise.side_states(cell, pin)
                    if not characterise.switching(cell, pin, side)]
-    capacitance = {pin: {"capacitance": 3e-15, "rise_capacitance": 3e-15, "fall_capacitance": 2.8e-15} for pin in definition.inputs}
-    loaded = {pin: np.full(7, 3e-15) for pin in definition.inputs}
+    capacitance = {pin: {"capacitance": 3e-15, "rise_capacitance": 3e-15, "fall_capacitance": 2.8e-15} for pin in library.pins(cell)}
+    loaded = {pin: np.full(7, 3e-15) for pin in library.pins(cell)}
     leakage = {characterise.when(levels): 1e-10 * (number + 1) for number, levels in enumerate(characterise.input_states(cell))}
     return Figures(cell, corner, SLEWS, {output: LOADS for output in definition.outputs}, arcs, power, input_power, capacitance,
                    loaded, {output: LOADS[-1] for output in definition.outputs}, {output: 1.2e-9 for output in definition.outputs}, leakage)
@@ -192,3 +192,28 @@ def test_dont_use_only_on_the_cells_that_miss_a_row():
         marked = str(group.get("dont_use", "false")).lower() == "true"
         assert marked == (cell in library.DONT_USE), cell
     assert set(library.DONT_USE) <= set(cells)
+
+
+def test_slice_carries_cin_as_a_pin_with_arcs_of_its_own(tmp_path):
+    lef = tmp_path / "slice.lef"
+    lef.write_text("MACRO es_slice_ripple_1\n  SIZE 7.36 BY 5.44 ;\nEND es_slice_ripple_1\n")
+    text = liberty.library_text(TT, [made_up("es_slice_ripple_1")], "python3 -m eslice.characterise", {"es_slice_ripple_1": lef})
+    group = next(group for group in parse_liberty(text).get_groups("cell") if name(group) == "es_slice_ripple_1")
+    pins = {name(pin): pin for pin in group.get_groups("pin")}
+    assert list(pins) == ["A", "B", "CI", "CIN", "CO", "CON", "S"]
+    assert str(pins["CIN"]["direction"]).strip('"') == "input"
+    assert str(pins["CON"]["function"]).strip('"') == "!((A&B)|(CI&(A^B)))"
+    senses = {(name(pin), str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]).strip('"'))
+              for pin in group.get_groups("pin") for timing in pin.get_groups("timing")}
+    assert {("CO", "CIN", "negative_unate"), ("CON", "CIN", "positive_unate"), ("CO", "CI", "positive_unate")} <= senses
+    assert [str(leak["when"]).strip('"') for leak in group.get_groups("leakage_power")][:2] == ["!A&!B&!CI&CIN", "!A&!B&CI&!CIN"]
+    assert float(group["area"]) == pytest.approx(7.36 * 5.44)
+
+
+def test_slice_without_the_capacitance_of_cin_fails(tmp_path):
+    lef = tmp_path / "slice.lef"
+    lef.write_text("MACRO es_slice_ripple_1\n  SIZE 7.36 BY 5.44 ;\nEND es_slice_ripple_1\n")
+    figures = made_up("es_slice_ripple_1")
+    del figures.capacitance["CIN"]
+    with pytest.raises(LibertyError, match="no capacitance of CIN"):
+        liberty.library_text(TT, [figures], "python3 -m eslice.characterise", {"es_slice_ripple_1": lef})

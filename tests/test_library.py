@@ -51,3 +51,40 @@ def test_a_garbled_pending_row_fails():
 def test_limits_without_rows_fail():
     with pytest.raises(ValueError, match="no \\[\\[spec\\]\\] row"):
         library.missed_rows("", {})
+
+
+SLICE = "es_slice_ripple_1"
+
+
+def test_slice_ports_and_legal_pair():
+    assert library.ports(SLICE) == ("A", "B", "CI", "CIN", "VGND", "VNB", "VPB", "VPWR", "CO", "CON", "S")
+    assert library.legal(SLICE) == "CI ^ CIN"
+    assert library.legal("es_fatg_1") is None
+
+
+def test_signoff_holds_the_library_legal_pairs():
+    config = tomllib.loads((ROOT / "signoff/eslice.toml").read_text())
+    legal = {entry["name"]: entry["legal"] for entry in config.get("cell", []) if "legal" in entry}
+    assert legal == {cell: library.legal(cell) for cell in library.CELLS if library.legal(cell)}
+
+
+def test_complement_moves_opposite_its_input():
+    assert library.moved(SLICE, "CI", 1) == {"CI": 1, "CIN": 0}
+    assert library.moved(SLICE, "CIN", 1) == {"CI": 0, "CIN": 1}
+    assert library.moved("es_fatg_1", "CI", 1) == {"CI": 1}
+    with pytest.raises(library.FunctionError, match="not an input"):
+        library.moved(SLICE, "CO", 1)
+
+
+def test_senses_through_the_complement():
+    assert library.senses(SLICE, "CO", "CI") == {"positive_unate": [{"A": 0, "B": 1}, {"A": 1, "B": 0}]}
+    assert library.senses(SLICE, "CO", "CIN") == {"negative_unate": [{"A": 0, "B": 1}, {"A": 1, "B": 0}]}
+    assert library.senses(SLICE, "CON", "CIN") == {"positive_unate": [{"A": 0, "B": 1}, {"A": 1, "B": 0}]}
+    assert set(library.senses(SLICE, "S", "CIN")) == {"positive_unate", "negative_unate"}
+
+
+@pytest.mark.parametrize("levels", [{"A": 0, "B": 1, "CI": 0}, {"A": 1, "B": 1, "CI": 1}])
+def test_con_is_the_complement_of_co(levels):
+    full = library.complete(SLICE, levels)
+    assert full["CIN"] == 1 - levels["CI"]
+    assert library.output_value(SLICE, "CON", full) == 1 - library.output_value(SLICE, "CO", full)

@@ -2,6 +2,7 @@ import itertools
 import os
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -27,11 +28,11 @@ XOR = pair("xor2m")
 
 def moving_steps(side, port):
     """Steps of the walk that move `port`, as (step, rising)."""
-    walk, _ = peers.schedule(len(side.inputs))
+    walk, _ = peers.schedule(side.cell)
     function = side.outputs[port]
     steps = []
     for step, (before, after) in enumerate(zip(walk, walk[1:])):
-        old, new = function(dict(zip(side.inputs, before))), function(dict(zip(side.inputs, after)))
+        old, new = function(dict(zip(side.cell.pins, before))), function(dict(zip(side.cell.pins, after)))
         if old != new:
             steps.append((step, new == 1))
     return steps
@@ -42,12 +43,13 @@ class Run:
 
     def __init__(self, side, delay=100 * PS, static=0.0, pulse=10e-15):
         self.side = side
-        self.walk, self.edges = peers.schedule(len(side.inputs))
+        self.walk, self.edges = peers.schedule(side.cell)
         self.delays = {}
         self.ends = {}
         self.default_delay = delay
         self.static = static
         self.pulse = pulse
+        self.pulses = {}
 
     def delay(self, step, port):
         return self.delays.get((step, port), self.default_delay)
@@ -55,7 +57,7 @@ class Run:
     def end_level(self, step, port):
         """Level of `port` at the end of `step` (-1 is the settled start), as a share of VDD."""
         vector = self.walk[step + 1]
-        default = self.side.outputs[port](dict(zip(self.side.inputs, vector)))
+        default = self.side.outputs[port](dict(zip(self.side.cell.pins, vector)))
         return self.ends.get((step, port), default)
 
     def edge_middle(self, step):
@@ -72,7 +74,8 @@ class Run:
             level = old + share * (new - old)
         return level * VDD
 
-    def input(self, position, time):
+    def input(self, port, time):
+        position = self.side.cell.pins.index(port)
         level = self.walk[0][position]
         for step, edge in enumerate(self.edges):
             if time < edge * NS:
@@ -83,12 +86,12 @@ class Run:
         return level * VDD
 
     def current(self, time):
-        """The static current plus a triangle of charge `pulse` over the first 100 ps of each step."""
+        """The static current plus a triangle of charge `pulse` (or pulses[step]) over the first 100 ps of each step."""
         drawn = self.static
-        for edge in self.edges:
+        for step, edge in enumerate(self.edges):
             offset = time - edge * NS
             if 0 <= offset <= 100 * PS:
-                drawn += self.pulse / (50 * PS) * (1 - abs(offset - 50 * PS) / (50 * PS))
+                drawn += self.pulses.get(step, self.pulse) / (50 * PS) * (1 - abs(offset - 50 * PS) / (50 * PS))
         return -drawn
 
     def times(self):
@@ -109,7 +112,7 @@ class Run:
         lines = [" ".join(["time", *peers.columns(self.side)])]
         for time in times:
             values = [time, VDD]
-            values += [self.input(position, time) for position in range(len(self.side.inputs))]
+            values += [self.input(port, time) for port in self.side.inputs]
             values += [self.output(port, time) for port in self.side.outputs]
             values.append(self.current(time))
             lines.append(" ".join(f"{value:.15e}" for value in values))
@@ -129,7 +132,8 @@ def write_all(folder, runs=None, pairs=PAIRS):
 
 @pytest.mark.parametrize("count", [1, 2, 3, 4])
 def test_walk_takes_every_single_input_edge_once(count):
-    walk, edges = peers.schedule(count)
+    inputs = tuple(f"I{index}" for index in range(count))
+    walk, edges = peers.schedule(SimpleNamespace(inputs=inputs, pins=inputs, complements={}))
     steps = list(zip(walk, walk[1:]))
     every = {
         (source, target) for source, target in itertools.permutations(levels.vectors(count), 2)
@@ -383,7 +387,11 @@ def test_post_command_prints_every_figure(tmp_path, capsys):
     names = [line.split(" = ")[0] for line in printed]
     for item in PAIRS:
         assert f"{item.key}_delay_ratio" in names and f"{item.key}_energy_ratio" in names
-    assert len(names) == len(set(names)) == 8 * len(PAIRS)
+    arcs = sum(6 * len(item.arcs) + sum(like == arc.output for arc in item.arcs for like in item.alike.values())
+               for item in PAIRS)
+    assert len(names) == len(set(names)) == 8 * len(PAIRS) + arcs
+    assert {"slice_ripple_carry_delay_ratio", "slice_ripple_carry_energy_ratio", "slice_ripple_carry_con_delay_ps",
+            "slice_ripple_sum_delay_ratio", "slice_ripple_sum_energy_ratio"} <= set(names)
 
 
 def test_post_command_fails_loudly(tmp_path, capsys):
@@ -400,3 +408,123 @@ def test_post_command_needs_a_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert peers.main(["post"]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# the slice's carry and sum arcs
+
+SLICE = pair("slice_ripple")
+
+
+def ci_steps(side, moves):
+    """Steps of the walk in which CI moves and the outputs that move are exactly `moves`."""
+    walk, _ = peers.schedule(side.cell)
+    found = []
+    for step, (before, after) in enumerate(zip(walk, walk[1:])):
+        old, new = dict(zip(side.cell.pins, before)), dict(zip(side.cell.pins, after))
+        moved = {port for port, function in side.outputs.items() if function(old) != function(new)}
+        if old["CI"] != new["CI"] and moved == set(moves):
+            found.append(step)
+    return found
+
+
+def test_slice_walk_moves_cin_against_ci():
+    walk, _ = peers.schedule(SLICE.cell)
+    assert all(vector[3] == 1 - vector[2] for vector in walk)
+    assert len(ci_steps(SLICE.ours, {"CO", "CON", "S"})) == 4 and len(ci_steps(SLICE.ours, {"S"})) == 4
+    assert ci_steps(SLICE.theirs, {"CO", "S"}) == ci_steps(SLICE.ours, {"CO", "CON", "S"})
+
+
+def test_slice_deck_drives_cin_on_our_side_only():
+    lines = peers.deck((SLICE,)).splitlines()
+    assert any(line.startswith("Vslice_ripple_cin_drive slice_ripple_cin_drive 0 pwl(0n {vdd} ") for line in lines)
+    users = [line.split()[0] for line in lines if line.startswith("X") and "slice_ripple_cin_drive" in line.split()]
+    assert users == ["Xslice_ripple_cin_buf"]
+    assert sum(line.startswith("Xslice_ripple_con_load") for line in lines) == peers.LOADS
+    assert not any(line.startswith("Xslice_ripple_peer_con") for line in lines)
+
+
+@pytest.mark.parametrize("first, second", [(120, 300), (300, 120)])
+def test_slice_carry_delay_is_the_worst_ci_edge_in_either_order(tmp_path, first, second):
+    carry = ci_steps(SLICE.ours, {"CO", "CON", "S"})
+    run = Run(SLICE.ours, delay=80 * PS)
+    run.delays[(carry[0], "CO")] = first * PS
+    run.delays[(carry[-1], "CO")] = second * PS
+    run.delays[(carry[1], "CON")] = 250 * PS
+    # an edge of A that moves CO later does not belong to the carry arc
+    step, _ = next((step, rising) for step, rising in moving_steps(SLICE.ours, "CO") if step not in carry)
+    run.delays[(step, "CO")] = 900 * PS
+    run.write(tmp_path)
+    Run(SLICE.theirs, delay=150 * PS).write(tmp_path)
+    figures = peers.post(tmp_path, pairs=(SLICE,))
+    assert figures["slice_ripple_carry_delay_ps"] == pytest.approx(300, abs=1e-3)
+    assert figures["slice_ripple_carry_con_delay_ps"] == pytest.approx(250, abs=1e-3)
+    assert figures["slice_ripple_carry_peer_delay_ps"] == pytest.approx(150, abs=1e-3)
+    assert figures["slice_ripple_carry_delay_ratio"] == pytest.approx(2, abs=1e-5)
+    assert figures["slice_ripple_delay_ps"] == pytest.approx(900, abs=1e-3)
+
+
+@pytest.mark.parametrize("moves", [{"S"}, {"CO", "CON", "S"}])
+def test_slice_sum_delay_takes_every_ci_edge(tmp_path, moves):
+    step = ci_steps(SLICE.ours, moves)[1]
+    run = Run(SLICE.ours)
+    run.delays[(step, "S")] = 444 * PS
+    every_ci = ci_steps(SLICE.ours, {"S"}) + ci_steps(SLICE.ours, {"CO", "CON", "S"})
+    other = next(step for step, _ in moving_steps(SLICE.ours, "S") if step not in every_ci)
+    run.delays[(other, "S")] = 999 * PS
+    run.write(tmp_path)
+    Run(SLICE.theirs).write(tmp_path)
+    figures = peers.post(tmp_path, pairs=(SLICE,))
+    assert figures["slice_ripple_sum_delay_ps"] == pytest.approx(444, abs=1e-3)
+    assert figures["slice_ripple_sum_delay_ratio"] == pytest.approx(4.44, abs=1e-5)
+
+
+def test_slice_arc_energies_from_known_pulses(tmp_path):
+    ours, theirs = Run(SLICE.ours, pulse=1e-15), Run(SLICE.theirs, pulse=1e-15)
+    for step in ci_steps(SLICE.ours, {"CO", "CON", "S"}):
+        ours.pulses[step] = 30e-15
+        theirs.pulses[step] = 20e-15
+    for number, step in enumerate(ci_steps(SLICE.ours, {"S"})):
+        ours.pulses[step] = (8 + 2 * number) * 1e-15
+        theirs.pulses[step] = 22e-15
+    ours.write(tmp_path)
+    theirs.write(tmp_path)
+    figures = peers.post(tmp_path, pairs=(SLICE,))
+    assert figures["slice_ripple_carry_energy_fj"] == pytest.approx(30 * VDD, rel=1e-9)
+    assert figures["slice_ripple_carry_peer_energy_fj"] == pytest.approx(20 * VDD, rel=1e-9)
+    assert figures["slice_ripple_carry_energy_ratio"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["slice_ripple_sum_energy_fj"] == pytest.approx(11 * VDD, rel=1e-9)
+    assert figures["slice_ripple_sum_energy_ratio"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_arc_that_is_never_alone_fails(tmp_path):
+    broken = peers.Pair(SLICE.key, SLICE.peer, SLICE.peer_ports, SLICE.peer_pins, SLICE.alike,
+                        (peers.Arc("carry", "CI", "CO", alone=True),))
+    for side in broken.sides:
+        Run(side).write(tmp_path)
+    with pytest.raises(PeersError, match="no edge of CI moves CO alone"):
+        peers.post(tmp_path, pairs=(broken,))
+
+
+def test_slice_cin_out_of_step_fails(tmp_path):
+    run = Run(SLICE.ours)
+    position = SLICE.cell.pins.index("CIN")
+    run.walk = [vector[:position] + (1 - vector[position],) for vector in run.walk]
+    run.write(tmp_path)
+    Run(SLICE.theirs).write(tmp_path)
+    with pytest.raises(PeersError, match="input CIN of es_slice_ripple_1 reads"):
+        peers.post(tmp_path, pairs=(SLICE,))
+
+
+def test_slice_without_its_con_column_fails(tmp_path):
+    path = Run(SLICE.ours).write(tmp_path)
+    Run(SLICE.theirs).write(tmp_path)
+    path.write_text(path.read_text().replace("v(slice_ripple_con)", "v(slice_ripple_cn)", 1))
+    with pytest.raises(LevelsError, match=r"no column v\(slice_ripple_con\)"):
+        peers.post(tmp_path, pairs=(SLICE,))
+
+
+def test_load_index_of_an_output_the_peer_lacks():
+    from eslice import characterise
+    found = characterise.peer_pins()
+    assert found["es_slice_ripple_1", "CON"] == found["es_slice_ripple_1", "CO"] == ("sky130_fd_sc_hd__fa_1", "COUT")
+    assert found["es_slice_ripple_1", "S"] == ("sky130_fd_sc_hd__fa_1", "SUM")

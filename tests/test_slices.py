@@ -130,3 +130,10 @@ def test_wrong_count_of_reading_times_fails():
 def test_no_readings_fail():
     with pytest.raises(LevelsError):
         slices.worst_rail([], ("S",))
+
+
+def test_dual_walk_over_single_input_edges():
+    walk = slices.legal_walk(slices.DUAL, lambda a, b: sum(x != y for x, y in zip(a, b)) == 1)
+    assert len(walk) - 1 == 24
+    assert all(values["CIN"] == 1 - values["CI"] for values in walk)
+    assert all(sum(a[pin] != b[pin] for pin in ("A", "B", "CI")) == 1 for a, b in zip(walk, walk[1:]))

@@ -192,3 +192,69 @@ def test_committed_model_delays_match_the_committed_liberty(tmp_path):
     }
     for time, value in expected.items():
         assert any(abs(seen - time) < 0.0015 and changes[seen] == value for seen in changes), (time, value, changes)
+
+
+# the slice and its complementary carry
+
+def slice_liberty(carry=0.141, complement=0.145):
+    """Every timing group of es_slice_ripple_1 at 0.2 ns, CI to CO at carry and CIN to CO at complement."""
+    pins = {}
+    for output in library.CELLS["es_slice_ripple_1"].outputs:
+        groups = []
+        for pin in library.related_pins("es_slice_ripple_1"):
+            for sense in library.senses("es_slice_ripple_1", output, pin):
+                rise = {("CO", "CI"): carry, ("CO", "CIN"): complement}.get((output, pin), 0.2)
+                groups.append(timing(pin, sense, rise, rise))
+        pins[output] = groups
+    return ("library (test) { cell (\"es_slice_ripple_1\") { "
+            + " ".join(f'pin ("{output}") {{ direction : "output"; {" ".join(groups)} }}' for output, groups in pins.items())
+            + " } }")
+
+
+def test_slice_model_declares_cin_and_times_both_carry_rails():
+    text = verilog.model("es_slice_ripple_1", slice_liberty(), "test.lib")
+    assert "module es_slice_ripple_1 (A, B, CI, CIN, VGND, VNB, VPB, VPWR, CO, CON, S);" in text
+    assert "    input  wire CIN;" in text
+    assert "(CI +=> CO) = (0.141, 0.141);" in text
+    assert "(CIN -=> CO) = (0.145, 0.145);" in text
+    assert "(CIN +=> CON) = (0.200, 0.200);" in text
+    assert "if (!B&!CI&CIN) (A +=> S)" in text
+
+
+def test_slice_model_without_a_cin_group_fails():
+    text = slice_liberty().replace('related_pin : "CIN"; timing_sense : "negative_unate"', 'related_pin : "CIN"; timing_sense : "positive_unate"', 1)
+    with pytest.raises(VerilogError, match="no negative_unate timing group from CIN to CO"):
+        verilog.model("es_slice_ripple_1", text, "test.lib")
+
+
+SLICE_BENCH = """`timescale 1ns / 1ps
+module bench;
+    reg A = 1, B = 0, CI = 0, CIN = 1;
+    wire CO, CON, S;
+    supply0 VGND;
+    supply1 VPWR;
+    es_slice_ripple_1 dut (.A(A), .B(B), .CI(CI), .CIN(CIN), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR),
+                           .CO(CO), .CON(CON), .S(S));
+    initial begin
+        #10 CI = 1; CIN = 0;
+        #10 CI = 0; CIN = 1;
+        #10 $finish;
+    end
+    always @(CO) $display("%0.3f %b", $realtime, CO);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("carry, complement", [(0.141, 0.145), (0.145, 0.141)])
+def test_slice_carry_follows_a_carry_rail_in_a_simulation(tmp_path, carry, complement):
+    (tmp_path / "model.v").write_text(verilog.model("es_slice_ripple_1", slice_liberty(carry, complement), "test.lib"))
+    (tmp_path / "bench.v").write_text(SLICE_BENCH)
+    build = subprocess.run(["iverilog", "-gspecify", "-o", "sim", "model.v", "bench.v"],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", "sim"], cwd=tmp_path, capture_output=True, text=True)
+    changes = [line.split() for line in run.stdout.splitlines() if line and line[0].isdigit()]
+    assert [value for _, value in changes] == ["0", "1", "0"], run.stdout
+    # both rails move at once, so the simulator may take either path's delay
+    delays = {round(float(time) - edge, 6) for (time, _), edge in zip(changes[1:], (10, 20))}
+    assert len(delays) == 1 and delays <= {carry, complement}
