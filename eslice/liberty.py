@@ -161,8 +161,13 @@ def cell(figures, lef=None):
     for condition, watts in figures.leakage.items():
         lines += ["        leakage_power () {", f"            value : {number(watts / NW)};", f'            when : "{condition}";', "        }"]
     for pin, kind, bias in PG_PINS:
+        if pin not in definition.supplies:
+            continue
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";']
-        lines += [f'            related_bias_pin : "{bias}";'] if bias else ['            physical_connection : "device_layer";']
+        if bias in definition.supplies:
+            lines.append(f'            related_bias_pin : "{bias}";')
+        elif not bias:
+            lines.append('            physical_connection : "device_layer";')
         lines += [f'            voltage_name : "{pin}";', "        }"]
 
     for pin in library.pins(name):

@@ -3,6 +3,8 @@
 import itertools
 from dataclasses import dataclass, field
 
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
 
 @dataclass(frozen=True)
 class CellDefinition:
@@ -11,6 +13,7 @@ class CellDefinition:
     outputs: dict          # output port: Verilog expression of the inputs
     about: str
     complements: dict = field(default_factory=dict)     # input pin: the input it always opposes
+    supplies: tuple = SUPPLIES
 
 
 CELLS = {
@@ -27,14 +30,12 @@ CELLS = {
                                 {"CO": "(A & B) | (CI & (A ^ B))", "S": "A ^ B ^ CI"},
                                 "transmission-gate full adder"),
     # CIN is no input of its own: the slice before drives CI and CIN from CO and CON, so they
-    # always switch together and opposite.
+    # always switch together and opposite. The slice taps its own wells, so it has no VPB or VNB.
     "es_slice_ripple_1": CellDefinition("es_slice_ripple_1", ("A", "B", "CI"),
                                         {"CO": "(A & B) | (CI & (A ^ B))", "CON": "!((A & B) | (CI & (A ^ B)))",
                                          "S": "A ^ B ^ CI"},
-                                        "ripple slice bit with a dual-rail carry", {"CIN": "CI"}),
+                                        "ripple slice bit with a dual-rail carry", {"CIN": "CI"}, ("VGND", "VPWR")),
 }
-
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 # Cells that miss a row of the specification. Every Liberty file marks them dont_use, so that
 # neither ABC nor the resizer picks them; a design may still instantiate one by name.
@@ -62,7 +63,7 @@ def pins(cell):
 
 def ports(cell):
     """Ports in the order of the kit's cells: inputs, supplies, outputs."""
-    return pins(cell) + SUPPLIES + tuple(CELLS[cell].outputs)
+    return pins(cell) + CELLS[cell].supplies + tuple(CELLS[cell].outputs)
 
 
 def related_pins(cell):

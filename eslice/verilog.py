@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from eslice.library import CELLS, SUPPLIES, pins, ports, related_pins, senses, when
+from eslice.library import CELLS, pins, ports, related_pins, senses, when
 
 COMMAND = "python3 -m eslice.verilog"
 
@@ -78,7 +78,7 @@ def model(cell, library_text, library_name):
     ]
     for port in pins(cell):
         lines.append(f"    input  wire {port};")
-    for port in SUPPLIES:
+    for port in definition.supplies:
         lines.append(f"    inout  wire {port};")
     for port in definition.outputs:
         lines.append(f"    output wire {port};")

@@ -23,7 +23,7 @@ RAMP = 0.05
 MAX_STEP_PS = 2
 
 CELLS = {
-    "slice": ("es_slice_ripple_1", ("A", "B", "CI", "CIN", "VGND", "VNB", "VPB", "VPWR", "CO", "CON", "S")),
+    "slice": ("es_slice_ripple_1", ("A", "B", "CI", "CIN", "VGND", "VPWR", "CO", "CON", "S")),
     "fa": ("sky130_fd_sc_hd__fa_1", ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")),
 }
 # our names for the kit's pins

@@ -208,6 +208,9 @@ def test_slice_carries_cin_as_a_pin_with_arcs_of_its_own(tmp_path):
     assert {("CO", "CIN", "negative_unate"), ("CON", "CIN", "positive_unate"), ("CO", "CI", "positive_unate")} <= senses
     assert [str(leak["when"]).strip('"') for leak in group.get_groups("leakage_power")][:2] == ["!A&!B&!CI&CIN", "!A&!B&CI&!CIN"]
     assert float(group["area"]) == pytest.approx(7.36 * 5.44)
+    pg = {name(pin): pin for pin in group.get_groups("pg_pin")}
+    assert list(pg) == ["VGND", "VPWR"]
+    assert all("related_bias_pin" not in str(pin) for pin in pg.values())
 
 
 def test_slice_without_the_capacitance_of_cin_fails(tmp_path):

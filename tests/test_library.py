@@ -57,7 +57,7 @@ SLICE = "es_slice_ripple_1"
 
 
 def test_slice_ports_and_legal_pair():
-    assert library.ports(SLICE) == ("A", "B", "CI", "CIN", "VGND", "VNB", "VPB", "VPWR", "CO", "CON", "S")
+    assert library.ports(SLICE) == ("A", "B", "CI", "CIN", "VGND", "VPWR", "CO", "CON", "S")
     assert library.legal(SLICE) == "CI ^ CIN"
     assert library.legal("es_fatg_1") is None
 

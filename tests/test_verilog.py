@@ -213,7 +213,8 @@ def slice_liberty(carry=0.141, complement=0.145):
 
 def test_slice_model_declares_cin_and_times_both_carry_rails():
     text = verilog.model("es_slice_ripple_1", slice_liberty(), "test.lib")
-    assert "module es_slice_ripple_1 (A, B, CI, CIN, VGND, VNB, VPB, VPWR, CO, CON, S);" in text
+    assert "module es_slice_ripple_1 (A, B, CI, CIN, VGND, VPWR, CO, CON, S);" in text
+    assert "VPB" not in text and "VNB" not in text
     assert "    input  wire CIN;" in text
     assert "(CI +=> CO) = (0.141, 0.141);" in text
     assert "(CIN -=> CO) = (0.145, 0.145);" in text
@@ -233,8 +234,7 @@ module bench;
     wire CO, CON, S;
     supply0 VGND;
     supply1 VPWR;
-    es_slice_ripple_1 dut (.A(A), .B(B), .CI(CI), .CIN(CIN), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR),
-                           .CO(CO), .CON(CON), .S(S));
+    es_slice_ripple_1 dut (.A(A), .B(B), .CI(CI), .CIN(CIN), .VGND(VGND), .VPWR(VPWR), .CO(CO), .CON(CON), .S(S));
     initial begin
         #10 CI = 1; CIN = 0;
         #10 CI = 0; CIN = 1;
