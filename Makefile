@@ -146,8 +146,8 @@ build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py eslice/slices
 	$(PYTHON) -m eslice.$* deck $@
 
 # copies the built views over the committed ones, to commit after a change; the Verilog is
-# made again from the new Liberty before it is copied
-views: drawn lib
+# made only from the new Liberty, because a new cell is not in the committed one yet
+views: venv gds lef $(BENCHES) lib
 	cp $(LIBS) lib/
 	$(MAKE) --no-print-directory verilog
 	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
