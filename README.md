@@ -14,6 +14,7 @@ The cells available today:
 | es_muxg2_1 | Y = !(S ? A1 : A0) | 2-transistor GDI mux with an output inverter |
 | es_fah10r_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 10-transistor hybrid GDI and pass-transistor full adder with two restoring inverters on each output |
 | es_fatg_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | transmission-gate full adder, 24 transistors, every output inverter-driven |
+| es_slice_ripple_1 | S = A ^ B ^ CI, CO = maj(A, B, CI), CON = !CO, with CIN = !CI | one bit of the ripple datapath with a dual-rail carry, 26 transistors, double height on the es_slice site |
 
 Each cell has one folder, `cells/CELL/`, holding its hand-written schematic (`CELL.cdl`),
 its layout source (`layout.py`, drawn by our gdstk generator in `eslice/layout`), and
@@ -24,7 +25,9 @@ comparison with the kit's peer cells and the open rows of the specification are 
 `doc/spec.md` and `signoff/pending`.
 es_muxg2_1 and es_fah10r_1 miss the specification's -40 C rows, so every Liberty file marks
 them dont_use (see below). es_fatg_1 meets every row at every temperature, so it is the full
-adder that synthesised designs are mapped to.
+adder that synthesised designs are mapped to. es_slice_ripple_1 takes its carry on two rails,
+so CI and CIN must always be driven as a complementary pair (CO and CON of the slice before
+it), and its Liberty and Verilog model hold only for such inputs.
 
 es_block (`block/`) places and routes the cells beside sky130_fd_sc_hd with
 OpenROAD-flow-scripts: an 8-bit ripple adder of es_fah10r_1 between registers, with one
@@ -95,6 +98,7 @@ resizer picks them. A design can still instantiate one by name.
 | es_xor2m_1 | the rows' points: -40 C and 25 C at tt, -40 C and 100 C at ss | no |
 | es_and2m_1 | the rows' points: -40 C and 25 C at tt, -40 C and 100 C at ss | no |
 | es_fatg_1 | the rows' points: -40 C and 25 C at tt, -40 C and 100 C at ss | no |
+| es_slice_ripple_1 | the rows' points: -40 C and 25 C at tt, -40 C and 100 C at ss | no |
 | es_muxg2_1 | 0 C to 100 C at tt, 40 C to 100 C at ss | yes, wrong output at ss -40 C |
 | es_fah10r_1 | 0 C to 100 C at tt, 100 C only at ss | yes, wrong outputs at -40 C |
 

@@ -21,6 +21,46 @@ Against a run with 5 ps steps, reltol 1e-4 and trtol 0.1, these simulator settin
 
 Every side state is simulated over the whole table, since the instances make a side state cost one transient. Each timing group then takes, at each table point, the slowest side state that its sense allows, for delays and slews alike. A non-unate arc gets two groups per related pin, one positive_unate and one negative_unate, as the kit's xor2_1 has. For example, A to S of es_fah10r_1 is positive_unate with B = CI and negative_unate with B ≠ CI, and each group takes the slower of its two side states point by point.
 
+## Complementary inputs
+
+es_slice_ripple_1 takes its carry on two rails. In the datapath, CI and CIN come from CO and CON of the slice before it, so they always switch together and in opposite directions, and the cell is only defined for CIN = !CI. eslice/library.py says so: the cell's inputs are A, B and CI, and CIN is listed as the complement of CI. Every state that the characteriser builds goes through `library.complete`, which fills in CIN and refuses a state with CI = CIN.
+
+The characteriser never simulates an illegal vector. A run that moves CI gives CIN the mirrored ramp, with the same start, the same length and so the same 50 % instant, and a run that moves A or B holds CIN at !CI. The slice therefore needs 12 runs, like the other full adders, and its 8 leakage states are the legal ones (`when : "A&!B&CI&!CIN"` and so on). Pin capacitance of CIN is the charge of CIN's own source in the runs that move CI, over the swing.
+
+Liberty carries CIN as an input with arcs of its own. Each CIN group is the CI group of the same output with the sense reversed, read from the same runs: CIN rising is CI falling, and the delay counts from their common 50 % crossing. We give CIN arcs because the slice passes CIN to CO and CI to CON through the carry muxes (MCO = P ? CIN : BN, MCON = P ? CI : A), so in a chain the path from CON of one slice through CIN of the next is as real as the one through CI, and a timer should see both. The internal_power groups of CIN repeat those of CI. This does not double the energy in OpenSTA, which weights the groups of an output by the activity of each related pin. The Verilog model declares CIN, and its specify block holds CIN's paths beside CI's (for example `(CIN -=> CO)`), while its assign statements use A, B and CI only.
+
+| arc, tt (122.5 ps, 8.85 fF) | sense | rise (ps) | fall (ps) | arc, ss (223.6 ps, 13.06 fF) | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|---|
+| CI to CO | positive_unate | 157 | 156 | CI to CO | 300 | 317 |
+| CIN to CO | negative_unate | 157 | 156 | CIN to CO | 300 | 317 |
+| CI to CON | negative_unate | 174 | 172 | CI to CON | 326 | 351 |
+| CIN to CON | positive_unate | 174 | 172 | CIN to CON | 326 | 351 |
+| CI to S, A = B | positive_unate | 209 | 148 | CI to S, A = B | 410 | 308 |
+| CI to S, A ≠ B | negative_unate | 209 | 147 | CI to S, A ≠ B | 411 | 307 |
+| A to CO | positive_unate | 419 | 397 | A to CO | 750 | 683 |
+| B to CO | positive_unate | 454 | 419 | B to CO | 816 | 726 |
+| A to CON | negative_unate | 352 | 337 | A to CON | 610 | 627 |
+| B to CON | negative_unate | 438 | 425 | B to CON | 739 | 737 |
+| A to S, B = CI | positive_unate | 438 | 384 | A to S, B = CI | 796 | 665 |
+| A to S, B ≠ CI | negative_unate | 385 | 298 | A to S, B ≠ CI | 691 | 563 |
+| B to S, A = CI | positive_unate | 473 | 370 | B to S, A = CI | 863 | 643 |
+| B to S, A ≠ CI | negative_unate | 470 | 400 | B to S, A ≠ CI | 820 | 694 |
+
+The figures are the middle entries (index 4 of 7) of the committed Liberty, at the slew and CO load named in the header (S's load index is a little lighter). The CIN groups to S repeat CI's with the senses swapped, and are left out of the table. The CO and CON loads are fa_1's COUT index, because CON has no pin on the kit peer, and S takes fa_1's SUM index. Pin capacitance is 16.8 fF on A, 12.5 fF on B, 12.2 fF on CI and 8.8 fF on CIN at tt (17.0, 12.5, 12.4 and 8.9 fF at ss). A is large because it passes to P through the restoring pair while B is low, and P drives the gates of all three muxes and of the inverter on P. A also feeds MCON through the carry mux while P is low. Every output's max_capacitance is the last table load, since no input's charge over swing grows by more than the factor of 2 over the table.
+
+### What signoff expects
+
+`signoff help models` lists `legal` among the keys of unusual cells ("allowed inputs; such pairs switch together"), and signoff/eslice.toml gives the slice `legal = "CI ^ CIN"` in its [[cell]] entry. With that key the logic check walks only the legal vectors, 29 steps an output at each corner, and prints "run with the configured legal: es_slice_ripple_1". The help does not say which related pins Liberty must carry for such a pair, so we tried both forms, each with its own Verilog model, on 2026-12-20.
+
+| form | run | liberty | logic | arcs |
+|---|---|---|---|---|
+| arcs from CI and CIN | stand-in: the schematic as the netlist of a private kind models configuration, 14:41 UTC | pass, 0 arcs go against the function | pass, 12 of 12 | every grid point passed, 8 points between grid points failed by 5.2 to 6.2 % |
+| arcs from CI only | the same stand-in, 14:44 UTC | pass | pass, 12 of 12 | every grid point passed, 5 points between grid points failed |
+| arcs from CI and CIN (committed) | `signoff run signoff/eslice.toml -j 3`, 15:48 to 15:56 UTC | pass, "0 arcs are missing" | pass, 12 of 12 items for the slice | pass, 185 of 185 items for the slice |
+| arcs from CI only | a private copy of the configuration on the same build, `--only liberty,logic,arcs`, 15:57 UTC | pass, "0 arcs are missing" | pass | pass |
+
+So signoff accepts both forms. It simulates a CIN group by moving CIN with CI moving the other way (for example "ngspice ... from A=0 B=1 CI=1 CIN=0"), and it does not count the CIN groups as missing when they are left out. The choice of both is ours, for the timing reason above. Kind models checks one point between grid points as well, which kind cells does not. The stand-in's failures there (at input slews from 152 ps to 3.4 ns) do not bear on the committed Liberty, which is judged as kind cells.
+
 ## Capacitance, energy and leakage
 
 Pin capacitance is the charge that the pin's source delivers over the swing, in the side state that draws the most, at the lightest table load and at the index slew nearest 50 ps. The charge and energy of an edge are counted from the start of its input ramp until 1 ns after the ramp has ended and every output that moves has passed its far slew threshold, and the current that the final input state draws at its operating point is subtracted over that window. Every output must also settle within 2% of VDD of its rail before the next edge, or the run stops. Internal energy is what the cell's supply (VPWR and VPB) gives, less the share of C·V² that it delivers to a rising output. That share is read from the growth of the supply energy with the load. It is about 1 behind an inverter and close to 0 where an input charges the load through a pass device, as in es_and2m_1. An output's rise_power and fall_power for a related pin are the mean over the side states and input edges that move it that way, so one table entry can lie well away from any single edge (the second opinion below has an example). When two outputs move on one edge, they share its energy equally. Inputs have internal_power only in the side states in which they move no output, one group with its `when` for each such state.
@@ -53,6 +93,8 @@ The loads in each column are the second, third and fourth entries of that cell's
 The committed Liberty was made by `make lib` and `make views` on 2026-12-20 at 02:00 UTC, with eight workers. A rebuild gives the same files byte for byte, and on two cores in CI the characterisation of the four cells at both corners takes 80 to 85 s (the closing note of each landing gives the time). `signoff run signoff/eslice.toml -j 4` on that build (ended 02:04 UTC) passed liberty and arcs. The worst arcs entry whose ngspice figure came from one side state was 2.5% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns, 165 ps against 160.9 ps).
 
 es_fatg_1 joined the Liberty through `make JOBS=4 views` on 2026-12-20 (10:43 to 10:50 UTC), and `make JOBS=4` then rebuilt both files identical to lib/. Its sessions are the longest of the library. A run of the characteriser on that cell alone, `python3 -m eslice.characterise --cells es_fatg_1 --jobs 2` into a private folder (11:11 UTC, on the 8-core machine shared with other work, load average 0.6 at the start and 4.5 at the end), took 352 s at tt and 389 s at ss. Inside the two make runs above, with four workers beside other jobs, it took 394 to 449 s at tt and 425 to 460 s at ss, against 308 to 385 s and 362 to 411 s for es_fah10r_1 in the same runs. We did not measure it on two cores.
+
+es_slice_ripple_1 joined the Liberty through `make views JOBS=3` on 2026-12-20 (15:35 to 15:47 UTC), with the other cells' groups unchanged. Its sessions are now the longest, 12 runs of 49 instances with three outputs each. Inside that run, with three workers on the shared 8-core machine, it took 333 s at tt and 383 s at ss, and the whole characterisation 685 s. A run on that cell alone, `python3 -m eslice.characterise --cells es_slice_ripple_1 --jobs 2` into a private folder (16:02 to 16:08 UTC, load average 1.9 at the start), took 293 s at tt and 320 s at ss and wrote the slice's groups identical to lib/ in both files.
 
 ## Second opinion on the figures
 
@@ -131,6 +173,12 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | tt | es_fatg_1 | A to S | 122.5 | 8.82 | 447 / 597 | 464 / 538 | 10.75 / 6.73 |
 | tt | es_fatg_1 | B to S | 122.5 | 8.82 | 450 / 568 | 439 / 520 | 3.30 / 6.03 |
 | tt | es_fatg_1 | CI to S | 122.5 | 8.82 | 238 / 545 | 252 / 494 | 8.30 / 4.52 |
+| tt | es_slice_ripple_1 | A to CO | 122.5 | 8.85 | 419 / 226 | 397 / 481 | 16.81 / 6.73 |
+| tt | es_slice_ripple_1 | B to CO | 122.5 | 8.85 | 454 / 226 | 419 / 455 | 12.46 / 6.03 |
+| tt | es_slice_ripple_1 | CI to CO | 122.5 | 8.85 | 157 / 224 | 156 / 430 | 12.19 / 4.52 |
+| tt | es_slice_ripple_1 | A to S | 122.5 | 8.82 | 438 / 597 | 384 / 538 | 16.81 / 6.73 |
+| tt | es_slice_ripple_1 | B to S | 122.5 | 8.82 | 473 / 568 | 400 / 520 | 12.46 / 6.03 |
+| tt | es_slice_ripple_1 | CI to S | 122.5 | 8.82 | 209 / 545 | 148 / 494 | 12.19 / 4.52 |
 | tt | es_xor2m_1 | A to X | 122.5 | 6.20 | 125 / 220 | 115 / 201 | 4.10 / 4.38 |
 | tt | es_xor2m_1 | B to X | 122.5 | 6.20 | 135 / 199 | 139 / 182 | 6.27 / 4.34 |
 | tt | es_muxg2_1 | A0 to Y | 122.5 | 5.86 | 717 / 191 | 117 / 103 | 4.58 / 2.21 |
@@ -150,6 +198,12 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | ss | es_fatg_1 | A to S | 223.6 | 13.03 | 771 / 1305 | 789 / 1266 | 10.73 / 6.50 |
 | ss | es_fatg_1 | B to S | 223.6 | 13.03 | 763 / 1238 | 777 / 1214 | 3.22 / 5.85 |
 | ss | es_fatg_1 | CI to S | 223.6 | 13.03 | 448 / 1190 | 439 / 1171 | 8.33 / 4.40 |
+| ss | es_slice_ripple_1 | A to CO | 223.6 | 13.06 | 750 / 490 | 683 / 1121 | 17.00 / 6.50 |
+| ss | es_slice_ripple_1 | B to CO | 223.6 | 13.06 | 816 / 487 | 726 / 1059 | 12.51 / 5.85 |
+| ss | es_slice_ripple_1 | CI to CO | 223.6 | 13.06 | 300 / 480 | 317 / 1005 | 12.41 / 4.40 |
+| ss | es_slice_ripple_1 | A to S | 223.6 | 13.03 | 796 / 1305 | 665 / 1266 | 17.00 / 6.50 |
+| ss | es_slice_ripple_1 | B to S | 223.6 | 13.03 | 863 / 1238 | 694 / 1214 | 12.51 / 5.85 |
+| ss | es_slice_ripple_1 | CI to S | 223.6 | 13.03 | 411 / 1190 | 308 / 1171 | 12.41 / 4.40 |
 | ss | es_xor2m_1 | A to X | 223.6 | 8.99 | 232 / 446 | 264 / 407 | 4.24 / 4.41 |
 | ss | es_xor2m_1 | B to X | 223.6 | 8.99 | 252 / 440 | 312 / 374 | 6.46 / 4.38 |
 | ss | es_muxg2_1 | A0 to Y | 223.6 | 8.45 | 1119 / 396 | 226 / 263 | 4.87 / 2.23 |
@@ -158,6 +212,8 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | ss | es_and2m_1 | A to X | 223.6 | 12.97 | 256 / 394 | 253 / 432 | 2.90 / 1.40 |
 | ss | es_and2m_1 | B to X | 223.6 | 12.97 | 183 / 398 | 172 / 474 | 3.86 / 1.42 |
 
-The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 02:02 UTC, from the committed Liberty described under Running it. The es_fatg_1 rows were added from the same command at 11:01 UTC, on the Liberty committed with that cell, and the other rows of that run read as above.
+The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 02:02 UTC, from the committed Liberty described under Running it. The es_fatg_1 rows were added from the same command at 11:01 UTC, on the Liberty committed with that cell, and the other rows of that run read as above. The es_slice_ripple_1 rows were added in the same way at 16:10 UTC. In that run the es_fatg_1 rows, now from the Liberty of its later layout, differ from the table by at most 1 ps and 0.02 fF, and the other rows read as above. The slice's CI, CO and S stand beside fa_1's CIN, COUT and SUM, and its arcs from CIN and into CON, which fa_1 lacks, are left out.
 
 es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is only 4.2 to 4.8 fF. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is two to four times slower than fa_1 on the arcs from A and B, and its sum and carry falls take around 2 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 10 to 75 % more capacitance than fa_1's. es_fatg_1 is faster than fa_1 on every arc into S at both corners (0.37 to 0.86 of fa_1's delay) and on CI to CO falling (0.58 at tt, 0.43 at ss), and level with it on CI to CO rising (236 against 224 ps at tt, 445 against 480 ps at ss). The arcs from A and B into a rising CO are 1.3 to 1.7 times fa_1's, because they pass the XOR pair, the P inverter and the carry pair before the output inverter, and A to CO falling is 5 % slower at tt. Its A input carries 1.6 times fa_1's capacitance, because A drives the XOR pair's diffusion as well as its inverter, and CI 1.8 to 1.9 times, because a chained CI also charges the sum pair's output node while its bit propagates. B drives only gates and carries half of fa_1's.
+
+es_slice_ripple_1 is faster than fa_1 on every arc from CI and every arc into S at both corners. Its carry follows CI in 157 ps rising and 156 ps falling at tt, against 224 and 430 ps for fa_1, and in 300 and 317 ps at ss, against 480 and 1005 ps. The arcs from A and B into a rising CO take 1.5 to 2.0 times fa_1's, because they pass the XOR and then the select of a carry mux before the output inverter. Its inputs carry 2.1 to 2.8 times fa_1's capacitance, A most of all (16.8 fF at tt), because A and the carry rails drive the diffusion of the muxes as well as gates.

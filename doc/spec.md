@@ -21,8 +21,10 @@ Limits are in signoff/eslice.limits.toml. All rows are in % of VDD and are judge
 | rail_fatg | levels.fatg_rail_pct | at most 2 | tt 25 C, ss 100 C |
 | rail_fatg_cold | levels.fatg_rail_pct | at most 2 | -40 C at tt and ss |
 | errors_fatg | adders.fatg_errors | 0 | tt 25 C, ss 100 C |
+| rail_slice_ripple | levels.slice_ripple_rail_pct | at most 2 | tt 25 C, ss 100 C |
+| rail_slice_ripple_cold | levels.slice_ripple_rail_pct | at most 2 | -40 C at tt and ss |
 
-The corners are tt (1.80 V) and ss (1.60 V). A rail figure is the worst distance of the output from the rail it should be on. A wrong output therefore reads close to 100. xor2m_low00 is the same figure taken only over the transitions that end at A = B = 0. fah10r_rail_pct and fatg_rail_pct take S and CO together. errors_fah10r and errors_fatg count the readings of the adders bench in which S or CO is on the wrong side of VDD/2.
+The corners are tt (1.80 V) and ss (1.60 V). A rail figure is the worst distance of the output from the rail it should be on. A wrong output therefore reads close to 100. xor2m_low00 is the same figure taken only over the transitions that end at A = B = 0. fah10r_rail_pct and fatg_rail_pct take S and CO together, and slice_ripple_rail_pct takes CO, CON and S. errors_fah10r and errors_fatg count the readings of the adders bench in which S or CO is on the wrong side of VDD/2.
 
 ## The levels bench
 
@@ -264,6 +266,32 @@ that layout `signoff run signoff/eslice.toml` (2026-12-20, 13:12 to 13:17 UTC) r
 output at tt or ss, and the peers ratios 0.74 and 0.70 for delay and 1.19 and 1.20 for
 energy at tt and ss.
 
+## es_slice_ripple_1
+
+es_slice_ripple_1 is one bit of the ripple datapath. It takes the carry on two rails, CI and
+CIN = !CI, from CO and CON of the slice before it, and gives S, CO and CON = !CO. Its circuit
+and sizing are in study/slice_ripple.py, and its double-height layout in doc/layout.md. Only
+vectors with CIN = !CI are legal, so the levels bench walks every ordered pair of the 8 legal
+vectors of A, B and CI (56 steps, the walk of `slices.legal_walk`), with CIN driven from a
+source of its own that is the complement of CI's, through its own buf_1. Each of CO, CON and S
+carries one inv_1, and every level is read 5 ns after its edge, never from the operating point.
+slice_ripple_rail_pct is the worst distance of any of the three outputs from its rail.
+
+On the schematic, `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss --at temp=-40,25,100`
+on 2026-12-20 (14:38 UTC, on the CDL before its bodies were tied to the rails, with the same
+devices), and on the netlist that `signoff extract` writes from the layout
+(18.87 fF of wiring), `signoff run signoff/eslice.toml -j 3` on 2026-12-20 (15:48 to 15:56 UTC),
+which judged both rows. Figures are in % of VDD.
+
+| netlist | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
+|---|---|---|---|---|
+| schematic | 0.0327 | 0.0252 | 0.0387 | 0.0141 |
+| extracted | 0.0111 | 0.0061 | 0.0116 | 0.0030 |
+
+The schematic run read 0.0306 % at tt 100 C and 0.0224 % at ss 25 C as well. The slice meets
+rail_slice_ripple and rail_slice_ripple_cold with a wide margin, because every level is passed
+by a complementary pair and every output is driven by an inverter, so it is not marked dont_use.
+
 ## Kit peers
 
 The peers bench puts each central cell beside the sky130_fd_sc_hd cell it would replace and measures both in one deck. The pins are mapped by function.
@@ -275,6 +303,7 @@ The peers bench puts each central cell beside the sky130_fd_sc_hd cell it would 
 | xor2m | es_xor2m_1 | sky130_fd_sc_hd__xor2_1 | none |
 | muxg2 | es_muxg2_1 | sky130_fd_sc_hd__mux2i_1 | none (both invert) |
 | and2m | es_and2m_1 | sky130_fd_sc_hd__and2_1 | none |
+| slice_ripple | es_slice_ripple_1 | sky130_fd_sc_hd__fa_1 | CI to CIN, CO to COUT, S to SUM; CIN and CON have no kit pin |
 
 Both cells of a pair see the same ideal 50 ps ramps, each through its own sky130_fd_sc_hd__buf_1, and each output carries four sky130_fd_sc_hd__inv_1. A cell and its input buffers share one voltage source, so every cell has a supply of its own, and the load inverters sit on another. The inputs walk an Eulerian circuit of the input cube, so every single-input edge from every vector is taken exactly once (8 edges for two inputs, 24 for three), each from a vector that has had a whole step to settle.
 
@@ -287,6 +316,26 @@ The delay of an edge is taken from the ideal ramp at 50% of VDD to the last 50% 
 | KEY_energy_fj, KEY_peer_energy_fj | energy per input edge |
 | KEY_energy_ratio | ours over the kit's, read by the stretch row peer_energy_KEY |
 | KEY_end_current_na, KEY_peer_end_current_na | supply current over the last nanosecond of a step, averaged over the walk |
+
+For es_slice_ripple_1 the bench drives CIN from the complement of CI's ideal ramp through a
+buf_1 of its own on the slice's supply, and loads CON like CO with four inv_1. It also reports
+two arcs apart, each over the CI edges of the walk (CIN moving with CI on our side). The carry
+arc takes the 4 CI edges with A ≠ B, which move CO (and CON and S), and the sum arc the 8 CI
+edges, which all move S. The delay of an arc is its worst edge into CO or S. The energy of the
+carry arc is the mean over its 4 edges, and that of the sum arc the mean over the 4 CI edges
+with A = B, which move S alone. The energy of one edge is the charge that the cell's supply
+(cell and input buffers) delivers from the edge to the next one, times VDD.
+
+| figure | meaning |
+|---|---|
+| slice_ripple_carry_delay_ps, slice_ripple_carry_peer_delay_ps, slice_ripple_carry_delay_ratio | worst CI to CO delay of the slice and of fa_1's CIN to COUT, and their ratio |
+| slice_ripple_carry_con_delay_ps | worst CI to CON delay of the slice over the same edges |
+| slice_ripple_carry_energy_fj, slice_ripple_carry_peer_energy_fj, slice_ripple_carry_energy_ratio | energy of a CI edge that propagates a carry |
+| slice_ripple_sum_delay_ps, slice_ripple_sum_peer_delay_ps, slice_ripple_sum_delay_ratio | worst CI to S delay |
+| slice_ripple_sum_energy_fj, slice_ripple_sum_peer_energy_fj, slice_ripple_sum_energy_ratio | energy of a CI edge that moves S alone |
+
+These figures gate nothing. Note that the slice's energy includes a second input buffer and
+four more loads on CON, which a dual-rail carry needs and fa_1 does not.
 
 benches/peers.sp is generated by `python3 -m eslice.peers deck` (make writes build/benches/peers.sp, and the rebuilt check compares the two). The walk, the ramps and the data reading come from eslice/levels.py.
 
@@ -397,3 +446,59 @@ cell's supply. Unlike es_fah10r_1 it leaves no inverter partly on after an edge:
 The three older cells read the same as in the run of 22:20 UTC, which had es_fah10r_1 on its schematic. After extraction, es_xor2m_1 beats xor2_1 on both counts at both corners, and es_and2m_1 is level with and2_1, within 5% either way. es_muxg2_1 is three times slower than mux2i_1. Its worst arcs are the weak ones, a 0 passed by the GDI pfet at tt and a 1 passed by the nfet at ss, into an output inverter of 0.50 and 0.45 µm that drives the four loads. It also spends more per edge once the current that it still draws at the end of a step is counted (130 nA at ss against 1.3 nA). An earlier rough run read 0.94 for its energy ratio at tt, which fits the shorter steps of the sweep above.
 
 es_fah10r_1 is about three times slower than fa_1 and spends twice the energy per edge at tt. Its slow arcs are those that end on a weak node, which creeps to the switching point of the inverter behind it. It still draws 682 nA at tt and 580 nA at ss at the end of a step, against 1.6 and 1.9 nA for fa_1, because a weak level leaves an inverter partly on, and at tt that current, flowing through a whole 20 ns step at 1.8 V, comes to about 25 fJ of the 130 fJ per edge. The xnor2m and or2m rows stay unmeasured until those cells exist.
+
+es_slice_ripple_1 beside fa_1, on the schematics with `signoff sim signoff/eslice.toml peers --schematic --corner tt,ss`
+(2026-12-20, 14:48 to 14:52 UTC, the CDL before its bodies were tied to the rails) and
+extracted in `signoff run signoff/eslice.toml -j 3` (15:48 to 15:56 UTC). Delays are in ps
+and energies in fJ, each given as ours / fa_1's and their ratio.
+
+| arc | netlists | corner | delay | delay ratio | energy | energy ratio |
+|---|---|---|---|---|---|---|
+| carry, CI to CO | schematic | tt | 160.8 / 335.8 | 0.48 | 67.26 / 52.44 | 1.28 |
+| carry, CI to CO | schematic | ss | 240.0 / 543.8 | 0.44 | 52.53 / 40.72 | 1.29 |
+| sum, CI to S | schematic | tt | 224.9 / 434.3 | 0.52 | 29.73 / 31.39 | 0.95 |
+| sum, CI to S | schematic | ss | 310.7 / 703.6 | 0.44 | 23.47 / 24.44 | 0.96 |
+| carry, CI to CO | extracted | tt | 299.3 / 527.0 | 0.57 | 107.09 / 75.55 | 1.42 |
+| carry, CI to CO | extracted | ss | 469.9 / 881.2 | 0.53 | 85.06 / 59.52 | 1.43 |
+| sum, CI to S | extracted | tt | 328.3 / 671.9 | 0.49 | 54.12 / 46.30 | 1.17 |
+| sum, CI to S | extracted | ss | 505.2 / 1131.1 | 0.45 | 43.51 / 36.58 | 1.19 |
+
+After extraction the slice's carry takes 0.57x fa_1's at tt and 0.53x at ss, and CON follows
+CI in 345.7 ps at tt and 555.3 ps at ss, a little later than CO. Each carry edge costs 1.42x
+fa_1's energy, because it moves two rails, each with its own buffer and four loads, and the
+bench counts both. The worst delay over every edge of the walk is 671.2 / 748.8 ps (0.90) at
+tt and 1054.8 / 1263.9 ps (0.83) at ss, and the energy per edge 93.93 / 63.44 fJ (1.48) and
+74.34 / 49.97 fJ (1.49). The A input, which takes 16.8 fF from its buffer against 6.7 fF on
+fa_1, is one reason, and the 18.87 fF of wiring in a cell of 50.0 um² another. We did not
+separate the two. The slice draws 0.27 nA at tt and 1.6 nA at ss at the end of a step, about
+fa_1's.
+
+The slice's carry and sum figures were compared once with a deck of our own,
+study/slice_peers_second_opinion.py, which shares no code with eslice.peers. It takes signoff's
+models and cell netlists from the peers run folder of one corner, puts each cell in four
+instances (A and B at 00, 01, 10 and 11) with the bench's buffers and loads, moves CI (and CIN
+the other way) up at 2 ns and down at 22 ns, and has ngspice's `meas` take each delay with the
+direction of the input and output edge given and integrate each supply over the 20 ns after
+each edge. It runs with a 2 ps largest step and reltol 1e-4. Run on the extracted netlists of
+the signoff run above (2026-12-20, 16:00 to 16:02 UTC):
+
+| figure | tt bench | tt deck | ss bench | ss deck |
+|---|---|---|---|---|
+| carry delay, slice (ps) | 299.3 | 299.2 | 469.9 | 470.2 |
+| carry delay, fa_1 (ps) | 527.0 | 527.3 | 881.2 | 881.6 |
+| sum delay, slice (ps) | 328.3 | 328.5 | 505.2 | 505.4 |
+| sum delay, fa_1 (ps) | 671.9 | 671.9 | 1131.1 | 1131.0 |
+| carry energy, slice (fJ) | 107.1 | 107.0 | 85.06 | 85.04 |
+| carry energy, fa_1 (fJ) | 75.55 | 75.63 | 59.52 | 59.57 |
+| sum energy, slice (fJ) | 54.12 | 54.09 | 43.51 | 43.49 |
+| sum energy, fa_1 (fJ) | 46.30 | 45.90 | 36.58 | 36.25 |
+| carry delay ratio | 0.5680 | 0.5674 | 0.5333 | 0.5334 |
+| sum delay ratio | 0.4886 | 0.4888 | 0.4466 | 0.4471 |
+| carry energy ratio | 1.4174 | 1.4154 | 1.4290 | 1.4276 |
+| sum energy ratio | 1.1688 | 1.1784 | 1.1894 | 1.1997 |
+
+Every delay agrees within 0.1 % and every energy within 0.9 %. The largest gap is fa_1's sum
+energy, where the bench and the deck reach the same CI edge from different vectors. A swapped edge direction would not have matched, because the deck times each edge in
+its own direction, and a factor of 2 in an energy or a ratio would stand out. The same deck
+on the schematics of the run at 14:52 UTC agreed within 0.7 %.
+
