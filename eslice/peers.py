@@ -75,11 +75,8 @@ class Side:
 
 @dataclass(frozen=True)
 class Arc:
-    """One input to one output, timed over every edge of pin that moves output.
-
-    Its energy is the mean over those edges, or with alone over the edges of pin that move output
-    and no other output.
-    """
+    """An arc reported apart. Its delay is the worst edge of pin that moves output, and its energy
+    the mean over those edges or, with alone, over those of them that move no other output."""
 
     name: str
     pin: str

@@ -288,7 +288,9 @@ which judged both rows. Figures are in % of VDD.
 | schematic | 0.0327 | 0.0252 | 0.0387 | 0.0141 |
 | extracted | 0.0111 | 0.0061 | 0.0116 | 0.0030 |
 
-The schematic run read 0.0306 % at tt 100 C and 0.0224 % at ss 25 C as well. The slice meets
+A second `signoff run signoff/eslice.toml -j 3` (16:11 to 16:17 UTC), after both rows had left
+signoff/pending, read the same figures. The schematic run read 0.0306 % at tt 100 C and
+0.0224 % at ss 25 C as well. The slice meets
 rail_slice_ripple and rail_slice_ripple_cold with a wide margin, because every level is passed
 by a complementary pair and every output is driven by an inverter, so it is not marked dont_use.
 
