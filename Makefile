@@ -6,12 +6,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 # double-height slices, drawn on the es_slice site of tech/es_slice_site.lef
 SLICES = es_slice_ripple_1
 CELLS = es_xor2m_1 es_and2m_1 es_muxg2_1 es_fah10r_1 es_fatg_1 $(SLICES)
-# cells with a Verilog model and Liberty from this build; the slices' come separately
-MODELLED = $(filter-out $(SLICES),$(CELLS))
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
-VERILOG = $(MODELLED:%=build/verilog/%.v)
+VERILOG = $(CELLS:%=build/verilog/%.v)
 BENCHES = build/benches/levels.sp build/benches/adders.sp build/benches/peers.sp
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 CORNERS = tt_025C_1v80 ss_100C_1v60
@@ -143,17 +141,16 @@ pin-access: $(GDS) $(COMMITTED_LEF) $(TYPICAL_LIB) study/pin_access/config.mk st
 	tail -n 5 $(PIN_ACCESS)/flow.log; echo "time pin access flow: $$(( $$(date +%s) - start )) s"; exit $$status
 	$(PYTHON) -m eslice.pin_access $(PIN_ACCESS) > $(PIN_ACCESS)/tally.txt; status=$$?; cat $(PIN_ACCESS)/tally.txt; exit $$status
 
-build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py | venv
+build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py eslice/slices.py | venv
 	@mkdir -p build/benches
 	$(PYTHON) -m eslice.$* deck $@
 
 # copies the built views over the committed ones, to commit after a change; the Verilog is
-# made again from the new Liberty before it is copied
-views: drawn lib
+# made only from the new Liberty, because a new cell is not in the committed one yet
+views: venv gds lef $(BENCHES) lib
 	cp $(LIBS) lib/
 	$(MAKE) --no-print-directory verilog
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/; done
-	for cell in $(MODELLED); do cp build/verilog/$$cell.v cells/$$cell/; done
+	for cell in $(CELLS); do cp build/lef/$$cell.lef build/verilog/$$cell.v cells/$$cell/; done
 	cp $(BENCHES) benches/
 
 # each step prints its wall time for the CI log

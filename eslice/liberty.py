@@ -161,11 +161,16 @@ def cell(figures, lef=None):
     for condition, watts in figures.leakage.items():
         lines += ["        leakage_power () {", f"            value : {number(watts / NW)};", f'            when : "{condition}";', "        }"]
     for pin, kind, bias in PG_PINS:
+        if pin not in definition.supplies:
+            continue
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";']
-        lines += [f'            related_bias_pin : "{bias}";'] if bias else ['            physical_connection : "device_layer";']
+        if bias in definition.supplies:
+            lines.append(f'            related_bias_pin : "{bias}";')
+        elif not bias:
+            lines.append('            physical_connection : "device_layer";')
         lines += [f'            voltage_name : "{pin}";', "        }"]
 
-    for pin in definition.inputs:
+    for pin in library.pins(name):
         if pin not in figures.capacitance:
             raise LibertyError(f"{name}: no capacitance of {pin}")
         found = figures.capacitance[pin]
@@ -192,7 +197,7 @@ def cell(figures, lef=None):
                   f"            max_capacitance : {number(figures.max_capacitance[output] / PF)};",
                   f"            max_transition : {number(figures.max_transition[output] / NS)};",
                   '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
-        for related in definition.inputs:
+        for related in library.related_pins(name):
             energy = figures.power.get((output, related))
             if energy is None:
                 continue
