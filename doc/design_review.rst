@@ -384,8 +384,9 @@ Later findings
      - The slice's adder gives every part full swing: the modified GDI XOR
        for P, transmission gates for the sum and the carry, and an inverter
        behind every output.
-     - Not built yet (es_slice_ripple_1). It will be covered by the slice's
-       rail rows and carry_ripple_cold.
+     - es_slice_ripple_1 meets rail_slice_ripple and rail_slice_ripple_cold
+       after extraction (doc/spec.md). carry_ripple_cold waits for
+       es_dp8_ripple.
    * - R14
      - With our Liberty in a user's flow, ABC mapped every mux2i_1 of the
        flow's gcd design to es_muxg2_1, which reads a wrong output at ss

@@ -2,8 +2,11 @@
 
 eslice is a small standard-cell library for SKY130 (sky130A) built around hybrid GDI and
 pass-transistor adder cells. It will grow into an 8-bit adder datapath tiled from
-double-height slices of those cells. Every cell is drawn on the kit's unithd row, so it
-abuts sky130_fd_sc_hd cells and is placed by the same flow.
+double-height slices of those cells. Every cell but the slices is drawn on the kit's unithd
+row, so it abuts sky130_fd_sc_hd cells and is placed by the same flow. A slice sits on a
+double-height site of its own (es_slice, `tech/es_slice_site.lef`, 0.46 x 5.44 um) and joins
+its neighbours by abutment on li1 tracks at its sides, so slices are placed in chains by
+script and no other cell may stand against their carry sides.
 
 The cells available today:
 
