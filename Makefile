@@ -29,10 +29,10 @@ BLOCK_SOURCES = block/es_block.v block/config.mk block/constraint.sdc block/dont
 	block/supplies.tcl block/followers.tcl
 
 .PHONY: all drawn gds lef verilog lib views block client unit block-test client-test build test signoff clean \
-	lclayout-try pin-access venv
+	lclayout-try pin-access venv proof
 .SECONDEXPANSION:
 
-all: drawn lib block client
+all: proof drawn lib block client
 
 # what the planted faults rebuild: characterising a cell that a fault has broken tells nothing
 drawn: venv gds lef verilog $(BENCHES)
@@ -45,6 +45,16 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --no-cache-dir --quiet --upgrade pip
 	$(VENV)/bin/pip install --no-cache-dir --quiet -e ".[test]"
 	touch $@
+
+# es_dp8_ripple's netlist, read from its hand-written CDL, proven equal to rtl/adder8.v. The
+# slice's function is taken once from its Verilog model and once from its transistors.
+PROOF_CDL = datapaths/es_dp8_ripple/es_dp8_ripple.cdl datapaths/es_dp8_ripple/es_slice_head_1.cdl \
+	cells/es_slice_ripple_1/es_slice_ripple_1.cdl
+
+proof: venv
+	@start=$$(date +%s); $(PYTHON) -m eslice.proof --top es_dp8_ripple --rtl rtl/adder8.v --reference adder8 \
+	    --model cells/es_slice_ripple_1/es_slice_ripple_1.v --out build/proof $(PROOF_CDL); status=$$?; \
+	echo "time proof: $$(( $$(date +%s) - start )) s"; exit $$status
 
 gds: $(GDS)
 lef: $(LEF)
@@ -204,4 +214,4 @@ build/lclayout/%.gds: cells/$$*/$$*.cdl cells/$$*/placement.json tech/sky130a_lc
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/benches build/signoff build/extracted build/lib build/characterise \
-	    $(BLOCK) $(CLIENT)
+	    build/proof $(BLOCK) $(CLIENT)

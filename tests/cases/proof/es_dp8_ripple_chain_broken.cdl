@@ -1,0 +1,12 @@
+* es_dp8_ripple with the carry chain broken, CI of XBIT3 on C2 instead of C3: the proof must fail
+.SUBCKT es_dp8_ripple A[0] A[1] A[2] A[3] A[4] A[5] A[6] A[7] B[0] B[1] B[2] B[3] B[4] B[5] B[6] B[7] CI S[0] S[1] S[2] S[3] S[4] S[5] S[6] S[7] CO VGND VPWR
+XHEAD CI CIN0 VGND VPWR es_slice_head_1
+XBIT0 A[0] B[0] CI CIN0 VGND VPWR C1 CIN1 S[0] es_slice_ripple_1
+XBIT1 A[1] B[1] C1 CIN1 VGND VPWR C2 CIN2 S[1] es_slice_ripple_1
+XBIT2 A[2] B[2] C2 CIN2 VGND VPWR C3 CIN3 S[2] es_slice_ripple_1
+XBIT3 A[3] B[3] C2 CIN3 VGND VPWR C4 CIN4 S[3] es_slice_ripple_1
+XBIT4 A[4] B[4] C4 CIN4 VGND VPWR C5 CIN5 S[4] es_slice_ripple_1
+XBIT5 A[5] B[5] C5 CIN5 VGND VPWR C6 CIN6 S[5] es_slice_ripple_1
+XBIT6 A[6] B[6] C6 CIN6 VGND VPWR C7 CIN7 S[6] es_slice_ripple_1
+XBIT7 A[7] B[7] C7 CIN7 VGND VPWR CO CIN8 S[7] es_slice_ripple_1
+.ENDS
