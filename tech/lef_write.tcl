@@ -1,6 +1,6 @@
 # Magic script: writes the LEF abstract of one cell from its GDS.
-# Environment: CELL, GDS, LEF, CDL for the port order and directions (.PININFO), and SITE
-# (unithd unless given; es_slice for the double-height slices).
+# Environment: CELL, GDS, LEF, CDL for the port order and directions (.PININFO), SITE
+# (unithd unless given; es_slice for the double-height slices) and CLASS (CORE unless BLOCK).
 set cell $::env(CELL)
 
 set pininfo {}
@@ -42,8 +42,13 @@ foreach field $pininfo {
     }
 }
 
-property LEFclass "CORE"
-property LEFsite [expr {[info exists ::env(SITE)] && $::env(SITE) ne "" ? $::env(SITE) : "unithd"}]
+# a datapath macro is CLASS BLOCK and sits on no site
+if {[info exists ::env(CLASS)] && $::env(CLASS) eq "BLOCK"} {
+    property LEFclass "BLOCK"
+} else {
+    property LEFclass "CORE"
+    property LEFsite [expr {[info exists ::env(SITE)] && $::env(SITE) ne "" ? $::env(SITE) : "unithd"}]
+}
 property LEFsymmetry "X Y"
 lef write $::env(LEF)
 quit -noprompt

@@ -10,17 +10,23 @@ from pathlib import Path
 from eslice.layout import gdscell
 
 
-def build(cell_dir, out_path, partial=False):
-    cell_dir = Path(cell_dir)
-    name = cell_dir.name
-    source = cell_dir / "layout.py"
+def draw(source, schematic, name):
+    """The Cell that the layout source draws for name, with the device sizes of the schematic."""
+    source = Path(source)
     if not source.exists():
         raise gdscell.LayoutError(f"{source}: no layout source")
     spec = importlib.util.spec_from_file_location(f"layout_{name}", source)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    devices = gdscell.read_devices(cell_dir / f"{name}.cdl")
-    cell = module.draw(name, devices)
+    if not hasattr(module, "draw"):
+        raise gdscell.LayoutError(f"{source}: no draw(name, devices)")
+    return module.draw(name, gdscell.read_devices(schematic))
+
+
+def build(cell_dir, out_path, partial=False):
+    cell_dir = Path(cell_dir)
+    name = cell_dir.name
+    cell = draw(cell_dir / "layout.py", cell_dir / f"{name}.cdl", name)
     if cell.failures and partial:
         gdscell.write(cell.cell, out_path)
     gdscell.write(cell.finish(), out_path)
