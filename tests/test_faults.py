@@ -22,7 +22,8 @@ def test_patch_applies(fault, tmp_path):
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "cells", copy / "cells")
+    for folder in ("cells", "datapaths"):
+        shutil.copytree(ROOT / folder, copy / folder)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(ROOT / fault["patch"])],
                             cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
