@@ -309,6 +309,115 @@ near their sides comes within 0.17 um of the carry tracks, which touch the slice
 design (li.3). In a block only another slice may abut a slice's side. `signoff extract
 signoff/eslice.toml es_slice_ripple_1` writes build/extracted/es_slice_ripple_1.spice.
 
+## The ripple macro
+
+es_dp8_ripple is the 8-bit ripple adder as one block for the floorplan. A head,
+es_slice_head_1, stands at x = 0 and makes CIN = !CI for bit 0. The eight es_slice_ripple_1
+follow by abutment, bit 0 first, so that the CO and CON tracks of each slice meet the CI
+and CIN tracks of the next. Nothing is routed between the tiles. Their rails join into
+VGND along both long edges and VPWR along the middle, and the last slice's CON track ends
+at the macro's right side with nothing on it.
+
+| item | value |
+|---|---|
+| size | 75.44 x 5.44 um, 164 of the 0.46 um sites |
+| area | 410.4 um², 2.56 times the 160.2 um² of eight sky130_fd_sc_hd__fa_1 |
+| head | 4 sites, 1.84 x 5.44 um (10.0 um²) |
+| bit i | x = 1.84 + 9.20 i |
+| devices | 210: 2 in the head and 26 in each slice |
+
+Signoff's figure es_dp8_ripple.area_um2 reads 448.85 um². That is the extent of every
+drawn layer (75.82 x 5.92 um, with the n-well 0.19 um past both sides and the rails
+0.24 um past both edges), where the slices' figure is their boundary. The macro's
+footprint is the LEF's.
+
+### Pins
+
+Every pin lies on a pin square of its own tile, and its LEF port holds all of that net's
+li1 and met1 in the tile.
+
+| port | layer | place (x, y in um) | on |
+|---|---|---|---|
+| A[i] | li1 | (5.56 + 9.20 i, 3.215) | bit i's A, under the middle rail |
+| B[i] | li1 | (8.54 + 9.20 i, 4.44) | bit i's B, the B inverter's lower pad |
+| S[i] | li1 | (2.14 + 9.20 i, 4.995) | bit i's S |
+| CI | li1 | (0.80, 1.16) | the head's gate pad, which also carries CI's met1 |
+| CO | li1 | (75.27, 0.445) | bit 7's CO track, and its output column in the same port |
+| VGND | met1 | rails at y = 0 and 5.44 | two ports |
+| VPWR | met1 | rail at y = 2.72 | one port |
+
+In a block, CI and CO are routed out, so both need a place where a router can put a via
+from above. The generator refuses a pin whose net has no room for an mcon with a met1 pad
+clear of the other nets' met1, and every tile passed that check. On CO it holds on the
+output column and not on the side track, where the VGND rail and CON's met1 leave no
+room. In the macro's LEF, such a via fits on the column at x = 74.85 for centres from
+y = 1.61 to 1.91 um, clear of every OBS and rail shape (a short script over the committed
+LEF, not committed). CI's port
+holds its met1 run from the pad over the head's output column.
+
+The two VGND rails meet only in the power grid above, as in every slice. The macro's
+[[cell]] entry says so (`joined = ["VGND"]`), and the LEF gives VGND two ports.
+
+### The head
+
+es_slice_head_1 is an inverter from CI to CIN on the es_slice site. Its sizes are those of
+its schematic (datapaths/es_dp8_ripple/es_slice_head_1.cdl): the pfet is 1.0 um, drawn as
+two fingers of 0.5 um either side of the CIN contact, and the nfet is 0.65 um. Everything
+sits in the bottom half. CI's gate pad is the pin, and CI runs on met1 over the output
+column to a via that drops onto its li1 track at y = 0.445. CIN leaves the output column
+on li1 along the band at y = 1.16. Both tracks reach the right side at the heights of the
+slice's left side. The head taps its own wells: a p-tap in each half at its left side,
+where the psdm reaches the side and leaves no nsdm sliver (nsdm.2), and the n-tap under
+the VPWR rail that every slice carries.
+
+The head is not a library cell. It is placed only in front of bit 0 of a macro, it has no
+Liberty or Verilog model of its own, and its schematic belongs to the macro. Signoff's lvs
+of the macro reads the macro's CDL and the head's (the cell's `schematic` takes both
+files), and the head's layout is checked as part of the macro.
+
+### Building it
+
+`make` draws the macro with
+
+    python -m eslice.layout.tile datapaths/es_dp8_ripple build/gds/es_dp8_ripple.gds
+
+The tiler reads the tiles from `datapaths/es_dp8_ripple/layout.py`, each with its layout
+source, the schematic that sets its device sizes, and which of its pins becomes which
+port. It draws each distinct tile once, places them from x = 0, labels the ports on the
+tiles' pin squares and the rails in the top cell, and writes a hierarchical GDS. The
+slice cell in it is the same as build/gds/es_slice_ripple_1.gds (compared shape by shape).
+The tiler refuses an empty list, a tile that is not double height, a pin that its tile
+lacks, a port on two pins, one cell name drawn from two sources, and a missing or garbled
+source or schematic (tests/test_tile.py). `make lef` writes the LEF with Magic's
+`lef write` as CLASS BLOCK (`CLASS=BLOCK` for tech/lef_write.tcl) into build/lef/datapaths,
+and `make views` copies it to datapaths/es_dp8_ripple/es_dp8_ripple.lef.
+
+The hand-written netlist, datapaths/es_dp8_ripple/es_dp8_ripple.cdl, is never derived
+from the layout, so signoff's lvs of the macro against it is the tiled LVS. The Verilog
+wrapper es_dp8_ripple.v instantiates adder8 from rtl/adder8.v, and signoff reads both.
+
+### Checks
+
+`signoff run signoff/eslice.toml -v` (2026-12-20, 17:09 UTC) passed drc, lvs, lef, pex,
+original and rebuilt with the macro among the cells. For es_dp8_ripple that is drc with the
+kit's KLayout deck and Magic's rules, lvs with 210 devices and 28 ports matched and the
+ports in the LEF's order, lef at 75.44 by 5.44 um with 28 pins and no metal outside a PIN
+or OBS, and 149.8 fF of wiring from pex. The committed LEF equals the rebuilt one. In that
+run logic, liberty and arcs of the macro stopped because rtl/adder8.v was not yet in the
+tree. A second run with rtl/adder8.v in place (17:16 UTC, 635 s) ended SIGNOFF OPEN with
+only the rows already pending open. In it, logic drove the extracted macro through 225
+sampled input steps at tt and at ss and found S[7:0] and CO as the wrapper's adder8 gives
+them, and liberty and arcs noted that the block has no Liberty yet. Logic took 179 s
+there, against 17 s in the first run, where the macro's part stopped at once.
+
+The planted fault slice_co_track (tests/faults/slice_co_track.patch) gives bit 3 a copy of
+the slice whose CO track at the right side runs one li1 track higher, at y = 0.785 um, so
+that it misses CI of bit 4. The copy on its own passed signoff's drc and lvs against the
+slice's schematic (a private configuration, not committed), and the macro with it passes
+the kit's KLayout deck, so only the tiled LVS sees the break. In both runs the faults
+check found it caught by lvs of es_dp8_ripple, with 93 nets in the layout against 92 in
+the schematic.
+
 ## Pin access study
 
 `make pin-access` places and routes study/pin_access, a design of our cells alone,
