@@ -352,8 +352,8 @@ clear of the other nets' met1, and every tile passed that check. On CO it holds 
 output column and not on the side track, where the VGND rail and CON's met1 leave no
 room. In the macro's LEF, such a via fits on the column at x = 74.85 for centres from
 y = 1.61 to 1.91 um, clear of every OBS and rail shape (a short script over the committed
-LEF, not committed). CI's port
-holds its met1 run from the pad over the head's output column.
+LEF, not committed). CI's port holds its met1 run from the pad over the head's output
+column.
 
 The two VGND rails meet only in the power grid above, as in every slice. The macro's
 [[cell]] entry says so (`joined = ["VGND"]`), and the LEF gives VGND two ports.
