@@ -596,10 +596,13 @@ the study's comparison and what the documents claimed.
        fixed. With CIN tied like CI at bit 0 the chain read 0x55 for 0xFF
        and CO equal to CON, and recovered on the next legal step.
      - medium
-     - Not built yet: es_dp8_ripple must bring the inverter, in its tiled
-       LVS and in the equivalence proof.
-     - signoff/pending (plan:datapath:es_dp8_ripple);
-       tests/cases/review_slice/illegal_cin.py.
+     - es_dp8_ripple brings it as es_slice_head_1, 4 sites in front of
+       bit 0 on the es_slice site (pfet 1.0 um, nfet 0.65 um). The head is
+       in the macro's hand-written netlist, so the tiled LVS covers it, and
+       the switch-level run of the equivalence proof shows CIN != CI at all
+       eight slices with no constraint (doc/datapath.md).
+     - lvs of es_dp8_ripple; make proof, whose case without the head fails
+       (tests/cases/proof/); tests/cases/review_slice/illegal_cin.py.
    * - R19
      - The study put 1 fF on all twelve internal nodes of fa_1, six of which
        carry no wire. With wired nodes only, the delay ratio reads 0.40
@@ -624,7 +627,8 @@ The reviewer also raised three suspicions that it could not show, because
 the parts do not exist yet. The skip slices will need the block carry on two
 rails as well, which is a fifth edge track or an inverter with the same
 CI = CIN window at every block boundary. The equivalence proof of the slice
-netlist will need CIN0 = !CI0, built into the datapath or stated as a
+netlist would need CIN0 = !CI0, built into the datapath or stated as a
+constraint. The datapath now builds it in (R18), and the proof needs no
 constraint. And the energy ratio comes from 32 random adds, not from the
 row's fixed vector set in tests/cases, which does not exist yet. Each is
 listed with the part it belongs to in signoff/pending.
