@@ -10,7 +10,7 @@ CELLS = es_xor2m_1 es_and2m_1 es_muxg2_1 es_fah10r_1 es_fatg_1 $(SLICES)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 VERILOG = $(CELLS:%=build/verilog/%.v)
-BENCHES = build/benches/levels.sp build/benches/adders.sp build/benches/peers.sp
+BENCHES = build/benches/levels.sp build/benches/adders.sp build/benches/peers.sp build/benches/chain.sp
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 CORNERS = tt_025C_1v80 ss_100C_1v60
 LIBS = $(CORNERS:%=build/lib/eslice__%.lib)
@@ -144,6 +144,8 @@ pin-access: $(GDS) $(COMMITTED_LEF) $(TYPICAL_LIB) study/pin_access/config.mk st
 build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py eslice/slices.py | venv
 	@mkdir -p build/benches
 	$(PYTHON) -m eslice.$* deck $@
+
+build/benches/chain.sp: eslice/peers.py eslice/add_vectors.py tests/cases/add_vectors.txt
 
 # copies the built views over the committed ones, to commit after a change; the Verilog is
 # made only from the new Liberty, because a new cell is not in the committed one yet
