@@ -15,7 +15,7 @@ LEF = $(CELLS:%=build/lef/%.lef)
 DATAPATH_GDS = $(DATAPATHS:%=build/gds/%.gds)
 DATAPATH_LEF = $(DATAPATHS:%=build/lef/datapaths/%.lef)
 VERILOG = $(CELLS:%=build/verilog/%.v)
-BENCHES = build/benches/levels.sp build/benches/adders.sp build/benches/peers.sp
+BENCHES = build/benches/levels.sp build/benches/adders.sp build/benches/peers.sp build/benches/chain.sp
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 CORNERS = tt_025C_1v80 ss_100C_1v60
 LIBS = $(CORNERS:%=build/lib/eslice__%.lib)
@@ -171,6 +171,8 @@ pin-access: $(GDS) $(COMMITTED_LEF) $(TYPICAL_LIB) study/pin_access/config.mk st
 build/benches/%.sp: eslice/%.py eslice/levels.py eslice/library.py eslice/slices.py | venv
 	@mkdir -p build/benches
 	$(PYTHON) -m eslice.$* deck $@
+
+build/benches/chain.sp: eslice/peers.py eslice/add_vectors.py tests/cases/add_vectors.txt
 
 # copies the built views over the committed ones, to commit after a change; the Verilog is
 # made only from the new Liberty, because a new cell is not in the committed one yet
