@@ -213,10 +213,11 @@ def interface(subcircuits, top):
         driven.update(net for port, net in zip(leaf.ports, instance.nets) if direction(port, leaf) == "O")
     kinds = {}
     for port in parent.ports:
-        if port in parent.directions:
-            kinds[port] = DIRECTIONS[parent.directions[port]]
-        elif port in RAILS:
+        # a rail is a supply even where *.PININFO calls it an input, as the kit's netlists do
+        if port in RAILS:
             kinds[port] = "inout"
+        elif port in parent.directions:
+            kinds[port] = DIRECTIONS[parent.directions[port]]
         else:
             kinds[port] = "output" if port in driven else "input"
 

@@ -48,6 +48,14 @@ def test_macro_verilog_connects_by_name():
     assert "    output wire [7:0] S;" in text
 
 
+def test_rails_stay_supplies_where_pininfo_calls_them_inputs():
+    text = chain(*GOOD).replace(".SUBCKT pair A[0] A[1] Y[0] Y[1] VGND VPWR\n",
+                                ".SUBCKT pair A[0] A[1] Y[0] Y[1] VGND VPWR\n*.PININFO A[0]:I A[1]:I Y[0]:O Y[1]:O VGND:I VPWR:I\n")
+    assert "*.PININFO A[0]:I" in text
+    ports = netlist.interface(netlist.read_text(text, "test.cdl"), "pair")
+    assert ports == [("A", "input", (1, 0)), ("Y", "output", (1, 0)), ("VGND", "inout", None), ("VPWR", "inout", None)]
+
+
 def test_small_chain_and_continuation():
     text = verilog(chain("X0 A[0] Y[0]\n+ VGND VPWR inv", GOOD[1]))
     assert "    input wire [1:0] A;" in text
