@@ -315,9 +315,8 @@ readings of S and CO settled right in both chains at every point.
 | tt -40 C | 1035 / 1014 | 1465 / 2932 | 0.35 | 320.3 / 282.9 | 1.13 |
 | ss -40 C | 1833 / 1750 | 2562 / 5488 | 0.33 | 244.7 / 211.4 | 1.16 |
 
-These are schematic figures of our own study deck. The datapath's stretch rows
-(ripple_delay, ripple_energy) are judged by the chain bench on the extracted datapath,
-which does not exist yet.
+These are schematic figures of our own study deck. The datapath's rows are judged by the
+chain bench on the extracted datapath (see The chain bench below).
 
 ### Levels bench
 
@@ -554,3 +553,183 @@ energy, where the bench and the deck reach the same CI edge from different vecto
 its own direction, and a factor of 2 in an energy or a ratio would stand out. The same deck
 on the schematics of the run at 14:52 UTC agreed within 0.7 %.
 
+## The chain bench
+
+The chain bench measures es_dp8_ripple as a whole, beside the adder that a synthesised design
+would use in its place, eight sky130_fd_sc_hd__fa_1 chained COUT to CIN. Both adders are in one
+deck, benches/chain.sp, which `python3 -m eslice.chain deck` writes. They see the same ideal
+50 ps ramps on A[7:0], B[7:0] and CI, each through a sky130_fd_sc_hd__buf_1 of their own, and
+every S bit and CO carries one sky130_fd_sc_hd__inv_1. Each adder shares one voltage source with
+its 17 input buffers (ripple_vdd and fa_vdd), and the loads hang from a third, so the charge of a
+side's source is the energy of the adder and its drivers. signoff supplies the models, the
+temperature and the netlists: the macro as it extracts it from build/gds/es_dp8_ripple.gds,
+with es_slice_head_1 in front of bit 0, and the kit cells extracted from the kit's layout.
+
+| row | figure | limit | points |
+|---|---|---|---|
+| carry_ripple | chain.ripple_ok | 1 | tt 25 C, ss 100 C |
+| carry_ripple_cold | chain.ripple_ok | 1 | -40 C at tt and ss |
+| ripple_delay (stretch) | chain.ripple_delay_ratio | at most 0.5 | tt 25 C, ss 100 C |
+| ripple_energy (stretch) | chain.ripple_energy_ratio | at most 1 | tt 25 C, ss 100 C |
+
+### Steps
+
+The inputs step every 20 ns, and each step is read 20 ns after its edge, just as the next ramp
+starts. The first 16 steps are directed and start from the operating point, which is never read.
+The next 256 are the adds of tests/cases/add_vectors.txt, drawn from random.Random(20261220) by
+`python3 -m eslice.add_vectors`. The first add starts from the last directed step.
+
+| step | A | B | CI | what it covers |
+|---|---|---|---|---|
+| 0 | FF | 00 | 0 | operating point, every bit propagates |
+| 1, 2 | FF | 00 | rises, falls | the carry from CI through all 8 bits, timed |
+| 3 | 00 | FF | 0 | every A and B bit moves, S and CO hold |
+| 4, 5 | 00 | FF | rises, falls | the carry from CI through all 8 bits, timed |
+| 6, 7 | 00 | FE | 0, rises | bit 0 kills, CI moves S0 only |
+| 8 | 01 | FF | 1 | bit 0 generates, the carry rises through bits 1 to 7 |
+| 9, 10 | 01 | FF | falls, rises | bit 0 generates, CI moves S0 only |
+| 11 | 00 | FE | 1 | bit 0 kills, the carry falls through bits 1 to 7 |
+| 12 | 00 | FE | falls | bit 0 kills, CI moves S0 only |
+| 13 | FF | 01 | 0 | every bit moves, bit 0 generates |
+| 14, 15 | FE, FF | 00, 01 | 0 | bit 0 kills and generates again, the carry falls and rises |
+
+### Two transients
+
+The deck runs two transients. The first covers steps 0 to 5 with a 10 ps largest step, the
+peers bench's, and the carry is timed in it. The second runs all 272 steps with a 1 ns largest
+step and Gear's integration, and every reading and the energy come from it. We split them
+because a long run at 10 ps costs too much, and the coarse step moves the delays but not the
+energy. With the trapezoidal rule a coarse step also leaves a settled output ringing from one
+time point to the next, which Gear's method does not. The table comes from private copies of the
+schematic deck at tt, run over the directed steps and the first 16 adds with only the step and
+the method changed (2026-12-20, 16:45 to 17:25 UTC).
+
+| largest step, method | worst carry, datapath (ps) | worst carry, fa_1 (ps) | energy per add, datapath / fa_1 (fJ) | energy ratio | worst settled reading (% of VDD) | run (s) |
+|---|---|---|---|---|---|---|
+| 10 ps, trapezoidal | 681.2 | 2097.7 | 225.39 / 219.42 | 1.027 | 0.0020 | 418 |
+| 50 ps, trapezoidal | 724.9 | 2117.8 | 227.29 / 222.26 | 1.023 | 0.011 | 123 |
+| 200 ps, trapezoidal | 827.0 | 2071.7 | 227.89 / 222.69 | 1.023 | 0.14 | 43 |
+| 1 ns, trapezoidal | 827.0 | 2068.6 | 227.26 / 222.25 | 1.023 | 2.5 | 22 |
+| 10 ps, Gear | 684.5 | 2099.3 | 224.30 / 217.99 | 1.029 | 0.000016 | 312 |
+| 1 ns, Gear | 737.3 | 2120.4 | 222.32 / 214.73 | 1.035 | 0.000016 | 24 |
+
+Already 50 ps moves the datapath's worst carry by 6 %, so the timed run keeps 10 ps. The energy
+per add moves by at most 2.1 % between any two runs, and the ratio by 1.2 %. The trapezoidal
+runs read settled outputs off their rail by up to 2.5 % of VDD at 1 ns, which alone would fail
+ripple_ok, while Gear's runs read them within 0.00002 %.
+
+### Figures
+
+`python3 -m eslice.chain post` reads both data files from the run folder and prints the figures
+below for the datapath (ripple_) and for the fa_1 chain (fa_). It checks at every reading that
+each input sits on the rail that its step gives it, so a deck that does not match the vectors
+fails. A missing file, column or line, a line that cannot be read, a run that ends early and a
+timed output that does not cross half of VDD and stay there within its step all make it fail.
+
+| figure | meaning |
+|---|---|
+| ripple_ok, fa_ok | 1 when every S bit and CO of every directed step is right and within 2 % of VDD of its rail, else 0 |
+| ripple_rail_pct, fa_rail_pct | the worst distance of those readings from their rail, % of VDD |
+| ripple_rise_delay_ps, ripple_fall_delay_ps | the worst delay over steps 1, 2, 4 and 5 with CI rising and falling, from the ideal CI ramp at 50 % to the last 50 % crossing of any S bit or CO in its step |
+| ripple_delay_ps, fa_delay_ps | the worse of the two |
+| ripple_delay_ratio | ripple_delay_ps over fa_delay_ps |
+| ripple_energy_fj, fa_energy_fj | the charge that the side's source gives over the 256 adds, times VDD, over 256 |
+| ripple_energy_ratio | ripple_energy_fj over fa_energy_fj |
+| ripple_end_current_na, fa_end_current_na | the source's current over the last nanosecond of each add, averaged |
+| ripple_add_failures, fa_add_failures | adds whose S bits and CO are not all within 2 % of their rail 20 ns after the edge (not a row) |
+
+Note that the energy counts the buffers, because they share the adder's source. The datapath
+has 17 of them like the fa_1 chain, but its inputs load them differently.
+
+### Results
+
+On the layout, `signoff sim signoff/eslice.toml chain --corner tt,ss -j 3` on 2026-12-20 (17:23
+to 17:37 UTC), with es_dp8_ripple as drawn on branch dmacro at 0c6c8ae. Delays are in ps and
+energies in fJ per add.
+
+| point | ripple_ok | ripple_rail_pct | datapath rise / fall | fa_1 rise / fall | delay ratio | energy, datapath / fa_1 | energy ratio |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | 1 | 0.0000 | 1585.7 / 1521.8 | 1884.7 / 3505.7 | 0.4523 | 500.65 / 395.76 | 1.2650 |
+| ss 100 C | 1 | 0.0002 | 2565.6 / 2469.3 | 3174.0 / 6061.6 | 0.4233 | 400.08 / 310.66 | 1.2878 |
+| tt -40 C | 1 | 0.0000 | 1635.3 / 1537.6 | 1878.2 / 3640.0 | 0.4493 | 487.21 / 385.05 | 1.2653 |
+| ss -40 C | 1 | 0.0000 | 3009.3 / 2722.8 | 3351.0 / 7049.2 | 0.4269 | 379.68 / 295.29 | 1.2858 |
+
+Every S bit and CO of the fa_1 chain also settled right, and no add of either side read more
+than 2 % from its rail. The slowest output was S7 on every timed edge, except the datapath's CO
+with CI rising at ss -40 C. The datapath meets carry_ripple and carry_ripple_cold, and the
+stretch row ripple_delay at 0.45 (tt) and 0.42 (ss). It misses the stretch row ripple_energy, at
+1.27 and 1.29 times the fa_1 chain's energy per add. The datapath's two edges lie within 10 % of
+each other, while fa_1's falling carry takes nearly twice its rising one, as in the slice's study.
+At the end of an add the datapath still draws 1.9 nA at tt and 13 nA at ss, against 11 and 14 nA
+for the fa_1 chain.
+
+On the schematics, with a private copy of signoff/eslice.toml that listed es_dp8_ripple and
+es_slice_head_1 as cells with their CDL before the macro was drawn,
+`signoff sim chain --schematic --corner tt,ss -j 2` on 2026-12-20 (17:10 to 17:20 UTC) gave:
+
+| point | ripple_ok | datapath rise / fall | fa_1 rise / fall | delay ratio | energy, datapath / fa_1 | energy ratio |
+|---|---|---|---|---|---|---|
+| tt 25 C | 1 | 678.9 / 681.2 | 1099.1 / 2097.7 | 0.3247 | 232.77 / 230.35 | 1.0105 |
+| ss 100 C | 1 | 1073.8 / 1080.5 | 1819.3 / 3542.0 | 0.3051 | 180.15 / 177.13 | 1.0171 |
+| tt -40 C | 1 | 689.3 / 679.5 | 1086.5 / 2163.8 | 0.3186 | 224.14 / 222.23 | 1.0086 |
+| ss -40 C | 1 | 1198.7 / 1154.6 | 1880.9 / 4020.3 | 0.2982 | 168.03 / 165.72 | 1.0139 |
+
+Extraction adds 268 fJ per add to the datapath at tt and 165 fJ to the fa_1 chain, and it more
+than doubles the datapath's carry delay, where fa_1's grows by 67 %. The macro carries 149.8 fF
+of wiring against 99.5 fF in eight extracted fa_1, and its dual-rail carry moves two rails a bit,
+each with its own wiring and inverter.
+
+### Second opinion on the figures
+
+**Delay.** A private copy of the tt deck of the extracted run above kept only the timed
+transient, with a 2 ps largest step, and let ngspice's own `meas` take every delay from the
+ideal CI ramp at 0.9 V to the first 0.9 V crossing of each S bit and CO after the edge, with the
+direction of both edges given (72 delays, 2026-12-20, 17:34 to 17:40 UTC).
+
+| worst delay (ps) | bench, 10 ps | meas, 2 ps |
+|---|---|---|
+| datapath, CI rising (S7, step 4) | 1585.7 | 1585.3 |
+| datapath, CI falling (S7, step 2) | 1521.8 | 1521.5 |
+| fa_1 chain, CI rising (S7, step 4) | 1884.7 | 1883.7 |
+| fa_1 chain, CI falling (S7, step 5) | 3505.7 | 3505.1 |
+| delay ratio | 0.4523 | 0.4523 |
+
+Every pair agrees within 0.06 %, and `meas` found the same worst output and step for each.
+Because it takes the first crossing and the bench the last, the two would also part if an output
+glitched across half of VDD.
+
+**Energy.** The hand calculation sets the datapath's energy per add at tt against C·V² from the
+extracted capacitance and the switching count. An add moves up to a few hundred nets, so the sum
+is done by study/chain_energy_hand.py, which reads the netlists of the run folder (cells.spice),
+takes every net of the datapath side at rest before and after each add from the adder's logic,
+and sums the charge that the supply gives. It follows the hand sum of doc/characterisation.md:
+every net that is high after the add is held to the supply, and the supply's charge changes by
+what each capacitance between those nets and the others takes on their side. Wiring comes from
+the extracted netlist, junctions take ad, pd, as and ps with the kit's tt parameters integrated
+over their swing, each overlap is cgso, cgsl and cf times W, and a channel holds
+Cox W (L − 2 dlc) times its overdrive, with the threshold that ngspice gives each width at tt. The
+buffers' inner nodes count, and so do the load inverters' gates, which the datapath charges. Run
+on the tt folder of the extracted run above (`python3 study/chain_energy_hand.py FOLDER`):
+
+| part | energy per add (fJ) |
+|---|---|
+| wiring | 180.62 |
+| channels | 98.45 |
+| junctions | 78.53 |
+| overlaps | 75.94 |
+| of which in es_dp8_ripple | 336.73 |
+| of which in the 17 buf_1 | 80.86 |
+| of which on the gates of the 9 inv_1 loads | 15.95 |
+| total, each add from rest to rest | 433.54 |
+| total, with the carry rails settling one after another | 470.35 |
+| the bench, ripple_energy_fj | 500.65 |
+
+From rest to rest the hand sum is 0.87 of the bench's figure, and 0.94 once each add passes
+through the states in which the new inputs meet the old carries and the carries then settle one
+bit after another, so that a sum bit may move twice. What is left out is the current through
+gates while both of their devices conduct, the depletion charge under the gates, and glitches
+other than the ripple's. Add by add, the rest-to-rest sum lies between 0.57 and 1.03 of the
+simulated charge of that add, with a median of 0.89. The script also integrates the bench's own
+data over each add's window, and the 256 windows add up to the bench's 500.65 fJ, so no add is
+lost or counted twice. A factor of 2 would stand out, and so would the buffers' 81 fJ if the
+bench left them off the datapath's source.
