@@ -1,4 +1,4 @@
-"""Wrong outputs of the full adders over every ordered pair of their 8 input vectors, in one session."""
+"""Wrong outputs and rail distance of the full adders over every ordered pair of their 8 input vectors, in one session."""
 
 import sys
 from pathlib import Path
@@ -14,7 +14,8 @@ def adder(key, name):
         key=key,
         name=name,
         outputs={"CO": levels.full_carry, "S": levels.full_sum},
-        figures=(levels.Figure(f"{key}_errors", "errors", ("CO", "S")),),
+        figures=(levels.Figure(f"{key}_errors", "errors", ("CO", "S")),
+                 levels.Figure(f"{key}_rail_pct", "rail", ("CO", "S"))),
     )
 
 

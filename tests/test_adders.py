@@ -73,6 +73,13 @@ def test_wrong_readings_add_up_whichever_output_comes_first(tmp_path, late):
     assert errors(tmp_path, {(first, early): 0.2, (second, late): 0.2}) == 2
 
 
+@pytest.mark.parametrize("sum_share, carry_share, worst", [(0.03, 0.01, 3.0), (0.01, 0.03, 3.0)])
+def test_rail_figure_is_the_worse_output(tmp_path, sum_share, carry_share, worst):
+    sum_step, carry_step = step_where("S", 0), step_where("CO", 0)
+    write_run(tmp_path, FAH10R, moved(FAH10R, {(sum_step, "S"): sum_share, (carry_step, "CO"): carry_share}))
+    assert adders.post(tmp_path, (FAH10R,))["fah10r_rail_pct"] == pytest.approx(worst)
+
+
 def test_missing_adder_fails(tmp_path):
     with pytest.raises(LevelsError, match="no such file"):
         adders.post(tmp_path)
@@ -97,7 +104,8 @@ def test_post_command_prints_a_count(tmp_path, capsys):
     for adder in adders.ADDERS:
         write_run(tmp_path, adder, ideal(adder))
     assert adders.main(["post", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.splitlines() == ["fah10r_errors = 0", "fatg_errors = 0"]
+    assert capsys.readouterr().out.splitlines() == [
+        "fah10r_errors = 0", "fah10r_rail_pct = 0.0000", "fatg_errors = 0", "fatg_rail_pct = 0.0000"]
 
 
 def test_each_adder_counts_its_own_errors(tmp_path):
@@ -105,7 +113,10 @@ def test_each_adder_counts_its_own_errors(tmp_path):
     write_run(tmp_path, FAH10R, ideal(FAH10R))
     step = step_where("S", 1)
     write_run(tmp_path, fatg, moved(fatg, {(step, "S"): 0.499}))
-    assert adders.post(tmp_path) == {"fah10r_errors": 0, "fatg_errors": 1}
+    figures = adders.post(tmp_path)
+    assert (figures["fah10r_errors"], figures["fatg_errors"]) == (0, 1)
+    assert figures["fah10r_rail_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["fatg_rail_pct"] == pytest.approx(50.1)
 
 
 def test_post_command_fails_loudly(tmp_path, capsys):
