@@ -5,21 +5,21 @@
 XMPI BN B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMNI BN B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * GDI XOR gated by A: X = A ^ B
-XMPG X A B VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
-XMNG X A BN VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPG X A B VPB sky130_fd_pr__pfet_01v8 w=1.35 l=0.15
+XMNG X A BN VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 * inverter on the XOR node: XN = !(A ^ B)
-XMPX XN X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX XN X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
 XMNX XN X VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * sum pass pair gated by CI: SM = CI ? XN : X
-XMPS SM CI X VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
-XMNS SM CI XN VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPS SM CI X VPB sky130_fd_pr__pfet_01v8 w=1.35 l=0.15
+XMNS SM CI XN VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 * carry pass pair gated by the restored XNOR: CM = XN ? A : CI
-XMPC CM XN CI VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
-XMNC CM XN A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPC CM XN CI VPB sky130_fd_pr__pfet_01v8 w=1.35 l=0.15
+XMNC CM XN A VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 * restoring inverters, first stage
-XMPSR SN SM VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMNSR SN SM VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCR CN CM VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPSR SN SM VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
+XMNSR SN SM VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMPCR CN CM VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMNCR CN CM VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output inverters
 XMPSO S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
