@@ -1,10 +1,11 @@
 """Sizing attempts of es_fah10r_1 on the schematic, through the levels walk of all 56 transitions.
 
 Run from the project's root with PDK_ROOT set:
-python3 study/fah10r_attempts.py [probe|sweep|polarity|skew|keeper|range ...] [--workers N]
+python3 study/fah10r_attempts.py [probe|sweep|polarity|skew|keeper|range|mismatch ...] [--workers N]
 Each variant is a copy of the cell's circuit with its own widths, in its own run folder under
 build/study/fah10r. The tables print rail_pct (worst distance of S or CO from its rail, % of VDD)
-and errors (readings of 56 with S or CO on the wrong side of VDD/2).
+and errors (readings of 56 with S or CO on the wrong side of VDD/2). The mismatch table needs
+build/extracted/es_fah10r_1.spice (make) for the wiring capacitance that it adds to each copy.
 """
 
 import argparse
@@ -24,20 +25,40 @@ RUNS = ROOT / "build" / "study" / "fah10r"
 POINTS = (("tt", 25), ("ss", 100), ("tt", -40), ("ss", -40))
 VDD = {"tt": 1.8, "ss": 1.6}
 
-# the widths in cells/es_fah10r_1/es_fah10r_1.cdl
-CELL = dict(pi=0.42, ni=0.65, pg=0.675, ng=0.65, px=0.42, nx=0.65, ps=0.675, ns=0.65,
-            pc=0.675, nc=0.65, p1=0.55, n1=0.42, p2=0.675, n2=0.65)
-LEAST = {name: 0.42 for name in CELL}
+# the widths in cells/es_fah10r_1/es_fah10r_1.cdl; pr and nr are the carry's restoring inverter
+CELL = dict(pi=0.42, ni=0.65, pg=1.35, ng=1.3, px=0.675, nx=0.65, ps=1.35, ns=1.3,
+            pc=1.35, nc=1.3, p1=0.675, n1=0.55, pr=0.42, nr=0.42, p2=0.675, n2=0.65)
+
+# the widths before the mismatch rows, on which the tables probe to range were run
+FIRST = dict(pi=0.42, ni=0.65, pg=0.675, ng=0.65, px=0.42, nx=0.65, ps=0.675, ns=0.65,
+             pc=0.675, nc=0.65, p1=0.55, n1=0.42, p2=0.675, n2=0.65)
+LEAST = {name: 0.42 for name in FIRST}
+
+EXTRACTED = ROOT / "build" / "extracted" / "es_fah10r_1.spice"
+SEEDS = range(1, 41)
 
 
-def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15, inverted_sum=False):
+def wiring():
+    """The wiring capacitors of the extracted cell, whose node names the copies share."""
+    if not EXTRACTED.is_file():
+        sys.exit(f"{EXTRACTED}: no such file; run make first")
+    capacitors = [line for line in EXTRACTED.read_text().splitlines() if line.startswith("Cw")]
+    if not capacitors:
+        sys.exit(f"{EXTRACTED}: no wiring capacitors")
+    return capacitors
+
+
+def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15, inverted_sum=False, wired=False):
     """The core, sum and carry pass pairs and two restoring inverters on each output.
 
     gate: the node on the carry pass pair's gates, XN (the restored XNOR) or X (the GDI node).
     keeper: "n", "p" or "np" adds feedback devices from each first inverter's output to its input.
     inverted_sum: the sum pair passes the complement of S, and one inverter (p1, n1) restores it.
+    wired: the inner nodes take the extracted cell's names and wiring capacitors.
     """
-    w = widths
+    w = dict(widths)
+    w.setdefault("pr", w["p1"])
+    w.setdefault("nr", w["n1"])
     lines = [
         f".subckt {name} A B CI VGND VNB VPB VPWR CO S",
         f"XMPI BN B VPWR VPB sky130_fd_pr__pfet_01v8 w={w['pi']} l=0.15",
@@ -55,14 +76,14 @@ def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15, inverted_sum
     else:
         lines += [f"XMPC CM X A VPB sky130_fd_pr__pfet_01v8 w={w['pc']} l=0.15",
                   f"XMNC CM X CI VNB sky130_fd_pr__nfet_01v8 w={w['nc']} l=0.15"]
-    for node, inverted, out in (("SM", "SN", "S"), ("CM", "CN", "CO")):
+    for node, inverted, out, restore in (("SM", "SN", "S", "1"), ("CM", "CN", "CO", "r")):
         if out == "S" and inverted_sum:
             lines += [f"XMPSR S SM VPWR VPB sky130_fd_pr__pfet_01v8 w={w['p1']} l=0.15",
                       f"XMNSR S SM VGND VNB sky130_fd_pr__nfet_01v8 w={w['n1']} l=0.15"]
             continue
         lines += [
-            f"XMP{out}R {inverted} {node} VPWR VPB sky130_fd_pr__pfet_01v8 w={w['p1']} l=0.15",
-            f"XMN{out}R {inverted} {node} VGND VNB sky130_fd_pr__nfet_01v8 w={w['n1']} l=0.15",
+            f"XMP{out}R {inverted} {node} VPWR VPB sky130_fd_pr__pfet_01v8 w={w['p' + restore]} l=0.15",
+            f"XMN{out}R {inverted} {node} VGND VNB sky130_fd_pr__nfet_01v8 w={w['n' + restore]} l=0.15",
             f"XMP{out}O {out} {inverted} VPWR VPB sky130_fd_pr__pfet_01v8 w={w['p2']} l=0.15",
             f"XMN{out}O {out} {inverted} VGND VNB sky130_fd_pr__nfet_01v8 w={w['n2']} l=0.15",
         ]
@@ -70,6 +91,10 @@ def circuit(name, widths, gate="XN", keeper="", keeper_length=0.15, inverted_sum
             lines.append(f"XMK{out}N {node} {inverted} VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l={keeper_length}")
         if "p" in keeper:
             lines.append(f"XMK{out}P {node} {inverted} VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l={keeper_length}")
+    if wired:
+        inner = ("BN", "XN", "X", "SM", "SN", "CM", "CN")
+        lines = [" ".join(word.lower() if word in inner else word for word in line.split()) for line in lines]
+        lines += wiring()
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
@@ -84,15 +109,20 @@ def variant_cell(key):
 
 
 def simulate(job):
-    """One variant at one corner and temperature: (rail_pct, errors), or the reason it gave none."""
-    key, options, process, temp = job
+    """One variant at one corner and temperature: (rail_pct, errors), or the reason it gave none.
+
+    A seed above 0 takes one sample of the kit's mismatch models (the corner's _mm section).
+    """
+    key, options, process, temp, *rest = job
+    seed = rest[0] if rest else 0
     cell = variant_cell(key)
-    folder = RUNS / f"{key}_{process}_{temp}"
+    folder = RUNS / (f"{key}_{process}_{temp}" + (f"_{seed}" if seed else ""))
     folder.mkdir(parents=True, exist_ok=True)
     pdk = os.environ["PDK_ROOT"]
     lines = [
         f"* es_fah10r_1 study variant {key} at {process}, {temp} C, generated by study/fah10r_attempts.py",
-        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
+        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}{'_mm' if seed else ''}",
+        f".option seed={seed}" if seed else "",
         f".temp {temp}",
         f".param vdd={VDD[process]}",
         f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
@@ -136,7 +166,7 @@ def probe():
         "X gates carry, least widths": dict(widths=LEAST, gate="X"),
         "XN gates carry, least widths": dict(widths=LEAST, gate="XN"),
         "XN gates carry, 0.84 pass devices": dict(widths=dict(LEAST, ps=0.84, ns=0.84, pc=0.84, nc=0.84), gate="XN"),
-        "cell": dict(widths=CELL),
+        "first sizing": dict(widths=FIRST),
     }
 
 
@@ -153,20 +183,61 @@ def sweep():
 
 def skew():
     """First restoring inverters and the XNOR inverter skewed high, pfets up to 3.4 um."""
-    return {f"XNOR inverter p {px}, first inverters p {p1} n 0.42": dict(widths=dict(CELL, px=px, nx=0.42, p1=p1, n1=0.42))
+    return {f"XNOR inverter p {px}, first inverters p {p1} n 0.42": dict(widths=dict(FIRST, px=px, nx=0.42, p1=p1, n1=0.42))
             for px, p1 in itertools.product([0.675, 1.35, 2.0], [1.35, 2.0, 2.7, 3.4])}
 
 
 def polarity():
     """The sum pair passes !S and one inverter restores it."""
-    return {f"one sum inverter {p} / {n}": dict(widths=dict(CELL, p1=p, n1=n), inverted_sum=True)
+    return {f"one sum inverter {p} / {n}": dict(widths=dict(FIRST, p1=p, n1=n), inverted_sum=True)
             for p, n in itertools.product([0.42, 0.55, 0.675, 1.0], [0.42, 0.53, 0.65])}
 
 
 def keeper():
     """Feedback devices from each first inverter's output to its input, 0.42 um wide."""
-    return {f"{kind} keeper, l = {length}": dict(widths=CELL, keeper=kind, keeper_length=length)
+    return {f"{kind} keeper, l = {length}": dict(widths=FIRST, keeper=kind, keeper_length=length)
             for kind, length in itertools.product(["n", "p", "np"], [0.15, 0.5, 1.0, 2.0])}
+
+
+def mismatch():
+    """The first sizing, the cell and single changes from the cell, with the extracted wiring."""
+    changes = {
+        "cell": {},
+        "GDI nfet 1.0": dict(ng=1.0),
+        "GDI pfet 0.675": dict(pg=0.675),
+        "sum and carry pfets 0.675": dict(ps=0.675, pc=0.675),
+        "carry pass nfet 0.65": dict(nc=0.65),
+        "sum restoring inverter 1.35 / 1.1": dict(p1=1.35, n1=1.1),
+        "sum restoring inverter 0.675 / 0.42": dict(n1=0.42),
+        "sum restoring inverter 0.55 / 0.42": dict(p1=0.55, n1=0.42),
+        "XNOR inverter nfet 1.3": dict(nx=1.3),
+    }
+    variants = {"first sizing": dict(widths=FIRST, wired=True)}
+    variants.update({label: dict(widths=dict(CELL, **change), wired=True) for label, change in changes.items()})
+    return variants
+
+
+def run_mismatch(variants, points, seeds, workers):
+    """Each variant over mismatch samples: samples over 2 %, samples with a wrong reading, worst rail_pct."""
+    keys = {label: f"mismatch{index}" for index, label in enumerate(variants)}
+    jobs = [(keys[label], options, process, temp, seed)
+            for label, options in variants.items() for process, temp in points for seed in seeds]
+    with ProcessPoolExecutor(workers) as pool:
+        results = list(pool.map(simulate, jobs))
+    print(f"\nMismatch samples, seeds {seeds[0]} to {seeds[-1]}: over 2 % / with a wrong reading / worst rail_pct")
+    print("| variant | " + " | ".join(f"{process} {temp} C" for process, temp in points) + " |")
+    print("|---" * (len(points) + 1) + "|")
+    for label, key in keys.items():
+        cells = []
+        for process, temp in points:
+            chosen = [result for job, result in zip(jobs, results) if job[0] == key and job[2:4] == (process, temp)]
+            failed = sum(1 for result in chosen if isinstance(result, str))
+            over = failed + sum(1 for result in chosen if not isinstance(result, str) and result[0] > 2)
+            wrong = failed + sum(1 for result in chosen if not isinstance(result, str) and result[1] > 0)
+            worst = max((result[0] for result in chosen if not isinstance(result, str)), default=float("nan"))
+            cells.append(f"{over} / {wrong} / {worst:.3g} %" + (f" ({failed} runs gave no figures)" if failed else ""))
+        print(f"| {label} | " + " | ".join(cells) + " |")
+    sys.stdout.flush()
 
 
 def main(argv):
@@ -189,6 +260,8 @@ def main(argv):
         elif table == "range":
             points = [(process, temp) for process in ("tt", "ss") for temp in temperatures]
             run_table(table, "The cell over temperature", {"cell": dict(widths=CELL)}, points, arguments.workers)
+        elif table == "mismatch":
+            run_mismatch(mismatch(), (("tt", 25), ("ss", 100), ("tt", 0)), list(SEEDS), arguments.workers)
         else:
             parser.error(f"unknown table {table}")
     return 0
