@@ -67,62 +67,114 @@ the row cells build to the same GDS as before.
 | es_xor2m_1 | 8 | 3.68 um | sky130_fd_sc_hd__xor2_1 | 3.22 um | gdstk generator |
 | es_and2m_1 | 7 | 3.22 um | sky130_fd_sc_hd__and2_1 | 2.30 um | gdstk generator |
 | es_muxg2_1 | 7 | 3.22 um | sky130_fd_sc_hd__mux2i_1 | 3.68 um | gdstk generator |
-| es_fah10r_1 | 16 | 7.36 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator |
+| es_fah10r_1 | 19 | 8.74 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, mostly wired by hand |
 | es_fatg_1 | 21 | 9.66 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, wired by hand |
 | es_slice_ripple_1 | 20, double height | 9.20 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, mostly wired by hand |
 
-Widths are the LEF sizes written by `make lef` (es_slice_ripple_1 and es_fatg_1 on 2026-12-20, the others on 2026-12-19). es_xor2m_1's restoring pair
+Widths are the LEF sizes written by `make lef` (es_fah10r_1 on 2026-12-21, es_slice_ripple_1 and es_fatg_1 on 2026-12-20, the others on 2026-12-19). es_xor2m_1's restoring pair
 has gates on different nets (B on the pfet, BN on the nfet), so its two poly halves split
 and leave to two pads on the right, which costs a site. es_muxg2_1 draws its pass devices
 as two fingers each, 0.63 um pfets and 0.42 um nfets either side of the shared node M.
 
 ### es_fah10r_1
 
-The full adder has five strips in each row. From the left they are the carry output pair
-(CO, CN), the carry pass pair on XN, two strips of the XOR core with the sum pass pair
-on CI, and the sum output pair (SN, S). Every gate runs straight from its nfet to its
-pfet and has one pad on the band at y = 1.16. The output pairs change width between
-their two gates, 0.55 to 0.675 um in the pfets and 0.42 to 0.65 um in the nfets. The
-gates on CM and SM each run a poly bar under the CN or SN column to a pad next to the
-pass pair's CM or SM contacts, so each pass pair reaches its restoring inverter through
-a short li stub. CO and S take two contacts in their pfets so that the pin and the met1
-down to the nfet side both fit on the li. All five signal pins are li squares clear of
-met1, and each pin's net also carries met1 in its LEF port.
+The full adder is 19 sites wide (8.74 um, 23.8 um², three sites and 3.8 um² more than
+sky130_fd_sc_hd__fa_1, 1.19 times its area). It has twelve gate columns, and every gate
+runs straight from its nfet to its pfet. The p row has six strips and the n row four.
+From the left they are the carry output pair (CO, CN), the carry pass pair, the GDI pair,
+the inverters on B and X, the sum pass pair and the sum output pair (SN, S). In the n row
+the GDI pair, the two inverters and the sum pass pair share one strip, with contacts on
+BN, X, BN, VGND, XN, SM and XN, so the p row breaks twice where the n row runs on.
 
-We aimed for 11 sites and reached 16, the width of sky130_fd_sc_hd__fa_1. These hold the
-width:
+The six widened devices are drawn as two fingers of half their width, 0.675 um pfets and
+0.65 um nfets, either side of a shared contact:
 
-- Ten nets (B, BN, CI, CM, CN, CO, S, SM, SN and XN) touch the diffusion of only one
-  pfet, so each ends a strip, and the p row needs at least five strips and four breaks.
-  No pfet is 0.84 um wide, so none can be folded to change that. With 0.42 um between
-  gates and 0.52 um between strip ends, the p row alone needs 6.38 um, which is 14
-  sites.
-- The band between the 0.65 um nfets (top at y = 0.885) and the 0.675 um pfets (bottom
-  at 1.485, held down by the hvtp band) takes one row of poly contacts. Two gates
-  0.42 um apart can't both have a pad on their own column, and an li column that passes
-  the band must stay 0.34 um from a pad, so the core's XN and BN contacts sit 0.34 um
-  from their gates.
-- In the XOR core, the p break (between BN and B) and the n break (between X and the
-  second XN contact) fall between different pairs of gates, so the core carries both.
-  Jogging A in the band to put one break over the other gives 15 sites, but there the
-  router found no route for A, B and XN in any of 120 net orders.
-- XN (from both strips of the core to its pad), CI and A (from the carry pass pair to
-  their pads) cross the core on met1, beside X and B, and li takes the short joins. At
-  15 sites these no longer fit on li and the one metal layer.
+| pair | gates | middle contact (p, n) | end contacts (p, n) |
+|---|---|---|---|
+| carry pass, XMPC / XMNC | XN | CI, A | CM, CM |
+| GDI, XMPG / XMNG | A | X, X | B, BN |
+| sum pass, XMPS / XMNS | CI | SM, SM | X, XN |
 
-We found no width change in the CDL that saves a site. Folding a pfet needs 0.84 um and
-would trade a break for a gate, and a copy of the CDL with the core nfets at 0.42 um
-(not committed) still left the 15-site arrangement without a route for A, B and XN.
+Every other device is one finger. Three strips change width between their gates: the
+carry output pair from 0.675 / 0.65 um to XMPCR / XMNCR's 0.42 / 0.42 um, the inverters
+from XMPX's 0.675 um to XMPI's 0.42 um, and the sum output pair from XMNSR's 0.55 um to
+XMNSO's 0.65 um. The sum output pair's gates stand 0.48 um apart whatever its widths, so
+XMPSR and XMNSR may take any width within one finger (up to 0.675 and 0.65 um) without a
+redraw. A copy of the project with XMPSR / XMNSR at 0.42 / 0.42, 0.55 / 0.42,
+0.42 / 0.65, 0.5 / 0.6, 0.675 / 0.55 and 0.675 / 0.65 um (not committed) built from this
+layout source and passed signoff's drc and lvs.
 
-The cell was built with `make` and `make views` and checked on 2026-12-19 at 23:20 UTC
-with
+Each pair of fingers shares one gate pad on a poly bar in the band at y = 1.16: XN's
+between its gates, A's in the break before the GDI pair, B's in the break after it, and
+CI's under the sum pass pair's first X contact. CM's and SM's gates run a bar under the
+CN or SN column to a pad beside it. CN's, X's and SN's pads sit on their gates.
 
-    signoff run signoff/eslice.toml --only drc,abutment,lvs,pex,lef,original,rebuilt -v
-    signoff run signoff/eslice.toml --only faults -v
+li columns through the band join the two rows of CN, CM (at both ends of the carry pass
+pair), X (the middle of the GDI pair), BN, XN, SM and SN, and li rows along the band join
+the pads of CN, CM, SM, SN and B to their columns. An li track above the p contacts joins
+the p ends of the carry pass pair (CM), the GDI pair (B) and the sum pass pair (X). The
+rest is drawn by hand on met1 at four heights:
 
-Every item of those checks passed for all four cells, and lvs caught the planted fault
-fah10r_cut_xor. The three older cells build to the same GDS as before the generator
-changes (compared with cmp).
+| y | nets |
+|---|---|
+| 0.53, at the n contacts | A from the carry pass pair to its pad; BN from the GDI pair's far end to its column; XN from its column to the sum pass pair's far end |
+| 0.885, under the pads | X from the GDI pair's column to the sum pass pair's far end, and up to its p contact |
+| 1.535, over the pads | XN from its pad on the carry pass pair to its column |
+| 1.89, at the p contacts | CI from the carry pass pair to its pad |
+
+The router joins only the rails, CO and S (met1 from the p to the n contact, since the
+CN and SN pads leave no room for an li column) and X's gate pad, which it takes down to
+X's met1 under the pads. That pad is left to the router so that the planted fault
+fah10r_cut_xor, which renames it X_CUT, leaves it open. Two floorplans of these strips
+with only the li columns drawn by hand (not committed) did not route: in neither did any
+of 120 net orders route every net, and the last left A and CI, or XN and CI, open.
+
+A, B and CI have pin squares on their gate pads, and CO and S on the upper of the two p
+contacts of their output columns, all li clear of met1. A's via sits under its pin square
+and CI's above it, on li that reaches past the pad. B has no met1 of its own: a via from
+above reaches its pad between X's met1 under the pads and XN's over them, 0.51 um apart,
+which is a turned via pad (0.23 um) with 0.14 um either side. Moving either track closes
+that gap, and the generator then reports B unreachable.
+
+These hold the width:
+
+- Twelve gate columns and five breaks. The six pfets on VPWR need three strips, the
+  carry pass pfets share no diffusion net with any other pfet, and the GDI and sum pass
+  pfets none with the rest, so the p row has at least five strips. Under the GDI and sum
+  pass pfets the nfets form two groups with no net in common (X and BN, SM and XN), so
+  with straight gates either the n row breaks there or the p row splits them, and the
+  cell carries at least five breaks.
+- Three width steps, 0.475 um or more between the gates either side.
+- At the kit's pitches (0.42 um between gates in a strip, 0.94 um across a break, 0.47 um
+  from a side to the first gate) that is 8.325 um before any pad, past 18 sites
+  (8.28 um). Pairing the six VPWR pfets differently saves at most one step (0.055 um) and
+  would leave 0.01 um for every pad.
+- The band holds one row of pads. A pad stands 0.42 um from another net's gate, 0.48 um
+  from another pad and 0.34 um from an li column through the band. That adds 0.15 um at
+  A's pad, 0.13 um between X's pad and XN's column, 0.04 um at CM's pad and 0.03 um each
+  at B's and SM's pads. 0.03 um of the 19 sites is left.
+- CI, XN and X cross most of the cell, and li has no track between the contacts and the
+  band, so those three and the short runs of A and BN take the four met1 heights above.
+
+The cell was built with `make lef` and checked on 2026-12-21 at 07:36 UTC with
+
+    signoff run signoff/eslice.toml --only drc,abutment,lvs,pex,lef,original -v -j 3
+
+For es_fah10r_1, drc (the kit's KLayout deck and Magic's rules), lvs (18 devices and 9
+ports, in the LEF's order), pex (12.05 fF of wiring), lef (8.74 by 2.72 um, 9 pins, no
+metal outside a PIN or OBS) and original passed, and so did abutment's 2.72 um rows (115
+junctions in 15 rows). The run ended open only on abutment's 5.44 um rows, the pending
+item of es_slice_ripple_1 beside kit cells, and every other cell passed as well. The
+other cells build to the same GDS as before (compared with cmp). `signoff run
+signoff/eslice.toml --only rebuilt -v` (08:42 UTC) found the committed LEF of every cell
+equal to the one built, and stopped at the Verilog item, as build/verilog was not built.
+
+`signoff run signoff/eslice.toml --only faults -v -j 3` (07:37 to 08:38 UTC) found
+fah10r_cut_xor caught by lvs of es_fah10r_1 (17 nets in the layout against 16 in the
+schematic, the gates of XMPX and XMNX on a net of their own), and slice_co_track and
+muxg2_swap caught as well. It ended in error on xor2m_ground_restore, whose clean spec
+run had not finished after 60 minutes; simulations of another worktree were running on
+the machine at the time.
 
 ### es_fatg_1
 
