@@ -26,7 +26,7 @@ POINTS = (("tt", 25), ("ss", 100), ("tt", -40), ("ss", -40))
 VDD = {"tt": 1.8, "ss": 1.6}
 
 # the widths in cells/es_fah10r_1/es_fah10r_1.cdl; pr and nr are the carry's restoring inverter
-CELL = dict(pi=0.42, ni=0.65, pg=1.35, ng=1.3, px=0.675, nx=0.65, ps=1.35, ns=1.3,
+CELL = dict(pi=0.42, ni=0.65, pg=1.35, ng=1.3, px=0.675, nx=1.3, ps=1.35, ns=1.3,
             pc=1.35, nc=1.3, p1=0.675, n1=0.55, pr=0.42, nr=0.42, p2=0.675, n2=0.65)
 
 # the widths before the mismatch rows, on which the tables probe to range were run
@@ -210,7 +210,9 @@ def mismatch():
         "sum restoring inverter 1.35 / 1.1": dict(p1=1.35, n1=1.1),
         "sum restoring inverter 0.675 / 0.42": dict(n1=0.42),
         "sum restoring inverter 0.55 / 0.42": dict(p1=0.55, n1=0.42),
-        "XNOR inverter nfet 1.3": dict(nx=1.3),
+        "XNOR inverter nfet 0.65": dict(nx=0.65),
+        "XNOR inverter 0.42 / 0.65": dict(px=0.42, nx=0.65),
+        "XNOR inverter 1.35 / 1.3": dict(px=1.35),
     }
     variants = {"first sizing": dict(widths=FIRST, wired=True)}
     variants.update({label: dict(widths=dict(CELL, **change), wired=True) for label, change in changes.items()})

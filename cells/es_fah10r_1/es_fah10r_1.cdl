@@ -9,7 +9,7 @@ XMPG X A B VPB sky130_fd_pr__pfet_01v8 w=1.35 l=0.15
 XMNG X A BN VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 * inverter on the XOR node: XN = !(A ^ B)
 XMPX XN X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.675 l=0.15
-XMNX XN X VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNX XN X VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 * sum pass pair gated by CI: SM = CI ? XN : X
 XMPS SM CI X VPB sky130_fd_pr__pfet_01v8 w=1.35 l=0.15
 XMNS SM CI XN VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
