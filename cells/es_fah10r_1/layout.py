@@ -2,7 +2,7 @@
 
 from eslice.layout.gdscell import Cell, LI, MET1, NDIFF_BOTTOM, PDIFF_TOP, POLY_CONTACT_Y, POLY_WIDTH
 
-SITES = 19
+SITES = 20
 
 # Positions in um. Gates sit 0.42 apart within a strip, strips break with at least 0.52
 # between end contacts, and gates either side of a width step stand 0.475 apart or more.
@@ -33,31 +33,35 @@ GATE_A_SECOND = 3.855
 B_RIGHT = 4.065
 PAD_B = 4.275
 
-# inverters on B and X; their nfets share the GDI pair's strip and the sum pass pair's
+# inverters on B and X; their nfets share the GDI pair's strip, which ends on XMNX's
+# second finger. That finger has no pfet above it, and a poly bar in the band joins its
+# gate to the pad on the first X gate.
 BN = 4.615
 GATE_B = 4.825
 RAIL_CORE = 5.065
 GATE_X = 5.30
 XN = 5.64
+GATE_X_SECOND = 5.85
+RAIL_X = 6.06
 
 # sum pass pair, two fingers either side of SM, with X (p) and XN (n) at the ends; CI's
 # pad sits under the first X contact against the first gate
-X_LEFT = 6.16
+X_LEFT = 6.58
 PAD_CI = X_LEFT
-GATE_CI = 6.37
-SM = 6.58
-GATE_CI_SECOND = 6.79
-X_RIGHT = 7.00
-PAD_SM = 7.21
+GATE_CI = 6.79
+SM = 7.00
+GATE_CI_SECOND = 7.21
+X_RIGHT = 7.42
+PAD_SM = 7.63
 
 # sum output pair; SM's gate runs a poly bar under the SN column to its pad
-SN = 7.55
-GATE_SM = 7.76
-RAIL_S = 8.00
-GATE_SN = 8.24
-S = 8.45
+SN = 7.97
+GATE_SM = 8.18
+RAIL_S = 8.42
+GATE_SN = 8.66
+S = 8.87
 
-FINGERS = {"XMPC": 2, "XMNC": 2, "XMPG": 2, "XMNG": 2, "XMPS": 2, "XMNS": 2}
+FINGERS = {"XMPC": 2, "XMNC": 2, "XMPG": 2, "XMNG": 2, "XMNX": 2, "XMPS": 2, "XMNS": 2}
 GATES = {GATE_CN: ("XMNCO", "XMPCO"), GATE_CM: ("XMNCR", "XMPCR"),
          GATE_XN: ("XMNC", "XMPC"), GATE_XN_SECOND: ("XMNC", "XMPC"),
          GATE_A: ("XMNG", "XMPG"), GATE_A_SECOND: ("XMNG", "XMPG"),
@@ -114,13 +118,15 @@ def draw(name, devices):
                contacts=1)
     cell.strip("p", [(SN, "SN"), (GATE_SM, "XMPSR"), (RAIL_S, "VPWR"), (GATE_SN, "XMPSO"), (S, "S")], contacts=2)
 
-    # nfets; one strip runs from the GDI pair to the sum pass pair
+    # nfets; one strip runs from the GDI pair to XMNX's second finger
     cell.strip("n", [(CO, "CO"), (GATE_CN, "XMNCO"), (RAIL_CO, "VGND"), (GATE_CM, "XMNCR"), (CN, "CN")], contacts=1)
     cell.strip("n", [(CM, "CM"), (GATE_XN, "XMNC"), (CI_A, "A"), (GATE_XN_SECOND, "XMNC"), (CM_SECOND, "CM")],
                contacts=1)
     cell.strip("n", [(B_LEFT, "BN"), (GATE_A, "XMNG"), (X, "X"), (GATE_A_SECOND, "XMNG"), (BN, "BN"),
                      (GATE_B, "XMNI"), (RAIL_CORE, "VGND"), (GATE_X, "XMNX"), (XN, "XN"),
-                     (GATE_CI, "XMNS"), (SM, "SM"), (GATE_CI_SECOND, "XMNS"), (X_RIGHT, "XN")], contacts=1)
+                     (GATE_X_SECOND, "XMNX"), (RAIL_X, "VGND")], contacts=1)
+    cell.strip("n", [(X_LEFT, "XN"), (GATE_CI, "XMNS"), (SM, "SM"), (GATE_CI_SECOND, "XMNS"), (X_RIGHT, "XN")],
+               contacts=1)
     cell.strip("n", [(SN, "SN"), (GATE_SM, "XMNSR"), (RAIL_S, "VGND"), (GATE_SN, "XMNSO"), (S, "S")], contacts=1)
 
     for x, (nfet, pfet) in GATES.items():
@@ -137,6 +143,8 @@ def draw(name, devices):
     cell.poly_contact("A", PAD_A)
     cell.poly(PAD_B, bar[0], GATE_B, bar[1])
     cell.poly_contact("B", PAD_B)
+    cell.gate_to(GATE_X_SECOND, NDIFF_BOTTOM + width("XMNX") + 0.13, bar[1])
+    cell.poly(GATE_X, bar[0], GATE_X_SECOND, bar[1])
     cell.poly_contact("X", GATE_X, gate_slot=GATE_X)
     cell.poly(PAD_CI, bar[0], GATE_CI_SECOND, bar[1])
     cell.poly_contact("CI", PAD_CI)
@@ -178,12 +186,13 @@ def draw(name, devices):
     cell.via("BN", BN, LOW, turned=True)
     row("BN", LOW, B_LEFT, BN)
 
-    # XN: from the carry pair's pad over the pads to its column, then to the sum pass pair's far end
+    # XN: from the carry pair's pad over the pads to its column, then to both ends of the sum pass pair
     cell.via("XN", CI_A, XN_PAD_VIA, turned=True)
     column("XN", CI_A, XN_PAD_VIA, OVER)
     row("XN", OVER, CI_A, XN)
     cell.via("XN", XN, OVER, turned=True)
     cell.via("XN", XN, LOW, turned=True)
+    cell.via("XN", X_LEFT, LOW, turned=True)
     cell.via("XN", X_RIGHT, LOW, turned=True)
     row("XN", LOW, XN, X_RIGHT)
 

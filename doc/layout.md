@@ -67,7 +67,7 @@ the row cells build to the same GDS as before.
 | es_xor2m_1 | 8 | 3.68 um | sky130_fd_sc_hd__xor2_1 | 3.22 um | gdstk generator |
 | es_and2m_1 | 7 | 3.22 um | sky130_fd_sc_hd__and2_1 | 2.30 um | gdstk generator |
 | es_muxg2_1 | 7 | 3.22 um | sky130_fd_sc_hd__mux2i_1 | 3.68 um | gdstk generator |
-| es_fah10r_1 | 19 | 8.74 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, mostly wired by hand |
+| es_fah10r_1 | 20 | 9.20 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, mostly wired by hand |
 | es_fatg_1 | 21 | 9.66 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, wired by hand |
 | es_slice_ripple_1 | 20, double height | 9.20 um | sky130_fd_sc_hd__fa_1 | 7.36 um | gdstk generator, mostly wired by hand |
 
@@ -78,22 +78,30 @@ as two fingers each, 0.63 um pfets and 0.42 um nfets either side of the shared n
 
 ### es_fah10r_1
 
-The full adder is 19 sites wide (8.74 um, 23.8 um², three sites and 3.8 um² more than
-sky130_fd_sc_hd__fa_1, 1.19 times its area). It has twelve gate columns, and every gate
-runs straight from its nfet to its pfet. The p row has six strips and the n row four.
-From the left they are the carry output pair (CO, CN), the carry pass pair, the GDI pair,
-the inverters on B and X, the sum pass pair and the sum output pair (SN, S). In the n row
-the GDI pair, the two inverters and the sum pass pair share one strip, with contacts on
-BN, X, BN, VGND, XN, SM and XN, so the p row breaks twice where the n row runs on.
+The full adder is 20 sites wide (9.20 um, 25.0 um², four sites and 5.0 um² more than
+sky130_fd_sc_hd__fa_1, 1.25 times its area). It has thirteen gate columns, and every gate
+runs straight from its nfet to its pfet, except XMNX's second finger, which has no pfet
+above it. The p row has six strips and the n row five. From the left they are the carry
+output pair (CO, CN), the carry pass pair, the GDI pair, the inverters on B and X, the sum
+pass pair and the sum output pair (SN, S). In the n row the GDI pair and the two inverters
+share one strip, with contacts on BN, X, BN, VGND, XN and VGND, so the p row breaks
+between the GDI pair and the inverters while the n row runs on.
 
-The six widened devices are drawn as two fingers of half their width, 0.675 um pfets and
-0.65 um nfets, either side of a shared contact:
+The six widened pass and GDI devices are drawn as two fingers of half their width,
+0.675 um pfets and 0.65 um nfets, either side of a shared contact:
 
 | pair | gates | middle contact (p, n) | end contacts (p, n) |
 |---|---|---|---|
 | carry pass, XMPC / XMNC | XN | CI, A | CM, CM |
 | GDI, XMPG / XMNG | A | X, X | B, BN |
 | sum pass, XMPS / XMNS | CI | SM, SM | X, XN |
+
+XMNX (1.3 um) is also two fingers of 0.65 um, either side of XN's n contact. The first
+stands under XMPX, which stays one finger of 0.675 um, since half of it would be under the
+0.42 um least width. The second ends the long n strip on a VGND contact in the break before
+the sum pass pair, where the p row breaks as well, and the n row then starts again on the
+sum pass pair's XN contact. Its gate rises to the band, where a poly bar under XN's li
+column joins it to X's pad on the first X gate.
 
 Every other device is one finger. Three strips change width between their gates: the
 carry output pair from 0.675 / 0.65 um to XMPCR / XMNCR's 0.42 / 0.42 um, the inverters
@@ -102,7 +110,8 @@ XMNSO's 0.65 um. The sum output pair's gates stand 0.48 um apart whatever its wi
 XMPSR and XMNSR may take any width within one finger (up to 0.675 and 0.65 um) without a
 redraw. A copy of the project with XMPSR / XMNSR at 0.42 / 0.42, 0.55 / 0.42,
 0.42 / 0.65, 0.5 / 0.6, 0.675 / 0.55 and 0.675 / 0.65 um (not committed) built from this
-layout source and passed signoff's drc and lvs.
+layout source and passed signoff's drc and lvs at each size (2026-12-21, 09:24 to
+09:26 UTC).
 
 Each pair of fingers shares one gate pad on a poly bar in the band at y = 1.16: XN's
 between its gates, A's in the break before the GDI pair, B's in the break after it, and
@@ -117,64 +126,64 @@ rest is drawn by hand on met1 at four heights:
 
 | y | nets |
 |---|---|
-| 0.53, at the n contacts | A from the carry pass pair to its pad; BN from the GDI pair's far end to its column; XN from its column to the sum pass pair's far end |
+| 0.53, at the n contacts | A from the carry pass pair to its pad; BN from the GDI pair's far end to its column; XN from its column to both ends of the sum pass pair |
 | 0.885, under the pads | X from the GDI pair's column to the sum pass pair's far end, and up to its p contact |
 | 1.535, over the pads | XN from its pad on the carry pass pair to its column |
 | 1.89, at the p contacts | CI from the carry pass pair to its pad |
 
-The router joins only the rails, CO and S (met1 from the p to the n contact, since the
-CN and SN pads leave no room for an li column) and X's gate pad, which it takes down to
-X's met1 under the pads. That pad is left to the router so that the planted fault
-fah10r_cut_xor, which renames it X_CUT, leaves it open. Two floorplans of these strips
-with only the li columns drawn by hand (not committed) did not route: in neither did any
-of 120 net orders route every net, and the last left A and CI, or XN and CI, open.
+The router joins only the rails (the VGND contact of XMNX's second finger among them), CO
+and S (met1 from the p to the n contact, since the CN and SN pads leave no room for an li
+column) and X's gate pad, which it takes down to X's met1 under the pads. That pad is left
+to the router so that the planted fault fah10r_cut_xor, which renames it X_CUT, leaves it
+open. The poly bar carries the pad to XMNX's second finger, so the fault cuts all three
+gates of the inverter from X.
 
 A, B and CI have pin squares on their gate pads, and CO and S on the upper of the two p
 contacts of their output columns, all li clear of met1. A's via sits under its pin square
-and CI's above it, on li that reaches past the pad. B has no met1 of its own: a via from
-above reaches its pad between X's met1 under the pads and XN's over them, 0.51 um apart,
-which is a turned via pad (0.23 um) with 0.14 um either side. Moving either track closes
-that gap, and the generator then reports B unreachable.
+and CI's above it, on li that reaches past the pad. B has no met1 of its own. Its pad lies
+between X's met1 under the pads and XN's over them, 0.51 um apart, which leaves room for a
+turned via pad (0.23 um) with 0.14 um either side.
 
 These hold the width:
 
-- Twelve gate columns and five breaks. The six pfets on VPWR need three strips, the
+- Thirteen gate columns and five breaks. The six pfets on VPWR need three strips, the
   carry pass pfets share no diffusion net with any other pfet, and the GDI and sum pass
   pfets none with the rest, so the p row has at least five strips. Under the GDI and sum
   pass pfets the nfets form two groups with no net in common (X and BN, SM and XN), so
   with straight gates either the n row breaks there or the p row splits them, and the
-  cell carries at least five breaks.
+  cell carries at least five breaks. XMNX's second finger adds a column of its own.
 - Three width steps, 0.475 um or more between the gates either side.
 - At the kit's pitches (0.42 um between gates in a strip, 0.94 um across a break, 0.47 um
-  from a side to the first gate) that is 8.325 um before any pad, past 18 sites
-  (8.28 um). Pairing the six VPWR pfets differently saves at most one step (0.055 um) and
-  would leave 0.01 um for every pad.
+  from a side to the first gate) that is 8.745 um before any pad, past 19 sites
+  (8.74 um). Pairing the six VPWR pfets differently saves at most one step (0.055 um),
+  which at 19 sites would leave 0.05 um for every pad.
 - The band holds one row of pads. A pad stands 0.42 um from another net's gate, 0.48 um
   from another pad and 0.34 um from an li column through the band. That adds 0.15 um at
   A's pad, 0.13 um between X's pad and XN's column, 0.04 um at CM's pad and 0.03 um each
-  at B's and SM's pads. 0.03 um of the 19 sites is left.
+  at B's and SM's pads. 0.07 um of the 20 sites is left.
 - CI, XN and X cross most of the cell, and li has no track between the contacts and the
   band, so those three and the short runs of A and BN take the four met1 heights above.
 
-The cell was built with `make lef` and checked on 2026-12-21 at 07:36 UTC with
+The cell was built with `make gds lef` and checked on 2026-12-21 at 09:23 UTC with
 
     signoff run signoff/eslice.toml --only drc,abutment,lvs,pex,lef,original -v -j 3
 
-For es_fah10r_1, drc (the kit's KLayout deck and Magic's rules), lvs (18 devices and 9
-ports, in the LEF's order), pex (12.05 fF of wiring), lef (8.74 by 2.72 um, 9 pins, no
-metal outside a PIN or OBS) and original passed, and so did abutment's 2.72 um rows (115
-junctions in 15 rows). The run ended open only on abutment's 5.44 um rows, the pending
-item of es_slice_ripple_1 beside kit cells, and every other cell passed as well. The
-other cells build to the same GDS as before (compared with cmp). `signoff run
-signoff/eslice.toml --only rebuilt -v` (08:42 UTC) found the committed LEF of every cell
-equal to the one built, and stopped at the Verilog item, as build/verilog was not built.
+For es_fah10r_1, drc (the kit's KLayout deck and Magic's rules), lvs (18 devices after the
+fingers merge, and 9 ports in the LEF's order), pex (12.60 fF of wiring), lef (9.20 by
+2.72 um, 9 pins, no metal outside a PIN or OBS) and original passed, and so did
+abutment's 2.72 um rows (115 junctions in 15 rows). The run ended open only on abutment's
+5.44 um rows, the pending item of es_slice_ripple_1 beside kit cells, and every other cell
+passed as well. The other cells build to the same GDS as before the change (compared with
+cmp). `signoff run signoff/eslice.toml --only rebuilt -v` (09:26 UTC, after `make
+verilog`) found the committed LEF and Verilog of every cell equal to the ones built, and
+stopped at the benches item, as build/benches was not built.
 
-`signoff run signoff/eslice.toml --only faults -v -j 3` (07:37 to 08:38 UTC) found
-fah10r_cut_xor caught by lvs of es_fah10r_1 (17 nets in the layout against 16 in the
-schematic, the gates of XMPX and XMNX on a net of their own), and slice_co_track and
-muxg2_swap caught as well. It ended in error on xor2m_ground_restore, whose clean spec
-run had not finished after 60 minutes; simulations of another worktree were running on
-the machine at the time.
+The fault fah10r_cut_xor was checked on its own in a copy of the worktree with the patch
+applied and every cell's GDS built there. `signoff run signoff/eslice.toml --only lvs -v`
+in that copy (09:24 UTC) failed es_fah10r_1 with 17 nets in the layout against 16 in the
+schematic. The gates of XMPX and both fingers of XMNX sat on a net of their own, and X
+kept no gate. The whole faults check was not run. `python -m pytest -q
+tests/test_layout.py tests/test_faults.py` (09:26 UTC) passed 64 tests.
 
 ### es_fatg_1
 
