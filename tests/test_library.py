@@ -7,6 +7,8 @@ from eslice import library
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = tomllib.loads((ROOT / "signoff/eslice.limits.toml").read_text())
+# the project's own rows in signoff/eslice.toml gate as the specification's do
+OWN_ROWS = tomllib.loads((ROOT / "signoff/eslice.toml").read_text()).get("spec", [])
 ROWS = {"spec": [
     {"name": "rail_xor2m", "figure": "levels.xor2m_rail_pct"},
     {"name": "rail_fah10r_cold", "figure": "levels.fah10r_rail_pct"},
@@ -16,7 +18,8 @@ ROWS = {"spec": [
 
 
 def test_dont_use_follows_the_pending_rows():
-    missed = library.missed_rows((ROOT / "signoff/pending").read_text(), LIMITS)
+    rows = {"spec": LIMITS["spec"] + OWN_ROWS}
+    missed = library.missed_rows((ROOT / "signoff/pending").read_text(), rows)
     assert set(missed) == set(library.DONT_USE)
     for cell, rows in missed.items():
         assert any(row in library.DONT_USE[cell] for row in rows), f"{cell}: the reason names none of {rows}"
