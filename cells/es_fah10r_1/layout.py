@@ -71,10 +71,10 @@ GATES = {GATE_CN: ("XMNCO", "XMPCO"), GATE_CM: ("XMNCR", "XMPCR"),
 
 # Heights of the hand wiring: met1 at the n contacts, a met1 track under the pads, one
 # over them, met1 at the p contacts, and an li track above the p contacts.
-LOW = 0.53
-UNDER = 0.885
-OVER = 1.535
-HIGH = 1.89
+LOW = 0.51
+UNDER = 0.85
+OVER = 1.53
+HIGH = 1.87
 LI_TOP = 2.38
 # The vias on the A and CI pads sit below and above their pin squares, which met1 keeps
 # clear of, so each pad's li reaches past the pad to take its via.

@@ -126,10 +126,16 @@ rest is drawn by hand on met1 at four heights:
 
 | y | nets |
 |---|---|
-| 0.53, at the n contacts | A from the carry pass pair to its pad; BN from the GDI pair's far end to its column; XN from its column to both ends of the sum pass pair |
-| 0.885, under the pads | X from the GDI pair's column to the sum pass pair's far end, and up to its p contact |
-| 1.535, over the pads | XN from its pad on the carry pass pair to its column |
-| 1.89, at the p contacts | CI from the carry pass pair to its pad |
+| 0.51, at the n contacts | A from the carry pass pair to its pad; BN from the GDI pair's far end to its column; XN from its column to both ends of the sum pass pair |
+| 0.85, under the pads | X from the GDI pair's column to the sum pass pair's far end, and up to its p contact |
+| 1.53, over the pads | XN from its pad on the carry pass pair to its column |
+| 1.87, at the p contacts | CI from the carry pass pair to its pad |
+
+The four heights are the flow's met1 tracks (0.34 um apart from 0.17 um). B's pad lies
+between X's met1 under the pads and XN's over them, whose edges stand 0.54 um apart, the
+0.26 um met1 pad of a via centred on the track at 1.19 um and 0.14 um on each side. At
+0.885 and 1.535 um they stood 0.51 um apart, and the block router found no access point on
+B.
 
 The router joins only the rails (the VGND contact of XMNX's second finger among them), CO
 and S (met1 from the p to the n contact, since the CN and SN pads leave no room for an li
@@ -164,26 +170,22 @@ These hold the width:
 - CI, XN and X cross most of the cell, and li has no track between the contacts and the
   band, so those three and the short runs of A and BN take the four met1 heights above.
 
-The cell was built with `make gds lef` and checked on 2026-12-21 at 09:23 UTC with
+The cell was built with `make gds lef` (within `make JOBS=4 pin-access`) and checked on
+2026-12-21 at 10:04 UTC with
 
-    signoff run signoff/eslice.toml --only drc,abutment,lvs,pex,lef,original -v -j 3
+    signoff run signoff/eslice.toml --only drc,lvs,pex,lef,original,abutment
 
 For es_fah10r_1, drc (the kit's KLayout deck and Magic's rules), lvs (18 devices after the
-fingers merge, and 9 ports in the LEF's order), pex (12.60 fF of wiring), lef (9.20 by
+fingers merge, and 9 ports in the LEF's order), pex (12.64 fF of wiring), lef (9.20 by
 2.72 um, 9 pins, no metal outside a PIN or OBS) and original passed, and so did
-abutment's 2.72 um rows (115 junctions in 15 rows). The run ended open only on abutment's
-5.44 um rows, the pending item of es_slice_ripple_1 beside kit cells, and every other cell
-passed as well. The other cells build to the same GDS as before the change (compared with
-cmp). `signoff run signoff/eslice.toml --only rebuilt -v` (09:26 UTC, after `make
-verilog`) found the committed LEF and Verilog of every cell equal to the ones built, and
-stopped at the benches item, as build/benches was not built.
+abutment's 2.72 um rows. The run ended open only on abutment's 5.44 um rows, the pending
+item of es_slice_ripple_1 beside kit cells, and every other cell passed as well.
 
 The fault fah10r_cut_xor was checked on its own in a copy of the worktree with the patch
 applied and every cell's GDS built there. `signoff run signoff/eslice.toml --only lvs -v`
-in that copy (09:24 UTC) failed es_fah10r_1 with 17 nets in the layout against 16 in the
-schematic. The gates of XMPX and both fingers of XMNX sat on a net of their own, and X
-kept no gate. The whole faults check was not run. `python -m pytest -q
-tests/test_layout.py tests/test_faults.py` (09:26 UTC) passed 64 tests.
+in that copy (10:07 UTC) failed es_fah10r_1 with 17 nets in the layout against 16 in the
+schematic: the gates of XMPX and XMNX sat on a net of their own, and X kept no gate. The
+whole faults check was not run in that copy.
 
 ### es_fatg_1
 
@@ -512,6 +514,13 @@ the cell. After the change the route converged with no violation, in the run at 
 (110 s) and again at 13:19 UTC (124 s), with the views of `make views` and the study as
 committed. es_fah10r_1 did not change between the runs, so its two marks depend on the
 routes around it and may come back in another design.
+
+es_fah10r_1 was then redrawn at 20 sites. On that layout, with X's and XN's met1 at 0.885
+and 1.535 um, the study stopped in global routing (`make JOBS=3 pin-access` at 10:03 UTC on
+2026-12-21) with `[ERROR DRT-0073] No access point` for B of two es_fah10r_1, one in R0
+and one in MX. With the four heights on the flow's met1 tracks (es_fah10r_1 above), it
+routed with no violation at any instance (`make JOBS=4 pin-access`, 09:58 to 10:02 UTC on
+2026-12-21, 213 s).
 
 The study places every row on the 0.46 um grid of the met2 tracks, as the flow's floorplan
 does, so it varies the offset to the met1 tracks only.
