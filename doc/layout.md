@@ -481,6 +481,23 @@ the kit's KLayout deck, so only the tiled LVS sees the break. In both runs the f
 check found it caught by lvs of es_dp8_ripple, with 93 nets in the layout against 92 in
 the schematic.
 
+## LEF abstracts
+
+`make lef` writes each abstract with Magic's `lef write` (tech/lef_write.tcl), which gives
+the routing layers li1 and met1 only, and eslice/lef_cuts.py then adds every mcon of the
+cell's GDS to the macro's OBS. Without the cuts a block router does not know where the
+cell's own mcons are. In the es_block run of `make JOBS=4 block` on 2026-12-21 (10:30 UTC)
+it dropped an L1M1 via onto the li1 of A1 of es_muxg2_1, right under the cell's own mcon
+on that strip, and the two cuts merged into one 0.34 um long. `signoff run
+signoff/eslice.toml -j 3` (started 10:46 UTC) failed the routed check on it with two
+KLayout markers of ct.1_b, the longest mcon. With the cuts in OBS the same flow
+(`make JOBS=2 block client` in a worktree, block from 11:01 UTC) left every mcon of the block a 0.17 um
+square and none within 0.19 um of another (counted with KLayout's Python module on
+build/block/6_final.gds), and `signoff run signoff/eslice.toml --only routed` passed all
+but the pending item of the slices. `make JOBS=2 pin-access` (11:01 to 11:06 UTC) left no
+violation at any instance with these abstracts. tests/test_lef_cuts.py adds cuts to a macro with and
+without OBS, and fails on a missing GDS, cell or mcon and on a garbled LEF.
+
 ## Pin access study
 
 `make pin-access` places and routes study/pin_access, a design of our cells alone,
