@@ -420,6 +420,12 @@ Later findings
        and on B. doc/client.md records the runs without dont_touch, with
        SWAP_ARITH_OPERATORS, and the carry arrivals before and after the
        step.
+   * - R26
+     - Under the kit's mismatch models es_fah10r_1 read wrong sums at tt
+       25 C and ss 100 C: its inverters misread threshold-loss levels.
+     - high
+     - Wider pass and GDI pairs and XNOR inverter nfet.
+     - errors_fah10r_mismatch and rail_fah10r_mismatch (signoff/eslice.toml).
 
 The probe and the cell were run with ``python3 study/fah10r_attempts.py
 probe`` (2026-12-19, 22:08 UTC) on copies of the schematic, through the 56
@@ -451,7 +457,7 @@ the number of the 56 readings with S or CO on the wrong side of VDD/2.
      - 0.20 / 0
      - 100 / 6
      - 100 / 21
-   * - restored XN, the widths of the cell
+   * - restored XN, the cell's first widths (FIRST in the study)
      - 0.029 / 0
      - 0.022 / 0
      - 100 / 6
@@ -463,8 +469,8 @@ wrong, as the adders bench does, so the figures are close but not the same.
 The cold errors come from the GDI XOR node, not from the carry gate. With
 B = 0 the node is passed by one device in either state, a pfet for a 0 and an
 nfet for a 1, and at ss -40 C both weak levels sit near half of VDD (45 % to
-55 %), so the XNOR inverter cannot tell them apart (doc/spec.md gives the
-attempts).
+55 %) with the first widths, so the XNOR inverter cannot tell them apart
+(doc/spec.md gives the attempts).
 
 Changes made with the first routed block
 ----------------------------------------

@@ -29,13 +29,14 @@ VDD = {"tt": 1.8, "ss": 1.6}
 CELL = dict(pi=0.42, ni=0.65, pg=1.35, ng=1.3, px=0.675, nx=1.3, ps=1.35, ns=1.3,
             pc=1.35, nc=1.3, p1=0.675, n1=0.55, pr=0.42, nr=0.42, p2=0.675, n2=0.65)
 
-# the widths before the mismatch rows, on which the tables probe to range were run
+# the cell's first widths, on which the tables probe to range were run
 FIRST = dict(pi=0.42, ni=0.65, pg=0.675, ng=0.65, px=0.42, nx=0.65, ps=0.675, ns=0.65,
              pc=0.675, nc=0.65, p1=0.55, n1=0.42, p2=0.675, n2=0.65)
 LEAST = {name: 0.42 for name in FIRST}
 
 EXTRACTED = ROOT / "build" / "extracted" / "es_fah10r_1.spice"
-SEEDS = range(1, 41)
+# as many seeds as the samples of the mismatch rows in signoff/eslice.toml
+SEEDS = range(1, 17)
 
 
 def wiring():

@@ -103,7 +103,7 @@ resizer picks them. A design can still instantiate one by name.
 | es_fatg_1 | the rows' points: -40 C and 25 C at tt, -40 C and 100 C at ss | no |
 | es_slice_ripple_1 | the rows' points: -40 C and 25 C at tt, -40 C and 100 C at ss | no |
 | es_muxg2_1 | 0 C to 100 C at tt, 40 C to 100 C at ss | yes, wrong output at ss -40 C |
-| es_fah10r_1 | 0 C to 100 C at tt, 100 C only at ss | yes, wrong outputs at -40 C |
+| es_fah10r_1 | 0 C to 100 C at tt, 70 C to 100 C at ss | yes, wrong outputs at -40 C |
 
 Yosys's extract_fa turns the adders of the RTL into `$fa` cells, and flow/adders.v maps
 each of them to es_fatg_1. Where an input is a constant 0 it takes the kit's

@@ -99,20 +99,19 @@ tests/test_block.py found every es_ instance of the netlist with its master.
 
 | corner | Liberty | period | worst setup slack | worst hold slack |
 |---|---|---|---|---|
-| tt | kit tt_025C_1v80 and ours | 20 ns | 11.52 ns | 0.156 ns |
-| ss | kit ss_100C_1v60 and ours | 20 ns | 7.86 ns | 0.535 ns |
+| tt | kit tt_025C_1v80 and ours | 20 ns | 11.148 ns | 0.156 ns |
+| ss | kit ss_100C_1v60 and ours | 20 ns | 7.088 ns | 0.535 ns |
 
-es_fatg_1 joined the block after this run. Its outputs are driven by inverters, and
-Liberty lets them drive the last table load (157 fF at tt), so it needs no follower.
-`make JOBS=4` ran the flow again with it on 2026-12-20 (the flow took 103 s and finished
-at 11:00 UTC), and build/block/timing.txt then read 11.54 ns of setup slack and 0.150 ns
-of hold slack at tt and 7.93 ns and 0.524 ns at ss. The signoff run described in
-doc/spec.md passed the routed check on that database and GDS. The other figures of this
-section were not taken again.
+The slacks are from a later run, `make JOBS=2 block client` on 2026-12-21 (the block's
+flow took 173 s and finished at 11:03 UTC), with es_fatg_1 in the block, es_fah10r_1 at
+its present 20 sites and widths, and the mcon cuts in every LEF (doc/layout.md, LEF
+abstracts). The other figures of this section are from the first run and were not
+taken again. es_fatg_1's outputs are driven by inverters, and Liberty lets them drive the
+last table load (157 fF at tt), so it needs no follower.
 
-The worst setup path runs from b_reg_0 through all eight carries, the overflow XOR, its
-follower and the range mux to range_reg, 11.7 ns of data arrival at ss. fa_0 takes 2.62 ns
-from B to CO and each later bit about 0.89 ns from CI to CO.
+In the later run the worst setup path runs from b_reg_0 through all eight carries and the
+range mux to range_reg, 12.55 ns of data arrival at ss. fa_0 takes 2.56 ns to CO and each
+later bit 1.01 to 1.13 ns from CI to CO.
 
 No capacitance or slew limit is broken at either corner. The tightest capacitance was
 carry_in_and/X, 2.71 fF against 4.22 fF at tt and 2.66 fF against 4.36 fF at ss, and the
@@ -159,7 +158,7 @@ rails, a track being lost where a wire on it would come within 0.14 um of the ce
 signal met1, es_fah10r_1 takes 59 % of the track length over it, es_xor2m_1 51 %,
 es_and2m_1 36 % and es_muxg2_1 30 %, against 34 % for fa_1, 20 % for dfxtp_1 and none for
 xor2_1, mux2i_1 and and2_1. These counts are from the LEFs before the change to
-es_and2m_1. The router still finished the block without a violation.
+es_and2m_1, when es_fah10r_1 was 16 sites wide. The router still finished the block without a violation.
 
 A block run between the two, with es_and2m_1 redrawn but its max_capacitance still the
 last table load within the rule (1.48 fF at ss, design review F4), broke two limits:

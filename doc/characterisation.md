@@ -161,12 +161,12 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 
 | corner | cell | arc | slew (ps) | load (fF) | rise (ps) | fall (ps) | input capacitance (fF) |
 |---|---|---|---|---|---|---|---|
-| tt | es_fah10r_1 | A to CO | 122.5 | 8.85 | 597 / 226 | 1871 / 481 | 8.83 / 6.73 |
-| tt | es_fah10r_1 | B to CO | 122.5 | 8.85 | 589 / 226 | 1882 / 455 | 9.69 / 6.03 |
-| tt | es_fah10r_1 | CI to CO | 122.5 | 8.85 | 220 / 224 | 767 / 430 | 6.60 / 4.52 |
-| tt | es_fah10r_1 | A to S | 122.5 | 8.82 | 2087 / 597 | 2031 / 538 | 8.83 / 6.73 |
-| tt | es_fah10r_1 | B to S | 122.5 | 8.82 | 2098 / 568 | 2088 / 520 | 9.69 / 6.03 |
-| tt | es_fah10r_1 | CI to S | 122.5 | 8.82 | 990 / 545 | 934 / 494 | 6.60 / 4.52 |
+| tt | es_fah10r_1 | A to CO | 122.5 | 8.85 | 555 / 226 | 1771 / 481 | 15.11 / 6.73 |
+| tt | es_fah10r_1 | B to CO | 122.5 | 8.85 | 555 / 226 | 1776 / 455 | 14.61 / 6.03 |
+| tt | es_fah10r_1 | CI to CO | 122.5 | 8.85 | 206 / 224 | 801 / 430 | 10.22 / 4.52 |
+| tt | es_fah10r_1 | A to S | 122.5 | 8.82 | 1922 / 597 | 1432 / 538 | 15.11 / 6.73 |
+| tt | es_fah10r_1 | B to S | 122.5 | 8.82 | 1927 / 568 | 1452 / 520 | 14.61 / 6.03 |
+| tt | es_fah10r_1 | CI to S | 122.5 | 8.82 | 594 / 545 | 610 / 494 | 10.22 / 4.52 |
 | tt | es_fatg_1 | A to CO | 122.5 | 8.85 | 385 / 226 | 504 / 481 | 10.75 / 6.73 |
 | tt | es_fatg_1 | B to CO | 122.5 | 8.85 | 350 / 226 | 433 / 455 | 3.30 / 6.03 |
 | tt | es_fatg_1 | CI to CO | 122.5 | 8.85 | 236 / 224 | 250 / 430 | 8.30 / 4.52 |
@@ -186,12 +186,12 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | tt | es_muxg2_1 | S to Y | 122.5 | 5.86 | 727 / 236 | 373 / 163 | 3.36 / 4.65 |
 | tt | es_and2m_1 | A to X | 122.5 | 8.90 | 124 / 179 | 137 / 195 | 2.97 / 1.46 |
 | tt | es_and2m_1 | B to X | 122.5 | 8.90 | 84 / 179 | 79 / 214 | 3.72 / 1.50 |
-| ss | es_fah10r_1 | A to CO | 223.6 | 13.06 | 1788 / 490 | 2298 / 1121 | 7.28 / 6.50 |
-| ss | es_fah10r_1 | B to CO | 223.6 | 13.06 | 1777 / 487 | 2767 / 1059 | 10.14 / 5.85 |
-| ss | es_fah10r_1 | CI to CO | 223.6 | 13.06 | 396 / 480 | 967 / 1005 | 6.82 / 4.40 |
-| ss | es_fah10r_1 | A to S | 223.6 | 13.03 | 4154 / 1305 | 1815 / 1266 | 7.28 / 6.50 |
-| ss | es_fah10r_1 | B to S | 223.6 | 13.03 | 3677 / 1238 | 1913 / 1214 | 10.14 / 5.85 |
-| ss | es_fah10r_1 | CI to S | 223.6 | 13.03 | 2795 / 1190 | 1002 / 1171 | 6.82 / 4.40 |
+| ss | es_fah10r_1 | A to CO | 223.6 | 13.06 | 1436 / 490 | 2053 / 1121 | 11.57 / 6.50 |
+| ss | es_fah10r_1 | B to CO | 223.6 | 13.06 | 1438 / 487 | 2647 / 1059 | 15.27 / 5.85 |
+| ss | es_fah10r_1 | CI to CO | 223.6 | 13.06 | 373 / 480 | 1059 / 1005 | 10.56 / 4.40 |
+| ss | es_fah10r_1 | A to S | 223.6 | 13.03 | 2856 / 1305 | 1533 / 1266 | 11.57 / 6.50 |
+| ss | es_fah10r_1 | B to S | 223.6 | 13.03 | 2691 / 1238 | 1557 / 1214 | 15.27 / 5.85 |
+| ss | es_fah10r_1 | CI to S | 223.6 | 13.03 | 1404 / 1190 | 751 / 1171 | 10.56 / 4.40 |
 | ss | es_fatg_1 | A to CO | 223.6 | 13.06 | 690 / 490 | 850 / 1121 | 10.73 / 6.50 |
 | ss | es_fatg_1 | B to CO | 223.6 | 13.06 | 629 / 487 | 715 / 1059 | 3.22 / 5.85 |
 | ss | es_fatg_1 | CI to CO | 223.6 | 13.06 | 445 / 480 | 432 / 1005 | 8.33 / 4.40 |
@@ -212,8 +212,8 @@ The table sets our Liberty beside the kit's published Liberty for the peer that 
 | ss | es_and2m_1 | A to X | 223.6 | 12.97 | 256 / 394 | 253 / 432 | 2.90 / 1.40 |
 | ss | es_and2m_1 | B to X | 223.6 | 12.97 | 183 / 398 | 172 / 474 | 3.86 / 1.42 |
 
-The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 02:02 UTC, from the committed Liberty described under Running it. The es_fatg_1 rows were added from the same command at 11:01 UTC, on the Liberty committed with that cell, and the other rows of that run read as above. The es_slice_ripple_1 rows were added in the same way at 16:10 UTC. In that run the es_fatg_1 rows, now from the Liberty of its later layout, differ from the table by at most 1 ps and 0.02 fF, and the other rows read as above. The slice's CI, CO and S stand beside fa_1's CIN, COUT and SUM, and its arcs from CIN and into CON, which fa_1 lacks, are left out.
+The table was printed by `python3 -m eslice.beside_kit` on 2026-12-20 at 02:02 UTC, from the committed Liberty described under Running it. The es_fatg_1 rows were added from the same command at 11:01 UTC, on the Liberty committed with that cell, and the other rows of that run read as above. The es_slice_ripple_1 rows were added in the same way at 16:10 UTC. In that run the es_fatg_1 rows, now from the Liberty of its later layout, differ from the table by at most 1 ps and 0.02 fF, and the other rows read as above. The es_fah10r_1 rows are from the same command on 2026-12-21 at 10:48 UTC, on the Liberty of its present layout (20 sites), and in that run the other rows read as at 16:10 UTC. The slice's CI, CO and S stand beside fa_1's CIN, COUT and SUM, and its arcs from CIN and into CON, which fa_1 lacks, are left out.
 
-es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is only 4.2 to 4.8 fF. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is two to four times slower than fa_1 on the arcs from A and B, and its sum and carry falls take around 2 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 10 to 75 % more capacitance than fa_1's. es_fatg_1 is faster than fa_1 on every arc into S at both corners (0.37 to 0.86 of fa_1's delay) and on CI to CO falling (0.58 at tt, 0.43 at ss), and level with it on CI to CO rising (236 against 224 ps at tt, 445 against 480 ps at ss). The arcs from A and B into a rising CO are 1.3 to 1.7 times fa_1's, because they pass the XOR pair, the P inverter and the carry pair before the output inverter, and A to CO falling is 5 % slower at tt. Its A input carries 1.6 times fa_1's capacitance, because A drives the XOR pair's diffusion as well as its inverter, and CI 1.8 to 1.9 times, because a chained CI also charges the sum pair's output node while its bit propagates. B drives only gates and carries half of fa_1's.
+es_xor2m_1 and es_and2m_1 are faster than their peers on every arc at both corners, because their outputs are driven straight from the inputs through pass devices. That speed is borrowed from the driver: their inputs carry more capacitance than the kit's (es_and2m_1 twice as much), and it grows with the load, which is why their max_capacitance is only 4.2 to 4.8 fF. es_muxg2_1 is slower than mux2i_1 on most arcs, up to six times on A1 to Y falling at ss, and faster only on A1 to Y rising and on A0 to Y falling at ss. es_fah10r_1 is 1.2 to 3.9 times slower than fa_1 on the arcs from A and B, and its carry falls and sum rises from A and B take 1.8 to 1.9 ns at tt. The arcs from CI are closer: CI to CO is about as fast as fa_1's at ss and on its rising edge at tt, because the carry pass pfet hands CI straight to the restoring inverters. The inputs of es_fah10r_1 carry 1.8 to 2.6 times fa_1's capacitance, because A, B and CI drive the diffusion of its wide pass and GDI pairs as well as gates. es_fatg_1 is faster than fa_1 on every arc into S at both corners (0.37 to 0.86 of fa_1's delay) and on CI to CO falling (0.58 at tt, 0.43 at ss), and level with it on CI to CO rising (236 against 224 ps at tt, 445 against 480 ps at ss). The arcs from A and B into a rising CO are 1.3 to 1.7 times fa_1's, because they pass the XOR pair, the P inverter and the carry pair before the output inverter, and A to CO falling is 5 % slower at tt. Its A input carries 1.6 times fa_1's capacitance, because A drives the XOR pair's diffusion as well as its inverter, and CI 1.8 to 1.9 times, because a chained CI also charges the sum pair's output node while its bit propagates. B drives only gates and carries half of fa_1's.
 
 es_slice_ripple_1 is faster than fa_1 on every arc from CI and every arc into S at both corners. Its carry follows CI in 157 ps rising and 156 ps falling at tt, against 224 and 430 ps for fa_1, and in 300 and 317 ps at ss, against 480 and 1005 ps. The arcs from A and B into a rising CO take 1.5 to 2.0 times fa_1's, because they pass the XOR and then the select of a carry mux before the output inverter. Its inputs carry 2.1 to 2.8 times fa_1's capacitance, A most of all (16.8 fF at tt), because A and the carry rails drive the diffusion of the muxes as well as gates.

@@ -41,6 +41,10 @@ Sun Dec 20 2026, ran the client flow from 13:09 UTC in 74 s on three cores, with
 es_fatg_1 as changed for pin access (doc/layout.md) and the Liberty and LEF of
 `make views` after that change. `pytest -m client` (13:12 UTC) then passed all three of
 its tests on build/client: no dont_use cell, every chained carry on CI, and a clean route.
+The slack table and the arrivals below are from a later run, `make JOBS=2 block client`
+on 2026-12-21 (client flow from 11:03 UTC), with the mcon cuts in every LEF (doc/layout.md,
+LEF abstracts). Its cell count and area read as in the first table, whose other figures
+were not taken again, and `pytest -m "block or client"` (11:07 UTC) passed on that build.
 
 | figure | value |
 |---|---|
@@ -53,19 +57,19 @@ its tests on build/client: no dont_use cell, every chained carry on CI, and a cl
 
 | corner | Liberty | worst setup slack | worst hold slack |
 |---|---|---|---|
-| tt | kit tt_025C_1v80 and ours | 6.014 ns | 0.465 ns |
-| ss | kit ss_100C_1v60 and ours | 2.632 ns | 0.946 ns |
+| tt | kit tt_025C_1v80 and ours | 6.016 ns | 0.464 ns |
+| ss | kit ss_100C_1v60 and ours | 2.635 ns | 0.945 ns |
 
 The latest arrival, of rise and fall, at each input of the five adders, in ns at tt / ss
 (build/client/timing.txt):
 
 | bit | instance | A | B | CI |
 |---|---|---|---|---|
-| 1 | _208_ | 0.657 / 1.246 | 0.611 / 1.172 | 0.795 / 1.513 (kit and2_1 _144_) |
-| 2 | _207_ | 0.667 / 1.262 | 0.605 / 1.162 | 1.102 / 1.940 (carry of _208_) |
-| 3 | _206_ | 0.667 / 1.261 | 0.608 / 1.168 | 1.341 / 2.309 (carry of _207_) |
-| 4 | _205_ | 0.680 / 1.283 | 0.618 / 1.183 | 1.578 / 2.676 (carry of _206_) |
-| 5 | _204_ | 0.711 / 1.331 | 0.658 / 1.246 | 1.827 / 3.096 (carry of _205_) |
+| 1 | _208_ | 0.657 / 1.245 | 0.611 / 1.172 | 0.792 / 1.508 (kit and2_1 _144_) |
+| 2 | _207_ | 0.663 / 1.255 | 0.605 / 1.163 | 1.102 / 1.940 (carry of _208_) |
+| 3 | _206_ | 0.664 / 1.258 | 0.611 / 1.171 | 1.341 / 2.308 (carry of _207_) |
+| 4 | _205_ | 0.677 / 1.279 | 0.615 / 1.178 | 1.576 / 2.671 (carry of _206_) |
+| 5 | _204_ | 0.713 / 1.334 | 0.657 / 1.245 | 1.825 / 3.084 (carry of _205_) |
 
 The carry takes 0.24 to 0.25 ns a bit from CI to CO at tt and 0.37 to 0.42 ns at ss. At
 both corners the worst path starts at the register of bit 1, runs through the carries of

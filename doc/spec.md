@@ -62,21 +62,23 @@ The same bench on the netlists that `signoff extract` writes from the drawn layo
 
 es_xor2m_1 and es_and2m_1 meet every row. es_muxg2_1 meets rail_muxg2 and misses rail_muxg2_cold at both corners, which stays in signoff/pending.
 
-es_fah10r_1 was added later. `signoff run signoff/eslice.toml` (2026-12-19, ended 23:24 UTC) judged its rows on the extracted layout, and `signoff sim signoff/eslice.toml levels --corner tt,ss --at temp=-40,-20,0,25,40,55,70,85,100` with the same command for the adders bench (23:25 UTC) gave the sweep below. The older cells read the same as in the table above.
+es_fah10r_1 at its present widths and 20-site layout was run on 2026-12-21 with `signoff sim signoff/eslice.toml levels adders --corner tt,ss --at temp=-40,-20,0,10,25,40,55,70,85,100 --samples 0` (10:09 to 10:17 UTC). The rail figure is the levels bench's, and the errors the adders bench's.
 
-| cell | figure | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
-|---|---|---|---|---|---|
-| es_fah10r_1 | fah10r_rail_pct | 0.0167 | 0.1003 | 100.02 | 100.01 |
-| es_fah10r_1 | fah10r_errors | 0 | 0 | 8 | 22 |
+| corner | -40 C | -20 C | 0 C | 10 C | 25 C | 40 C | 55 C | 70 C | 85 C | 100 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, fah10r_rail_pct | 100.04 | 100.06 | 0.0181 | 0.0219 | 0.0167 | 0.0156 | 0.0171 | 0.0163 | 0.0138 | 0.0136 |
+| tt, fah10r_errors | 7 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ss, fah10r_rail_pct | 100.01 | 100.02 | 100.10 | 100.11 | 100.43 | 100.04 | 99.633 | 0.0357 | 0.009 | 0.0087 |
+| ss, fah10r_errors | 19 | 19 | 18 | 15 | 10 | 7 | 3 | 0 | 0 | 0 |
 
-| corner | -40 C | -20 C | 0 C | 25 C | 40 C | 55 C | 70 C | 85 C | 100 C |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, fah10r_rail_pct | 100.02 | 100.03 | 0.5078 | 0.0167 | 0.0145 | 0.0122 | 0.012 | 0.0122 | 0.012 |
-| tt, fah10r_errors | 8 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ss, fah10r_rail_pct | 100.01 | 100.03 | 100.07 | 100.05 | 101.86 | 100.05 | 99.974 | 2.8022 | 0.1003 |
-| ss, fah10r_errors | 22 | 20 | 15 | 12 | 9 | 6 | 3 | 0 | 0 |
+The rows errors_fah10r_mismatch and rail_fah10r_mismatch (signoff/eslice.toml) run the adders bench with the kit's mismatch models, 16 samples at tt 25 C and ss 100 C. The same rows with 100 samples, `signoff sim signoff/eslice.toml adders --corner tt,ss --samples 100` (10:09 to 10:44 UTC), gave no wrong reading in 200 samples, and a worst rail figure of 0.0276 % at tt and 1.5515 % at ss. Across temperature, `signoff sim signoff/eslice.toml adders --corner tt,ss --samples 16 --at temp=0,10,25,40,55,70,85,100` (10:19 to 10:35 UTC) gave the samples of 16 that left S or CO more than 2 % from its rail, the samples with a wrong reading, and the worst rail figure in % of VDD:
 
-es_fah10r_1 meets rail_fah10r and errors_fah10r, and misses rail_fah10r_cold at both corners. Extraction narrows the range that its schematic has (doc below): at the temperatures run it settles within 2 % from 0 C up at tt, and at ss only at 100 C, with a correct but slow output at 85 C. The weak nodes still creep towards their final levels tens of nanoseconds after an edge, and the likely cause of the narrower range is the layout's wiring capacitance (9.75 fF in all, from signoff's pex), which slows them further before the 5 ns reading. We did not run a check that separates this cause from others. Its datasheet must give this range, and the slices will not use this restoration.
+| corner | 0 C | 10 C | 25 C | 40 C | 55 C | 70 C | 85 C | 100 C |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 / 2 / 100.07 | 0 / 0 / 0.0661 | 0 / 0 / 0.0233 | 0 / 0 / 0.0206 | 0 / 0 / 0.0227 | 0 / 0 / 0.0205 | 0 / 0 / 0.0201 | 0 / 0 / 0.0212 |
+| ss | 16 / 16 / 100.47 | 16 / 16 / 100.61 | 16 / 16 / 101.30 | 16 / 16 / 101.64 | 15 / 13 / 101.32 | 5 / 4 / 100.21 | 1 / 0 / 6.8248 | 0 / 0 / 0.0152 |
+
+es_fah10r_1 meets rail_fah10r, errors_fah10r and both mismatch rows, and misses rail_fah10r_cold at both corners. On nominal devices it settles within 2 % of the rails from 0 C up at tt and from 70 C up at ss. With mismatch it does so in every sample from 10 C up at tt and at 100 C only at ss, and at ss 85 C one sample of 16 reads 6.8 % with the right value. The weak nodes creep towards their final levels for tens of nanoseconds after an edge, so below these ranges a reading 5 ns after the edge can still be wrong. The slices do not use this restoration.
 
 ## es_muxg2_1 sizing
 
@@ -119,37 +121,55 @@ es_fah10r_1 is the 10-transistor hybrid full adder (1-Bit Hybrid Full Adder by G
 | part | devices | function | widths, p / n (um) |
 |---|---|---|---|
 | inverter on B | XMPI, XMNI | BN = !B | 0.42 / 0.65 |
-| GDI cell gated by A | XMPG, XMNG | X = A ? BN : B = A ^ B | 0.675 / 0.65 |
-| inverter on the XOR node | XMPX, XMNX | XN = !X | 0.42 / 0.65 |
-| sum pass pair gated by CI | XMPS, XMNS | SM = CI ? XN : X = S | 0.675 / 0.65 |
-| carry pass pair gated by XN | XMPC, XMNC | CM = XN ? A : CI = CO | 0.675 / 0.65 |
-| first restoring inverters | XMPSR, XMNSR, XMPCR, XMNCR | SN = !SM, CN = !CM | 0.55 / 0.42 |
+| GDI cell gated by A | XMPG, XMNG | X = A ? BN : B = A ^ B | 1.35 / 1.3, two fingers each |
+| inverter on the XOR node | XMPX, XMNX | XN = !X | 0.675 / 1.3, the nfet in two fingers |
+| sum pass pair gated by CI | XMPS, XMNS | SM = CI ? XN : X = S | 1.35 / 1.3, two fingers each |
+| carry pass pair gated by XN | XMPC, XMNC | CM = XN ? A : CI = CO | 1.35 / 1.3, two fingers each |
+| first inverter on the sum | XMPSR, XMNSR | SN = !SM | 0.675 / 0.55 |
+| first inverter on the carry | XMPCR, XMNCR | CN = !CM | 0.42 / 0.42 |
 | output inverters | XMPSO, XMNSO, XMPCO, XMNCO | S = !SN, CO = !CN | 0.675 / 0.65 |
 
-The core computes S and CO directly, so each output needs two inverters to keep its polarity, and the cell can replace sky130_fd_sc_hd__fa_1 pin for pin. A sum of the other polarity is possible (CI ? X : XN), and it would save one inverter. With the cell's other widths and one inverter on the sum, `python3 study/fah10r_attempts.py polarity` (2026-12-19, 22:59 UTC) gave a wrong reading at ss 55 C or tt -20 C for all 12 inverter sizings tried, where the cell reads 0.26 % and 1.0 % at those points.
+The core computes S and CO directly, so each output needs two inverters to keep its polarity, and the cell can replace sky130_fd_sc_hd__fa_1 pin for pin. A sum of the other polarity is possible (CI ? X : XN), and it would save one inverter. With the cell's first widths (FIRST in study/fah10r_attempts.py) and one inverter on the sum, `python3 study/fah10r_attempts.py polarity` (2026-12-19, 22:59 UTC) gave a wrong reading at ss 55 C or tt -20 C for all 12 inverter sizings tried, where the cell with those widths read 0.26 % and 1.0 % at those points.
 
 The carry pair is gated by the restored XN and not by the GDI node X. Gated by X, a weak 0 on X half-opens the carry nfet against the pfet, and the cell gives a wrong carry at tt 25 C (design review R12).
 
 ### Sizing
 
-Every node behind a single pass device settles one threshold from the rail it should reach. With B = 0 the GDI node X is passed by the pfet from B for a 0 and by the nfet from BN for a 1, and SM and CM each take a level through one more pass device. The sizing therefore sets the switching points of the three inverters that read those nodes, between the weak 0 and the weak 1. Both move with temperature, and at ss -40 C they meet near half of VDD.
+Every node behind a single pass device settles one threshold from the rail it should reach. With B = 0 the GDI node X is passed by the pfet from B for a 0 and by the nfet from BN for a 1, and SM and CM each take a level through one more pass device. The sizing therefore sets the switching points of the three inverters that read those nodes between the weak 0 and the weak 1, and it has to hold when the kit's mismatch models move each device's threshold on its own. Both levels move with temperature, and at ss -40 C they meet near half of VDD.
 
-The sizing was chosen in `python3 study/fah10r_attempts.py sweep` (2026-12-19, 22:08 UTC), which runs copies of the schematic through the 56 transitions of the levels walk. Its 108 sizings keep one width for the devices that share a diffusion strip in the layout, and are judged at ss 55 C and tt -20 C, points a little inside the edges of the range where any sizing works. Three of them stayed within 2 % of the rails at both points, and the cell takes the best of them (0.23 % and 0.82 %), with its output inverters widened afterwards to 0.675 / 0.65 um for drive.
+The GDI pair and both pass pairs are two fingers wide (1.35 / 1.3 um), so that the weak nodes come near their final levels before the reading 5 ns after an edge. XMNX is twice XMPX's width and more, which puts the XNOR inverter's switching point low, so that XN goes low on the weak 1 that XMNG leaves on X. The first inverter on the sum (0.675 / 0.55 um) reads SM, and the one on the carry (0.42 / 0.42 um) reads CM. The output inverters (0.675 / 0.65 um) are sized for drive.
 
-Figures on the schematic, with `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss --at temp=-40,-20,0,25,40,55,70,85,100` and the same for the adders bench (2026-12-19, 22:00 UTC):
+`python3 study/fah10r_attempts.py mismatch --workers 5` (2026-12-21, 10:46 to 11:15 UTC) runs copies of the schematic with the extracted cell's wiring capacitors through the levels walk, one sample of the kit's mismatch models for each ngspice seed from 1 to 16. Each entry gives the samples of 16 with S or CO more than 2 % from its rail, the samples with a wrong reading, and the worst rail figure. The first sizing is the cell's first widths (FIRST in the study), and each row below the cell changes one part of it.
+
+| variant | tt 25 C | ss 100 C | tt 0 C |
+|---|---|---|---|
+| first sizing | 3 / 1 / 80.9 % | 3 / 3 / 99.1 % | 13 / 11 / 100 % |
+| cell | 0 / 0 / 0.492 % | 0 / 0 / 0.0195 % | 12 / 11 / 101 % |
+| GDI nfet 1.0 | 0 / 0 / 0.48 % | 0 / 0 / 0.0398 % | 12 / 10 / 101 % |
+| GDI pfet 0.675 | 0 / 0 / 1.43 % | 0 / 0 / 0.126 % | 13 / 13 / 100 % |
+| sum and carry pfets 0.675 | 0 / 0 / 0.397 % | 0 / 0 / 0.0231 % | 11 / 10 / 101 % |
+| carry pass nfet 0.65 | 0 / 0 / 0.47 % | 0 / 0 / 0.0456 % | 12 / 11 / 101 % |
+| sum restoring inverter 1.35 / 1.1 | 0 / 0 / 0.161 % | 0 / 0 / 0.0224 % | 15 / 13 / 101 % |
+| sum restoring inverter 0.675 / 0.42 | 0 / 0 / 0.913 % | 0 / 0 / 1.6 % | 12 / 11 / 102 % |
+| sum restoring inverter 0.55 / 0.42 | 1 / 1 / 82.1 % | 0 / 0 / 0.152 % | 12 / 12 / 101 % |
+| XNOR inverter nfet 0.65 | 0 / 0 / 0.158 % | 0 / 0 / 0.019 % | 7 / 6 / 100 % |
+| XNOR inverter 0.42 / 0.65 | 0 / 0 / 0.334 % | 0 / 0 / 0.0279 % | 11 / 10 / 101 % |
+| XNOR inverter 1.35 / 1.3 | 0 / 0 / 0.291 % | 0 / 0 / 0.0186 % | 8 / 6 / 100 % |
+
+At the two corners of the rows, the first widths fail and the cell passes, and so does every single change but the narrowest sum inverter. Sixteen samples cannot tell apart failures of a few in a hundred: with XMNX at 0.65 um, the extracted cell read no wrong value in the 16 samples of the rows, but 4 samples of 100 at ss 100 C had a wrong CO after (1, 0, 0) (`signoff sim signoff/eslice.toml adders --corner ss --samples 100`, 2026-12-21, on the layout of that width), and with 1.3 um none did (Levels after extraction, above). The study's samples are not signoff's. Its copies carry the schematic's devices with the extracted wiring capacitors but none of the extracted diffusion geometry, and its seeds draw other samples, so at tt 0 C it finds 12 of 16 samples over 2 % where signoff's sweep of the extracted cell found 3. We have not separated these causes.
+
+On the schematic, `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss --at temp=-40,-20,0,25,40,55,70,85,100` (2026-12-21, 09:12 to 09:17 UTC) gave fah10r_rail_pct:
 
 | corner | -40 C | -20 C | 0 C | 25 C | 40 C | 55 C | 70 C | 85 C | 100 C |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, fah10r_rail_pct | 100.03 | 1.0211 | 0.0255 | 0.0287 | 0.0289 | 0.0286 | 0.0301 | 0.0277 | 0.0272 |
-| tt, fah10r_errors | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ss, fah10r_rail_pct | 100.02 | 100.04 | 100.02 | 100.02 | 100.06 | 0.2583 | 0.0237 | 0.0233 | 0.0222 |
-| ss, fah10r_errors | 19 | 18 | 15 | 7 | 3 | 0 | 0 | 0 | 0 |
+| tt | 100.43 | 91.154 | 0.0268 | 0.0267 | 0.034 | 0.0373 | 0.0244 | 0.0265 | 0.0394 |
+| ss | 100.01 | 100.05 | 100.12 | 100.21 | 92.192 | 0.0252 | 0.0256 | 0.0256 | 0.025 |
 
-On its schematic the cell therefore meets rail_fah10r and errors_fah10r (tt 25 C and ss 100 C), works from -20 C up at tt and from 55 C up at ss, and misses rail_fah10r_cold at both corners.
+On its schematic the cell therefore works from 0 C up at tt and from 55 C up at ss on nominal devices, and misses rail_fah10r_cold at both corners.
 
 ### The cold rows
 
-Three kinds of attempt were made on rail_fah10r_cold, each with `python3 study/fah10r_attempts.py` (2026-12-19, 22:08 UTC). Each entry is the worst distance of S or CO from its rail in % of VDD, then the number of the 56 readings with a wrong output.
+Three kinds of attempt were made on rail_fah10r_cold, each with `python3 study/fah10r_attempts.py` (2026-12-19, 22:08 UTC) on the cell's first widths. Each entry is the worst distance of S or CO from its rail in % of VDD, then the number of the 56 readings with a wrong output.
 
 | attempt | tt 25 C | ss 100 C | tt -40 C | ss -40 C |
 |---|---|---|---|---|
@@ -394,7 +414,7 @@ benches/peers.sp is generated by `python3 -m eslice.peers deck` (make writes bui
 
 The steps are 20 ns apart, where the levels bench uses 6 ns. es_muxg2_1 and es_fah10r_1 keep settling for tens of nanoseconds at ss, because their threshold-loss nodes creep towards the rail, and the next edge starts from wherever they are. The simulator's largest step is 10 ps. With the levels bench's 50 ps the worst delays moved by up to 5% against a 2 ps run (sky130_fd_sc_hd__and2_1 read 268.0 ps instead of 254.3 ps at tt), which was enough to turn and2m's delay ratio from 1.05 to 1.00.
 
-The same cells still draw current at the end of a step, because a weak level leaves an inverter partly on. Their energy per edge therefore grows with the step, as the sweep below shows. It was run at ss on the extracted netlists (es_fah10r_1 on its schematic) with private copies of the deck that change only the step, on 2026-12-19 between 22:16 and 22:19 UTC. The 20 ns column is the recorded run further down.
+The same cells still draw current at the end of a step, because a weak level leaves an inverter partly on. Their energy per edge therefore grows with the step, as the sweep below shows. It was run at ss on the extracted netlists (es_fah10r_1 on its schematic, with its first widths) with private copies of the deck that change only the step, on 2026-12-19 between 22:16 and 22:19 UTC. The 20 ns column is the recorded run further down.
 
 | figure | 6 ns | 20 ns | 80 ns |
 |---|---|---|---|
@@ -449,8 +469,8 @@ On the schematics, with `signoff sim signoff/eslice.toml peers --schematic --cor
 
 | key | corner | delay ours (ps) | delay kit (ps) | delay ratio | energy ours (fJ) | energy kit (fJ) | energy ratio |
 |---|---|---|---|---|---|---|---|
-| fah10r | tt | 1311.9 | 463.7 | 2.83 | 89.09 | 43.40 | 2.05 |
-| fah10r | ss | 2521.8 | 753.0 | 3.35 | 61.28 | 33.68 | 1.82 |
+| fah10r | tt | 1564.0 | 463.7 | 3.37 | 129.54 | 43.40 | 2.98 |
+| fah10r | ss | 1848.4 | 753.0 | 2.45 | 82.31 | 33.68 | 2.44 |
 | xor2m | tt | 257.5 | 279.4 | 0.92 | 23.94 | 31.36 | 0.76 |
 | xor2m | ss | 332.0 | 387.0 | 0.86 | 18.79 | 24.57 | 0.76 |
 | muxg2 | tt | 964.4 | 305.3 | 3.16 | 20.12 | 19.86 | 1.01 |
@@ -462,14 +482,16 @@ After extraction, all four cells beside their extracted kit peers, from `signoff
 
 | key | corner | delay ours (ps) | delay kit (ps) | delay ratio | energy ours (fJ) | energy kit (fJ) | energy ratio |
 |---|---|---|---|---|---|---|---|
-| fah10r | tt | 2311.3 | 748.8 | 3.09 | 130.27 | 63.44 | 2.05 |
-| fah10r | ss | 4158.9 | 1263.9 | 3.29 | 87.97 | 49.97 | 1.76 |
+| fah10r | tt | 2188.3 | 748.8 | 2.92 | 166.51 | 63.44 | 2.62 |
+| fah10r | ss | 2909.1 | 1263.9 | 2.30 | 114.23 | 49.97 | 2.29 |
 | xor2m | tt | 338.9 | 365.4 | 0.93 | 35.29 | 43.04 | 0.82 |
 | xor2m | ss | 467.2 | 531.7 | 0.88 | 28.15 | 34.28 | 0.82 |
 | muxg2 | tt | 1162.5 | 387.6 | 3.00 | 29.10 | 27.81 | 1.05 |
 | muxg2 | ss | 1824.0 | 561.6 | 3.25 | 24.27 | 22.20 | 1.09 |
 | and2m | tt | 266.2 | 254.1 | 1.05 | 24.26 | 24.35 | 1.00 |
 | and2m | ss | 390.9 | 401.3 | 0.97 | 19.41 | 19.42 | 1.00 |
+
+The fah10r rows of both tables are the cell at its present widths and 20-site layout, on the schematic from `signoff sim signoff/eslice.toml peers --schematic --corner tt,ss` (2026-12-21, 09:44 to 09:54 UTC) and extracted from `signoff run signoff/eslice.toml -j 3` (2026-12-21, started 10:46 UTC); the kit's figures in those runs read as in the tables.
 
 es_and2m_1 was drawn again after this run, so that the block router can reach its pin A (doc/block.md). `signoff run signoff/eslice.toml -j 4` on 2026-12-20 (ended 02:04 UTC) gave it 266.0 / 254.1 ps (1.05) and 24.34 / 24.35 fJ (1.00) at tt, 390.6 / 401.3 ps (0.97) and 19.47 / 19.42 fJ (1.00) at ss, and rail_and2m read 0.0029 % at tt and 0.0010 % at ss, with 0.0040 % and 0.0010 % at -40 C. The other cells' figures in that run are the ones in these tables.
 
@@ -496,7 +518,7 @@ cell's supply. Unlike es_fah10r_1 it leaves no inverter partly on after an edge:
 
 The three older cells read the same as in the run of 22:20 UTC, which had es_fah10r_1 on its schematic. After extraction, es_xor2m_1 beats xor2_1 on both counts at both corners, and es_and2m_1 is level with and2_1, within 5% either way. es_muxg2_1 is three times slower than mux2i_1. Its worst arcs are the weak ones, a 0 passed by the GDI pfet at tt and a 1 passed by the nfet at ss, into an output inverter of 0.50 and 0.45 µm that drives the four loads. It also spends more per edge once the current that it still draws at the end of a step is counted (130 nA at ss against 1.3 nA). An earlier rough run read 0.94 for its energy ratio at tt, which fits the shorter steps of the sweep above.
 
-es_fah10r_1 is about three times slower than fa_1 and spends twice the energy per edge at tt. Its slow arcs are those that end on a weak node, which creeps to the switching point of the inverter behind it. It still draws 682 nA at tt and 580 nA at ss at the end of a step, against 1.6 and 1.9 nA for fa_1, because a weak level leaves an inverter partly on, and at tt that current, flowing through a whole 20 ns step at 1.8 V, comes to about 25 fJ of the 130 fJ per edge. The xnor2m and or2m rows stay unmeasured until those cells exist.
+es_fah10r_1 is 2.9 times slower than fa_1 at tt and 2.3 times at ss after extraction, and spends 2.6 and 2.3 times the energy per edge. Its slow arcs are those that end on a weak node, which creeps to the switching point of the inverter behind it. It still draws 1015 nA at tt and 900 nA at ss at the end of a step, against 1.6 and 1.9 nA for fa_1, because a weak level leaves an inverter partly on, and at tt that current, flowing through a whole 20 ns step at 1.8 V, comes to about 37 fJ of the 167 fJ per edge. The xnor2m and or2m rows stay unmeasured until those cells exist.
 
 es_slice_ripple_1 beside fa_1, on the schematics with `signoff sim signoff/eslice.toml peers --schematic --corner tt,ss`
 (2026-12-20, 14:48 to 14:52 UTC, the CDL before its bodies were tied to the rails) and
