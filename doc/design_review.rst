@@ -426,6 +426,13 @@ Later findings
      - high
      - Wider pass and GDI pairs and XNOR inverter nfet.
      - errors_fah10r_mismatch and rail_fah10r_mismatch (signoff/eslice.toml).
+   * - R27
+     - The documents gave Liberty delays and es_muxg2_1's range without
+       saying that a real driver slows paths through pass inputs or that
+       mismatch narrows the range.
+     - medium
+     - The README and doc/characterisation.md say both.
+     - Documents only; no bench.
 
 The probe and the cell were run with ``python3 study/fah10r_attempts.py
 probe`` (2026-12-19, 22:08 UTC) on copies of the schematic, through the 56

@@ -91,6 +91,12 @@ corner, lib/eslice__tt_025C_1v80.lib. For the slow corner, read lib/eslice__ss_1
 beside the kit's sky130_fd_sc_hd__ss_100C_1v60.lib in your own OpenSTA run, as
 client/timing.tcl does.
 
+The tables drive every input from an ideal ramp. Where a cell passes one input's level to
+a node through a pass device (doc/characterisation.md, Inputs that drive diffusion, lists
+the inputs), a real driver of that input also supplies that node's charge, so behind a kit
+driver the cell is slower than its table and OpenSTA on this Liberty is optimistic for
+paths through it. Allow margin there.
+
 Each cell works over the temperatures below, measured on the extracted layout with every
 output read 5 ns after its input edge (doc/spec.md gives the runs). Every Liberty file
 marks dont_use on the cells that miss a row of the specification, so neither ABC nor the
@@ -104,6 +110,12 @@ resizer picks them. A design can still instantiate one by name.
 | es_slice_ripple_1 | the rows' points: -40 C and 25 C at tt, -40 C and 100 C at ss | no |
 | es_muxg2_1 | 0 C to 100 C at tt, 40 C to 100 C at ss | yes, wrong output at ss -40 C |
 | es_fah10r_1 | 0 C to 100 C at tt, 70 C to 100 C at ss | yes, wrong outputs at -40 C |
+
+The ranges are for nominal devices. With device mismatch es_muxg2_1 leaves its output more
+than 2 % from the rail in part of the samples everywhere in its range. es_fah10r_1 stays
+within 2 % in every one of 16 mismatch samples from 10 C to 100 C at tt and at 100 C at
+ss. At ss 85 C one sample of 16 read 6.8 %, and at ss 70 C and below and at tt 0 C some
+samples give wrong outputs (doc/spec.md, Levels after extraction).
 
 Yosys's extract_fa turns the adders of the RTL into `$fa` cells, and flow/adders.v maps
 each of them to es_fatg_1. Where an input is a constant 0 it takes the kit's

@@ -10,7 +10,7 @@ Each cell at each corner is one ngspice session in batch mode with one thread, i
 | files | lib/eslice__tt_025C_1v80.lib and lib/eslice__ss_100C_1v60.lib |
 | input slews | the index of the kit's sky130_fd_sc_hd__xor2_1 at that corner (10 ps to 1.5 ns at tt, to 5 ns at ss) |
 | loads | the index of the kit peer's pin (xor2_1, and2_1, mux2i_1, fa_1), so each table covers the loads of the cell it would replace |
-| input edge | a straight ramp from rail to rail, lasting slew / 0.6 |
+| input edge | a straight ramp from rail to rail, lasting slew / 0.6, from an ideal source (see Inputs that drive diffusion for what a real driver adds) |
 | thresholds | delay at 50%, slew from 20% to 80%, on the rails |
 | runs | 4 for a two-input cell and 12 for a three-input cell, every input in every side state |
 | simulator | gear, reltol 1e-3, trtol 1, largest step 1 ns, KLU |
@@ -85,6 +85,8 @@ The A and B inputs of es_xor2m_1 and B of es_and2m_1 pass the output's load thro
 | es_and2m_1 B | ss | 3.86 | 4.83 | 7.73 | 16.3 | 4.36 |
 
 The loads in each column are the second, third and fourth entries of that cell's index at that corner. A of es_and2m_1 drives only gates, and its capacitance does not move with the load. An earlier version stated the last table load within the rule rather than the crossing, and es_and2m_1 at ss, which misses its 4.38 fF table load by 0.23%, got 1.48 fF, below the input of every kit buffer and inverter (design review F4).
+
+The tables drive every input from an ideal ramp, and signoff's arcs check re-simulates them the same way. Where a cell passes one input's level to an output or an inner node through a pass device, a real driver of that input also supplies that node's charge, which the ideal source gives for free and which the driver's own Liberty delay does not count either. That holds for A and B of es_xor2m_1, B of es_and2m_1, A0 and A1 of es_muxg2_1, A and CI of es_fatg_1, and every input of es_fah10r_1 and es_slice_ripple_1 (read from their schematics). Behind a kit driver such a cell is slower than its table, so OpenSTA on this Liberty is optimistic for paths through it: allow margin there. We have not measured how large the gap is.
 
 ## Running it
 
