@@ -54,7 +54,8 @@ On a fresh machine:
     make test     # unit tests, the build, the es_block and client tests, and signoff run on signoff/eslice.toml
 
 `.ci/run` does the same from a clean clone, installing any missing Debian package, and
-prints the wall time of each step and the pending list.
+prints the wall time of each step and the pending list. doc/ci.md keeps the times of the
+last run on two cores against CI's 60 minutes, which the run of 2026-12-21 overran.
 
 After changing a cell, `make views` copies the rebuilt Liberty, LEF and Verilog over the
 committed ones. The Verilog models take their specify delays from the committed typical
