@@ -137,7 +137,7 @@ The carry pair is gated by the restored XN and not by the GDI node X. Gated by X
 
 Every node behind a single pass device settles one threshold from the rail it should reach. With B = 0 the GDI node X is passed by the pfet from B for a 0 and by the nfet from BN for a 1, and SM and CM each take a level through one more pass device. The sizing therefore sets the switching points of the three inverters that read those nodes between the weak 0 and the weak 1, and it has to hold when the kit's mismatch models move each device's threshold on its own. Both levels move with temperature, and at ss -40 C they meet near half of VDD.
 
-The GDI pair and both pass pairs are two fingers wide (1.35 / 1.3 um), so that the weak nodes come near their final levels before the reading 5 ns after an edge. XMNX is twice XMPX's width and more, which puts the XNOR inverter's switching point low, so that XN goes low on the weak 1 that XMNG leaves on X. The first inverter on the sum (0.675 / 0.55 um) reads SM, and the one on the carry (0.42 / 0.42 um) reads CM. The output inverters (0.675 / 0.65 um) are sized for drive.
+The GDI pair and both pass pairs are two fingers wide (1.35 / 1.3 um). XMNX (1.3 um) is almost twice as wide as XMPX (0.675 um), which puts the XNOR inverter's switching point low, so that XN goes low on the weak 1 that XMNG leaves on X. The first inverter on the sum (0.675 / 0.55 um) reads SM, and the one on the carry (0.42 / 0.42 um) reads CM. The output inverters (0.675 / 0.65 um) are sized for drive.
 
 `python3 study/fah10r_attempts.py mismatch --workers 5` (2026-12-21, 10:46 to 11:15 UTC) runs copies of the schematic with the extracted cell's wiring capacitors through the levels walk, one sample of the kit's mismatch models for each ngspice seed from 1 to 16. Each entry gives the samples of 16 with S or CO more than 2 % from its rail, the samples with a wrong reading, and the worst rail figure. The first sizing is the cell's first widths (FIRST in the study), and each row below the cell changes one part of it.
 
@@ -156,7 +156,7 @@ The GDI pair and both pass pairs are two fingers wide (1.35 / 1.3 um), so that t
 | XNOR inverter 0.42 / 0.65 | 0 / 0 / 0.334 % | 0 / 0 / 0.0279 % | 11 / 10 / 101 % |
 | XNOR inverter 1.35 / 1.3 | 0 / 0 / 0.291 % | 0 / 0 / 0.0186 % | 8 / 6 / 100 % |
 
-At the two corners of the rows, the first widths fail and the cell passes, and so does every single change but the narrowest sum inverter. Sixteen samples cannot tell apart failures of a few in a hundred: with XMNX at 0.65 um, the extracted cell read no wrong value in the 16 samples of the rows, but 4 samples of 100 at ss 100 C had a wrong CO after (1, 0, 0) (`signoff sim signoff/eslice.toml adders --corner ss --samples 100`, 2026-12-21, on the layout of that width), and with 1.3 um none did (Levels after extraction, above). The study's samples are not signoff's. Its copies carry the schematic's devices with the extracted wiring capacitors but none of the extracted diffusion geometry, and its seeds draw other samples, so at tt 0 C it finds 12 of 16 samples over 2 % where signoff's sweep of the extracted cell found 3. We have not separated these causes.
+At the two corners of the rows, the first widths fail and the cell passes, and so does every single change but the narrowest sum inverter. Of the changes that pass, a GDI pfet of one finger (0.675 um) leaves the worst reading furthest from the rails at tt 25 C (1.43 %), and a sum inverter nfet of 0.42 um does so at ss 100 C (1.6 %). Sixteen samples cannot tell apart failures of a few in a hundred: with XMNX at 0.65 um, the extracted cell read no wrong value in the 16 samples of the rows, but 4 samples of 100 at ss 100 C had a wrong CO after (1, 0, 0) (`signoff sim signoff/eslice.toml adders --corner ss --samples 100`, 2026-12-21, on the layout of that width), and with 1.3 um none did (Levels after extraction, above). The study's samples are not signoff's. Its copies carry the schematic's devices with the extracted wiring capacitors but none of the extracted diffusion geometry, and its seeds draw other samples, so at tt 0 C it finds 12 of 16 samples over 2 % where signoff's sweep of the extracted cell found 3. We have not separated these causes.
 
 On the schematic, `signoff sim signoff/eslice.toml levels --schematic --corner tt,ss --at temp=-40,-20,0,25,40,55,70,85,100` (2026-12-21, 09:12 to 09:17 UTC) gave fah10r_rail_pct:
 
