@@ -57,7 +57,7 @@ Measured, and not adopted:
 Not measured yet:
 
 - The mismatch rows run the whole adders deck, es_fatg_1 included, 32 times; a deck of
-  es_fah10r_1 alone would roughly halve them.
+  es_fah10r_1 alone would simulate about half the devices in each of those runs.
 - `make test` runs its steps one after another. The unit tests, the GDS and LEF steps
   and the tests after the build each keep one core idle for part of their time.
 - The peers deck holds every pair in one session over the longest walk; a session for each
