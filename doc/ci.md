@@ -5,44 +5,48 @@
 signoff/eslice.toml`) and prints the pending list. Each step prints its wall time. CI may
 run on two cores and has 60 minutes.
 
-## The last run
+## The last runs
 
-A clean clone of commit f23993c, run with an empty HOME on two cores:
+Two clean clones, each run with an empty HOME on two cores:
 
-    git clone /work/main ci1 && cd ci1
+    git clone /work/main ciN && cd ciN
     env -i PATH=... HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT taskset -c 0,1 bash .ci/run
 
-It started at 11:29 UTC on 2026-12-21 and ended with exit 0 and `SIGNOFF OPEN` (every
-failing item on the pending list). Nothing else ran on those two cores.
+The first, of commit f23993c, started at 11:29 UTC on 2026-12-21; the second, of commit
+67d771d (this file and the pending row added), at 12:52 UTC. Both ended with exit 0 and
+`SIGNOFF OPEN` (every failing item on the pending list). Nothing else ran on those two
+cores. The machine's other cores ran other jobs: three ngspice runs of the peers deck during
+the first run's signoff step, and short Python jobs during the second.
 
-| step | wall time (s) |
-|---|---|
-| install Debian packages (none missing) | 0 |
-| install Python packages | 35 |
-| unit tests | 106 |
-| proof | 0 |
-| characteriser, 12 cells and corners on two workers | 1212 |
-| es_block flow | 84 |
-| client flow | 107 |
-| build in all (GDS, LEF, extraction, Liberty, both flows) | 1456 |
-| block tests | 105 |
-| client tests | 3 |
-| signoff run | 2663 |
-| **total** | **4368 (72.8 min)** |
+| step | first run, wall time (s) | second run, wall time (s) |
+|---|---|---|
+| install Debian packages (none missing) | 0 | 0 |
+| install Python packages | 35 | 35 |
+| unit tests | 106 | 87 |
+| proof | 0 | 0 |
+| characteriser, 12 cells and corners on two workers | 1212 | 1443 |
+| es_block flow | 84 | 94 |
+| client flow | 107 | 120 |
+| build in all (GDS, LEF, extraction, Liberty, both flows) | 1456 | 1703 |
+| block tests | 105 | 113 |
+| client tests | 3 | 4 |
+| signoff run | 2663 | 2533 |
+| **total** | **4368 (72.8 min)** | **4476 (74.6 min)** |
 
-Inside the signoff run, on the same two cores, the checks ran partly side by side, and each
-time below is that check's own wall time: logic 272 s, arcs 2114 s, spec 2196 s, faults
-465 s, and every drawn check under 40 s.
+Inside the signoff run the checks ran partly side by side, and each time below is that
+check's own wall time, first run then second: logic 272 and 544 s, arcs 2114 and 2031 s,
+spec 2196 and 2236 s, faults 465 and 269 s, and every drawn check under 65 s.
 
-The characteriser's sessions took 325 to 412 s for each of es_fah10r_1, es_fatg_1 and
-es_slice_ripple_1 at each corner, 30 s for es_muxg2_1 and 12 s for es_xor2m_1 and
-es_and2m_1.
+In the first run the characteriser's sessions took 325 to 412 s for each of es_fah10r_1,
+es_fatg_1 and es_slice_ripple_1 at each corner, 30 s for es_muxg2_1 and 12 s for
+es_xor2m_1 and es_and2m_1.
 
-**The run took 72.8 minutes, 12.8 more than the budget.** It stays in signoff/pending
-(plan:ci:budget) until a run on two cores ends within 60 minutes. The mismatch rows of
-es_fah10r_1 (32 runs of the adders bench) were added in this landing; how much each earlier
-part added was not measured. A run of the whole signoff on a busier eight-core machine (`signoff run
-signoff/eslice.toml -j 3`, 10:46 to 11:29 UTC) took 43 minutes.
+**The runs took 72.8 and 74.6 minutes, 12.8 and 14.6 more than the budget.** The overrun
+stays in signoff/pending (plan:ci:budget) until a run on two cores ends within 60 minutes.
+The mismatch rows of es_fah10r_1 (32 runs of the adders bench) were added in this landing;
+how much each earlier part added was not measured. A run of the whole signoff on a busier
+eight-core machine (`signoff run signoff/eslice.toml -j 3`, 10:46 to 11:29 UTC) took 43
+minutes.
 
 ## What could make it cheaper
 
@@ -65,7 +69,7 @@ Not measured yet:
 
 ## Projected cost of the planned parts
 
-Only the characteriser's share can be scaled from the run above: on two workers a
+Only the characteriser's share can be scaled from the first run above: on two workers a
 three-input cell like es_fah10r_1 or a slice adds about 400 s (two sessions of 325 to
 412 s), a two-input gate about 12 s and a mux about 30 s. The arcs check, the benches and
 the flows grow as well, by amounts that were not measured for one cell. Every part must be
