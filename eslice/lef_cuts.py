@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-MCON = (67, 44)
+from eslice.layout.kit import MCON
 
 
 class CutError(Exception):

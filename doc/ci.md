@@ -9,7 +9,7 @@ run on two cores and has 60 minutes.
 
 Two clean clones, each run with an empty HOME on two cores:
 
-    git clone /work/main ciN && cd ciN
+    git clone REPOSITORY ciN && cd ciN
     env -i PATH=... HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT taskset -c 0,1 bash .ci/run
 
 The first, of commit f23993c, started at 11:29 UTC on 2026-12-21; the second, of commit
