@@ -433,6 +433,12 @@ Later findings
      - medium
      - The README and doc/characterisation.md say both.
      - Documents only; no bench.
+   * - R28
+     - The README and doc/spec.md put es_fah10r_1's range under mismatch
+       down to 10 C at tt, where a larger sample gives wrong outputs.
+     - medium
+     - Both now give 25 C to 100 C at tt and say that 10 C fails.
+     - Documents only; no bench.
 
 The probe and the cell were run with ``python3 study/fah10r_attempts.py
 probe`` (2026-12-19, 22:08 UTC) on copies of the schematic, through the 56

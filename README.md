@@ -114,9 +114,9 @@ resizer picks them. A design can still instantiate one by name.
 
 The ranges are for nominal devices. With device mismatch es_muxg2_1 leaves its output more
 than 2 % from the rail in part of the samples everywhere in its range. es_fah10r_1 stays
-within 2 % in every one of 16 mismatch samples from 10 C to 100 C at tt and at 100 C at
-ss. At ss 85 C one sample of 16 read 6.8 %, and at ss 70 C and below and at tt 0 C some
-samples give wrong outputs (doc/spec.md, Levels after extraction).
+within 2 % in every one of 16 mismatch samples from 25 C to 100 C at tt and at 100 C at
+ss. At ss 85 C one sample of 16 read 6.8 %, and at ss 70 C and below and at tt 10 C and
+below some samples give wrong outputs (doc/spec.md, Levels after extraction).
 
 Yosys's extract_fa turns the adders of the RTL into `$fa` cells, and flow/adders.v maps
 each of them to es_fatg_1. Where an input is a constant 0 it takes the kit's

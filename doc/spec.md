@@ -78,7 +78,7 @@ The rows errors_fah10r_mismatch and rail_fah10r_mismatch (signoff/eslice.toml) r
 | tt | 3 / 2 / 100.07 | 0 / 0 / 0.0661 | 0 / 0 / 0.0233 | 0 / 0 / 0.0206 | 0 / 0 / 0.0227 | 0 / 0 / 0.0205 | 0 / 0 / 0.0201 | 0 / 0 / 0.0212 |
 | ss | 16 / 16 / 100.47 | 16 / 16 / 100.61 | 16 / 16 / 101.30 | 16 / 16 / 101.64 | 15 / 13 / 101.32 | 5 / 4 / 100.21 | 1 / 0 / 6.8248 | 0 / 0 / 0.0152 |
 
-es_fah10r_1 meets rail_fah10r, errors_fah10r and both mismatch rows, and misses rail_fah10r_cold at both corners. On nominal devices it settles within 2 % of the rails from 0 C up at tt and from 70 C up at ss. With mismatch it does so in every sample from 10 C up at tt and at 100 C only at ss, and at ss 85 C one sample of 16 reads 6.8 % with the right value. The weak nodes creep towards their final levels for tens of nanoseconds after an edge, so below these ranges a reading 5 ns after the edge can still be wrong. The slices do not use this restoration.
+es_fah10r_1 meets rail_fah10r, errors_fah10r and both mismatch rows, and misses rail_fah10r_cold at both corners. On nominal devices it settles within 2 % of the rails from 0 C up at tt and from 70 C up at ss. With mismatch it does so in every sample from 25 C up at tt and at 100 C only at ss. At ss 85 C one sample of 16 reads 6.8 % with the right value, and at ss 70 C and below and at tt 10 C and below some samples give wrong outputs. At tt 10 C the 16 samples of the table all hold, but sixteen are too few to show failures of a few in a hundred (es_fah10r_1, Sizing). The weak nodes creep towards their final levels for tens of nanoseconds after an edge, so below these ranges a reading 5 ns after the edge can still be wrong. The slices do not use this restoration.
 
 ## es_muxg2_1 sizing
 
