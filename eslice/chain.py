@@ -114,14 +114,17 @@ LOAD_SUPPLY = "vload"
 START = 1.0
 STEP = 20.0
 
-# Largest simulator step, ps. The carry is timed in a run of its own at the peers bench's 10 ps,
-# because 50 ps moved the datapath's worst carry by 6 %. The run over every step only reads
-# settled levels and integrates the supplies, so it takes 1 ns steps, with Gear's method: the
-# trapezoidal rule rings from point to point at such steps, by up to 2.5 % of VDD on a settled
-# output.
-TIMED_MAX_STEP = 10
+# Largest simulator step, ps, and each run's options. The carry is timed in a run of its own
+# with the peers bench's tolerances: with ngspice's default reltol of 1e-3, 50 ps moved the
+# datapath's worst carry by 6 % against 10 ps, while reltol 1e-4 and trtol 1 with 250 ps kept every
+# delay of both sides within 0.05 % of the 10 ps run at tt (doc/spec.md, The chain bench). The run
+# over every step only reads settled levels and integrates the supplies, so it takes 1 ns steps at
+# the default tolerances, with Gear's method: the trapezoidal rule rings from point to point at
+# such steps, by up to 2.5 % of VDD on a settled output.
+TIMED_MAX_STEP = 250
+TIMED_OPTIONS = "reltol=1e-4 trtol=1"
 SETTLED_MAX_STEP = 1000
-SETTLED_METHOD = "gear"
+SETTLED_OPTIONS = "method=gear reltol=1e-3 trtol=7"
 
 # settled outputs, % of VDD from their rail; delays at this share of VDD
 RAIL_LIMIT = 2.0
@@ -308,9 +311,10 @@ def deck(adds=None, datapaths=DATAPATHS):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=15",
+        f"option {TIMED_OPTIONS}",
         f"tran 10p {time_text(timed_stop)}n 0 {TIMED_MAX_STEP}p",
         f"wrdata {TIMED_FILE} {' '.join(timed)}",
-        f"option method={SETTLED_METHOD}",
+        f"option {SETTLED_OPTIONS}",
         f"tran 10p {time_text(stop)}n 0 {SETTLED_MAX_STEP}p",
         f"wrdata {STEPS_FILE} {' '.join(settled)}",
         ".endc",

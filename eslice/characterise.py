@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -50,9 +50,11 @@ ENERGY_AFTER = 1e-9
 # Every output must settle within this share of VDD of its rail before the next edge.
 SETTLED = 0.02
 
-# Largest simulator step, s. The step is set by the truncation error near the edges. Against a run
-# with 5 ps steps, reltol 1e-4 and trtol 0.1, these settings gave delays, slews and energies
-# within 1.3% (es_fah10r_1 at tt) in half the time that trtol 0.15 takes.
+# Largest simulator step, s. The step is set by the truncation error near the edges. Against runs
+# with 5 ps steps, reltol 1e-4 and trtol 0.1, these settings gave delays and slews within 0.15 %
+# and energies within 0.13 % on es_fah10r_1 at tt, delays within 0.8 % and slews within 0.2 % on
+# es_xor2m_1, es_and2m_1 and es_muxg2_1 at tt, and delays within 1.1 % and slews within 0.2 % on
+# es_xor2m_1 and es_and2m_1 at ss, no entry further than 3.6 ps (doc/characterisation.md, Sessions).
 MAX_STEP = 1e-9
 
 # Pin capacitance is the charge over swing in the side state that draws the most, at the lightest
@@ -65,7 +67,7 @@ CAPACITANCE_SLEW = 50e-12
 # sees more than twice the load it was sized for.
 LOADED_CAPACITANCE_FACTOR = 2.0
 
-SIMULATOR_OPTIONS = "klu method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=1"
+SIMULATOR_OPTIONS = "klu method=gear reltol=3e-4 abstol=1e-12 chgtol=1e-16 trtol=0.1"
 
 
 class CharacteriseError(Exception):
@@ -365,7 +367,10 @@ def read_raw(path):
 
 @dataclass
 class Plan:
-    """One cell at one corner: the table points and the runs of one ngspice session."""
+    """One cell at one corner: the table points and the runs of an ngspice session.
+
+    A session simulates the slew rows in rows, every load of each; by default that is the whole table.
+    """
 
     cell: str
     corner: Corner
@@ -373,10 +378,17 @@ class Plan:
     loads: dict           # output: loads
     netlist: Path
     runs: list = field(default_factory=list)  # (input pin, side state)
+    rows: tuple = ()
 
     def __post_init__(self):
         if not self.runs:
             self.runs = [(pin, side) for pin in self.inputs for side in side_states(self.cell, pin)]
+        if not self.rows:
+            self.rows = tuple(range(len(self.slews)))
+
+    def sessions(self):
+        """One plan for each slew row. The edges of the whole table's time line stay where they are."""
+        return [replace(self, rows=(row,)) for row in range(len(self.slews))]
 
     @property
     def inputs(self):
@@ -393,7 +405,7 @@ class Plan:
 
     @property
     def points(self):
-        return [(row, column) for row in range(len(self.slews)) for column in range(len(self.loads[self.outputs[0]]))]
+        return [(row, column) for row in self.rows for column in range(len(self.loads[self.outputs[0]]))]
 
     def ramp(self, row):
         return self.slews[row] * RAMP_PER_SLEW
@@ -534,14 +546,23 @@ class Figures:
     leakage: dict           # when: W
 
 
-def figures(plan, folder):
+@dataclass
+class Measured:
+    """What one session's runs gave: records filled at the session's rows only, and the rest currents."""
+
+    rows: tuple
+    records: dict       # (moving, side, rising): {"delay", "slew", "charge", "energy"} over the whole table
+    currents: dict      # as from rest_currents
+
+
+def measure(plan, folder):
+    """Delays, slews, pin charge and supply energy at each point of the session's rows, from its run folder."""
     folder = Path(folder)
     cell, corner, vdd = plan.cell, plan.corner, plan.corner.vdd
     rows, columns = len(plan.slews), len(plan.loads[plan.outputs[0]])
     currents = rest_currents(plan, folder)
-    leakage = {state: state_power(sources) for state, sources in rest_sources(plan, currents).items()}
 
-    # one record for each run and input edge: delays, slews, pin charge and supply energy at each point
+    # one record for each run and input edge
     records = {}
     for run, (moving, side) in enumerate(plan.runs):
         waves = read_raw(folder / f"run{run}.raw")
@@ -588,6 +609,39 @@ def figures(plan, folder):
                     record["charge"][pin][row, column] = -charge(times, pin_current, start, close, rest[pin])
                 record["energy"][row, column] = -vdd * charge(times, supply_current, start, close, rest["supply"])
             records[moving, tuple(side.items()), rising] = record
+    return Measured(plan.rows, records, currents)
+
+
+def join(plan, measured):
+    """The whole table's records from its sessions, which must hold every slew row exactly once."""
+    held = sorted(row for part in measured for row in part.rows)
+    if held != list(range(len(plan.slews))):
+        raise CharacteriseError(f"{plan.cell} {plan.corner.name}: the sessions hold the slew rows {held}, not each of 0 to {len(plan.slews) - 1} once")
+    keys = set(measured[0].records)
+    if any(set(part.records) != keys for part in measured):
+        raise CharacteriseError(f"{plan.cell} {plan.corner.name}: the sessions ran different edges")
+    records = {}
+    for key in measured[0].records:
+        joined = {kind: {name: table.copy() for name, table in tables.items()} if isinstance(tables, dict) else tables.copy()
+                  for kind, tables in measured[0].records[key].items()}
+        for part in measured[1:]:
+            rows = list(part.rows)
+            for kind, tables in part.records[key].items():
+                if isinstance(tables, dict):
+                    for name, table in tables.items():
+                        joined[kind][name][rows] = table[rows]
+                else:
+                    joined[kind][rows] = tables[rows]
+        records[key] = joined
+    return records
+
+
+def figures(plan, measured):
+    """One cell at one corner from the measurements of its sessions. The leakage is read in the session of the first slew row."""
+    cell, corner = plan.cell, plan.corner
+    records = join(plan, measured)
+    first = next(part for part in measured if 0 in part.rows)
+    leakage = {state: state_power(sources) for state, sources in rest_sources(plan, first.currents).items()}
 
     arcs = timing_arcs(plan, records)
     power, input_power = energy_figures(plan, records)
@@ -725,12 +779,11 @@ def rest_sources(plan, currents):
 # the whole library
 
 def characterise(job):
-    """Worker: one cell at one corner, in its own run folder."""
+    """Worker: one session, in its own run folder."""
     plan, folder = job
     started = time.monotonic()
     simulate(plan, folder)
-    result = figures(plan, folder)
-    return result, time.monotonic() - started
+    return measure(plan, folder), time.monotonic() - started
 
 
 def default_jobs():
@@ -761,16 +814,22 @@ def main(argv=None):
         with multiprocessing.get_context("fork").Pool(jobs) as pool:
             # the kit's files are read once, side by side
             tables = dict(zip(chosen, pool.starmap(indices, [(corner, arguments.cells) for corner in chosen])))
-            work = []
+            plans, work = [], []
             for corner in chosen:
                 for cell in arguments.cells:
                     found = tables[corner][cell]
                     plan = Plan(cell, corner, next(iter(found.values()))[0], {output: loads for output, (_, loads) in found.items()},
                                 Path(arguments.netlists) / f"{cell}.spice")
-                    work.append((plan, Path(arguments.runs) / corner.name / cell))
+                    plans.append(plan)
+                    work += [(session, Path(arguments.runs) / corner.name / cell / f"row{session.rows[0]}") for session in plan.sessions()]
             # the longest sessions first, so that no core waits on one at the end
             work.sort(key=lambda job: -len(job[0].runs) * len(job[0].outputs))
-            results = pool.map(characterise, work, chunksize=1)
+            done = pool.map(characterise, work, chunksize=1)
+            results = []
+            for plan in plans:
+                parts = [(measured, seconds) for (session, _), (measured, seconds) in zip(work, done)
+                         if (session.cell, session.corner) == (plan.cell, plan.corner)]
+                results.append((figures(plan, [measured for measured, _ in parts]), sum(seconds for _, seconds in parts)))
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -783,8 +842,8 @@ def main(argv=None):
         (out / f"{corner.library_name}.lib").write_text(liberty.library_text(corner, cells, command))
     write_loaded(out / "loaded_capacitance.csv", [result for result, _ in results], command)
     for result, seconds in results:
-        print(f"characterise: {result.cell} at {result.corner.name}, {seconds:.1f} s")
-    print(f"characterise: {len(results)} cells and corners in {time.monotonic() - started:.1f} s with {jobs} workers")
+        print(f"characterise: {result.cell} at {result.corner.name}, {seconds:.1f} s in {len(result.slews)} sessions")
+    print(f"characterise: {len(results)} cells and corners in {len(work)} sessions, {time.monotonic() - started:.1f} s with {jobs} workers")
     return 0
 
 

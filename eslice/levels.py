@@ -241,8 +241,11 @@ def columns(cell):
     return [f"v({SUPPLY})"] + [f"v({cell.net(port)})" for port in (*cell.pins, *cell.outputs)]
 
 
-def control(stop_ns, max_step_ps, files):
-    """The deck's control block: one transient, then each (file, columns) written with wrdata."""
+def control(stop_ns, max_step_ps, files, options=""):
+    """The deck's control block: one transient, then each (file, columns) written with wrdata.
+
+    options are simulator options for the transient, as ngspice's option command takes them.
+    """
     lines = [
         ".control",
         "set num_threads=1",
@@ -250,6 +253,7 @@ def control(stop_ns, max_step_ps, files):
         "set wr_vecnames",
         # 15 digits keep the time column rising through the short steps at breakpoints
         "option numdgt=15",
+        *([f"option {options}"] if options else []),
         f"tran 10p {stop_ns:g}n 0 {max_step_ps:g}p",
     ]
     lines += [f"wrdata {name} {' '.join(names)}" for name, names in files]

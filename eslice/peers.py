@@ -22,9 +22,14 @@ STEP = 20.0
 # the current still drawn at the end of a step is averaged over this window, ns
 END_WINDOW = 1.0
 
-# Largest simulator step, ps. The levels bench's 50 ps moved worst delays by up to 5% against a
-# 2 ps run, and 10 ps keeps within 0.2% of it.
-MAX_STEP = 10
+# Largest simulator step, ps, and the tolerances of the transient. With ngspice's default reltol
+# of 1e-3 the step must be held short: the levels bench's 50 ps moved worst delays by up to 5 %
+# against a 2 ps run, and 10 ps kept within 0.2 % of it. With reltol 1e-4 and trtol 1 the
+# truncation error sets short steps at the edges by itself, and 250 ps between them gave every
+# delay, energy and ratio within 0.6 % of the 10 ps run at tt and at ss, in a tenth of its time
+# (doc/spec.md, Kit peers).
+MAX_STEP = 250
+OPTIONS = "reltol=1e-4 trtol=1"
 
 DRIVER = levels.DRIVER
 LOAD = levels.LOAD
@@ -222,7 +227,7 @@ def deck(pairs=PAIRS):
     for pair in pairs:
         lines += pair_lines(pair)
         lines.append("")
-    lines += levels.control(stop, MAX_STEP, [(data_file(side), columns(side)) for pair in pairs for side in pair.sides])
+    lines += levels.control(stop, MAX_STEP, [(data_file(side), columns(side)) for pair in pairs for side in pair.sides], OPTIONS)
     return "\n".join(lines)
 
 

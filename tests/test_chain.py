@@ -274,11 +274,13 @@ def test_deck_title_and_runs():
     lines = chain.deck(ADDS).splitlines()
     assert lines[0].startswith("* ") and chain.COMMAND in lines[0]
     assert "set num_threads=1" in lines
-    runs = [line.split() for line in lines if line.startswith(("tran ", "option method"))]
+    runs = [line.split() for line in lines if line.startswith(("tran ", "option "))]
     timed_stop, stop = chain.stop_times(ADDS)
-    assert runs == [["tran", "10p", f"{timed_stop:g}n", "0", f"{chain.TIMED_MAX_STEP}p"],
-                    ["option", "method=gear"],
-                    ["tran", "10p", f"{stop:g}n", "0", f"{chain.SETTLED_MAX_STEP}p"]]
+    assert runs == [["option", "numdgt=15"],
+                    ["option", "reltol=1e-4", "trtol=1"],
+                    ["tran", "10p", f"{timed_stop:g}n", "0", "250p"],
+                    ["option", "method=gear", "reltol=1e-3", "trtol=7"],
+                    ["tran", "10p", f"{stop:g}n", "0", "1000p"]]
 
 
 def test_each_side_and_its_buffers_have_their_own_supply():

@@ -441,7 +441,7 @@ def fake_runs(folder, plan, delay=50 * PS, per_farad=1e3, pin_charge=3 * FF * VD
 def test_figures_of_made_up_runs(tmp_path):
     plan = small_plan()
     fake_runs(tmp_path, plan)
-    found = characterise.figures(plan, tmp_path)
+    found = characterise.figures(plan, [characterise.measure(plan, tmp_path)])
 
     assert [(arc.output, arc.related, arc.sense) for arc in found.arcs] == [("X", "A", "positive_unate"), ("X", "B", "positive_unate")]
     for arc in found.arcs:
@@ -460,6 +460,90 @@ def test_figures_of_made_up_runs(tmp_path):
     assert [(pin, condition) for pin, condition, _ in found.input_power] == [("A", "!B"), ("B", "!A")]
 
 
+def test_a_session_of_one_slew_row_keeps_the_whole_tables_edges(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
+    plan = small_plan(corner=Corner("ss", "ss", 1.6, 100, "high", "high"))
+    sessions = plan.sessions()
+    assert [session.rows for session in sessions] == [(0,), (1,)]
+    assert sessions[1].points == [(1, 0), (1, 1)]
+    assert all(session.edges == plan.edges and session.stop == plan.stop for session in sessions)
+    text = characterise.deck(sessions[0])
+    assert text.count(" es_and2m_1\n") == 2
+    # every ramp of the session is the first row's: 10 ps over 0.6 of the swing
+    rise = plan.edges[0]
+    ramp = 10 * PS / 0.6
+    assert f"{rise - ramp / 2:.6g} 0 {rise + ramp / 2:.6g} 1.6" in text
+    assert f"{rise + 100 * PS / 0.6 / 2:.6g} 1.6" not in text
+
+
+def measured_rows(folder, plan, delays):
+    """Made-up runs of each slew row in a folder of its own, the row's delay from delays."""
+    found = []
+    for session, delay in zip(plan.sessions(), delays):
+        (folder / f"row{session.rows[0]}").mkdir()
+        fake_runs(folder / f"row{session.rows[0]}", session, delay=delay)
+        found.append(characterise.measure(session, folder / f"row{session.rows[0]}"))
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_sessions_fill_their_own_rows(tmp_path, order):
+    plan = small_plan()
+    measured = measured_rows(tmp_path, plan, (50 * PS, 80 * PS))
+    found = characterise.figures(plan, measured[::order])
+    for arc in found.arcs:
+        assert arc.tables["cell_rise"] == pytest.approx(np.array([50 * PS + LOADS * 1e3, 80 * PS + LOADS * 1e3]), abs=0.01 * PS)
+
+
+def test_row_sessions_give_the_one_sessions_figures(tmp_path):
+    plan = small_plan()
+    (tmp_path / "whole").mkdir()
+    fake_runs(tmp_path / "whole", plan)
+    whole = characterise.figures(plan, [characterise.measure(plan, tmp_path / "whole")])
+    rows = characterise.figures(plan, measured_rows(tmp_path, plan, (50 * PS, 50 * PS)))
+    for one, other in zip(whole.arcs, rows.arcs):
+        for key, table in one.tables.items():
+            assert other.tables[key] == pytest.approx(table, abs=0.01 * PS)
+    assert rows.power["X", "A"]["rise"] == pytest.approx(whole.power["X", "A"]["rise"], rel=1e-6)
+    for pin, figures in whole.capacitance.items():
+        assert rows.capacitance[pin] == pytest.approx(figures)
+    assert rows.max_capacitance == pytest.approx(whole.max_capacitance)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_leakage_comes_from_the_first_rows_session(tmp_path, order):
+    plan = small_plan()
+    for session in plan.sessions():
+        (tmp_path / f"row{session.rows[0]}").mkdir()
+        fake_runs(tmp_path / f"row{session.rows[0]}", session)
+    write_raw(tmp_path / "row1" / "leakage0.raw", {"i(vvdd_0)": [-5e-9], "i(va_0)": [0.0], "i(vb_0)": [0.0], "v(x_0)": [0.0]})
+    measured = [characterise.measure(session, tmp_path / f"row{session.rows[0]}") for session in plan.sessions()]
+    found = characterise.figures(plan, measured[::order])
+    assert found.leakage["!A&!B"] == pytest.approx(1.8e-9)
+
+
+def test_a_missing_slew_row_fails(tmp_path):
+    plan = small_plan()
+    measured = measured_rows(tmp_path, plan, (50 * PS, 50 * PS))
+    with pytest.raises(CharacteriseError, match=r"the sessions hold the slew rows \[0\]"):
+        characterise.figures(plan, measured[:1])
+
+
+def test_a_slew_row_held_twice_fails(tmp_path):
+    plan = small_plan()
+    measured = measured_rows(tmp_path, plan, (50 * PS, 50 * PS))
+    with pytest.raises(CharacteriseError, match=r"the sessions hold the slew rows \[0, 0, 1\]"):
+        characterise.figures(plan, [measured[0], *measured])
+
+
+def test_sessions_that_ran_different_edges_fail(tmp_path):
+    plan = small_plan()
+    measured = measured_rows(tmp_path, plan, (50 * PS, 50 * PS))
+    del measured[1].records[next(iter(measured[1].records))]
+    with pytest.raises(CharacteriseError, match="ran different edges"):
+        characterise.figures(plan, measured)
+
+
 def test_output_that_ends_on_the_wrong_level_fails(tmp_path):
     plan = small_plan()
     fake_runs(tmp_path, plan)
@@ -467,7 +551,7 @@ def test_output_that_ends_on_the_wrong_level_fails(tmp_path):
     waves["v(x_0)"] = np.zeros_like(waves["time"])
     write_raw(tmp_path / "run1.raw", waves)
     with pytest.raises(CharacteriseError, match="where the function gives 1"):
-        characterise.figures(plan, tmp_path)
+        characterise.figures(plan, [characterise.measure(plan, tmp_path)])
 
 
 def test_missing_run_fails(tmp_path):
@@ -475,7 +559,7 @@ def test_missing_run_fails(tmp_path):
     fake_runs(tmp_path, plan)
     (tmp_path / "run2.raw").unlink()
     with pytest.raises(CharacteriseError, match="run2.raw: no such file"):
-        characterise.figures(plan, tmp_path)
+        characterise.figures(plan, [characterise.measure(plan, tmp_path)])
 
 
 def test_missing_vector_fails(tmp_path):
@@ -485,7 +569,7 @@ def test_missing_vector_fails(tmp_path):
     del waves["i(vvdd_3)"]
     write_raw(tmp_path / "run0.raw", waves)
     with pytest.raises(CharacteriseError, match="no vector i\\(vvdd_3\\)"):
-        characterise.figures(plan, tmp_path)
+        characterise.figures(plan, [characterise.measure(plan, tmp_path)])
 
 
 def test_leakage_state_that_is_lost_fails(tmp_path):
@@ -493,7 +577,7 @@ def test_leakage_state_that_is_lost_fails(tmp_path):
     fake_runs(tmp_path, plan)
     write_raw(tmp_path / "leakage3.raw", {"i(vvdd_0)": [-1e-9], "i(va_0)": [0.0], "i(vb_0)": [0.0], "v(x_0)": [0.9]})
     with pytest.raises(CharacteriseError, match="at rest in A&B"):
-        characterise.figures(plan, tmp_path)
+        characterise.figures(plan, [characterise.measure(plan, tmp_path)])
 
 
 def test_every_input_state_is_a_leakage_state():
@@ -594,7 +678,7 @@ def test_cin_edge_is_the_opposite_edge_of_ci(rise, fall):
 def test_figures_of_made_up_slice_runs(tmp_path):
     plan = small_plan(SLICE)
     fake_runs(tmp_path, plan, complement_charge=5 * FF * VDD)
-    found = characterise.figures(plan, tmp_path)
+    found = characterise.figures(plan, [characterise.measure(plan, tmp_path)])
 
     arcs = {(arc.output, arc.related, arc.sense): arc for arc in found.arcs}
     related = library.related_pins(SLICE)
@@ -619,4 +703,4 @@ def test_missing_cin_current_fails(tmp_path):
     del waves["i(vcin_1)"]
     write_raw(tmp_path / f"run{run}.raw", waves)
     with pytest.raises(CharacteriseError, match="no vector i\\(vcin_1\\)"):
-        characterise.figures(plan, tmp_path)
+        characterise.figures(plan, [characterise.measure(plan, tmp_path)])

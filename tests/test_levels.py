@@ -86,6 +86,12 @@ def test_deck_title_names_its_command():
     assert title.startswith("*") and levels.COMMAND in title
 
 
+def test_levels_deck_keeps_the_default_tolerances():
+    lines = levels.deck().splitlines()
+    assert not [line for line in lines if line.startswith("option ") and line != "option numdgt=15"]
+    assert levels.control(10, 50, [], "reltol=1e-4")[5:7] == ["option reltol=1e-4", "tran 10p 10n 0 50p"]
+
+
 @pytest.mark.parametrize("item", CELLS, ids=lambda item: item.name)
 def test_ports_match_schematic(item):
     path = ROOT / "cells" / item.name / f"{item.name}.cdl"

@@ -156,6 +156,10 @@ def test_deck_title_and_options():
     assert text.splitlines()[0].startswith("*") and peers.COMMAND in text.splitlines()[0]
     assert "option numdgt=15" in text
     assert "set num_threads=1" in text
+    lines = text.splitlines()
+    tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran - 1] == "option reltol=1e-4 trtol=1"
+    assert lines[tran].split()[-1] == "250p"
 
 
 def test_each_cell_and_its_buffers_have_their_own_supply():

@@ -16,9 +16,9 @@ module es_muxg2_1 (A0, A1, S, VGND, VNB, VPB, VPWR, Y);
     assign Y = !(S ? A1 : A0);
 
     specify
-        (A0 -=> Y) = (0.717, 0.117);
+        (A0 -=> Y) = (0.719, 0.117);
         (A1 -=> Y) = (0.144, 0.294);
-        if (!A0&A1) (S -=> Y) = (0.727, 0.373);
+        if (!A0&A1) (S -=> Y) = (0.729, 0.373);
         if (A0&!A1) (S +=> Y) = (0.130, 0.107);
     endspecify
 endmodule

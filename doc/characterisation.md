@@ -2,7 +2,7 @@
 
 The Liberty files in lib/ are made by our characteriser, `python3 -m eslice.characterise`, from ngspice runs on the netlists that `signoff extract` writes to build/extracted. signoff's arcs check simulates those same netlists again, so we characterise exactly them, with the kit's combined models included the way signoff includes them (the process section of libs.tech/combined/sky130.lib.spice, with the res and cap corner swapped in at ss). Each cell's function comes from eslice/library.py and is translated to Liberty syntax in eslice/liberty.py, the one place that does so.
 
-Each cell at each corner is one ngspice session in batch mode with one thread, in its own run folder under build/characterise/CORNER/CELL. The deck holds 49 instances of the cell, one for each point of the 7 x 7 table, and each instance has its own ramp sources, its own supply and its own load capacitor on every output. One `tran` then measures the whole table for one input pin in one side state, the pin rising at the first edge and falling 40 ns later. Between runs `alter` moves the ramps to the next pin and the side inputs to their next levels. After the transients the same session holds every instance in each input state and takes an operating point for the leakage. A pool of workers, one session each, shares the cores. The kit's Liberty is parsed once per corner before the sessions start.
+Each cell at each corner is characterised in seven ngspice sessions, one for each input slew of the 7 x 7 table, each in batch mode with one thread and in its own run folder under build/characterise/CORNER/CELL/rowN. A session's deck holds 7 instances of the cell, one for each load of the table, all driven with that row's slew, and each instance has its own ramp sources, its own supply and its own load capacitor on every output. One `tran` then measures the row for one input pin in one side state, the pin rising at the first edge and falling 40 ns later. Every session places its edges where the whole table's would be, so the seven share one time line. Between runs `alter` moves the ramps to the next pin and the side inputs to their next levels. After the transients the same session holds every instance in each input state and takes an operating point for the leakage. A pool of workers, one session each, shares the cores, and the seven sessions' measurements are then joined into the cell's tables, which must hold every slew row exactly once. The leakage is the operating point of the first row's session. The kit's Liberty is parsed once per corner before the sessions start.
 
 | item | value |
 |---|---|
@@ -13,13 +13,33 @@ Each cell at each corner is one ngspice session in batch mode with one thread, i
 | input edge | a straight ramp from rail to rail, lasting slew / 0.6, from an ideal source (see Inputs that drive diffusion for what a real driver adds) |
 | thresholds | delay at 50%, slew from 20% to 80%, on the rails |
 | runs | 4 for a two-input cell and 12 for a three-input cell, every input in every side state |
-| simulator | gear, reltol 1e-3, trtol 1, largest step 1 ns, KLU |
+| simulator | gear, reltol 3e-4, trtol 0.1, largest step 1 ns, KLU |
 
-Against a run with 5 ps steps, reltol 1e-4 and trtol 0.1, these simulator settings gave delays, slews and energies within 1.3% on es_fah10r_1 at tt, in half the time that trtol 0.15 takes. An edge is timed at the last crossing of each threshold, and its output must end past the far slew threshold and at the level that the function gives. A measurement that cannot find its crossing stops the run with the cell, corner, pin, side state and table point in the message, and so does an unreadable or short raw file or an error line in the ngspice log. The crossing code also times an edge on the output's own settled levels, which the reduced-swing cells will need. None of the four cells here uses that.
+The settings and the split into rows were chosen together, as described under Sessions below. An edge is timed at the last crossing of each threshold, and its output must end past the far slew threshold and at the level that the function gives. A measurement that cannot find its crossing stops the run with the cell, corner, pin, side state and table point in the message, and so does an unreadable or short raw file or an error line in the ngspice log. The crossing code also times an edge on the output's own settled levels, which the reduced-swing cells will need. None of the four cells here uses that.
+
+## Sessions
+
+Until 2026-12-21 each cell and corner was one session of 49 instances, with reltol 1e-3 and trtol 1. In the CI run of commit 6ea71dd on two cores (2026-12-21, 17:05 to 17:58 UTC) such sessions took 346 to 471 s for each three-input cell, and the characteriser 1245 s of the run's 3183 s. All 49 instances switch in the same transient, and the ramps of the seven slews begin and end at 14 different instants around each edge, so every time point near an edge is paid for by all 49 instances. A session of one slew row, 7 instances, needs about half the time points, and its devices are a seventh. On es_fah10r_1 at tt, seven such sessions at the old settings took 76 s on six workers (2026-12-21, 17:36 to 17:38 UTC) against one whole-table session's 390 s in the CI run. With the sessions to themselves, though, the truncation error of a few instances set coarser steps: es_xor2m_1 and es_and2m_1 moved by up to 9.8 % (13 ps) at tt.
+
+The settings were therefore tightened until the rows matched a reference, runs of the same row sessions with 5 ps largest steps, reltol 1e-4 and trtol 0.1: es_xor2m_1, es_and2m_1 and es_muxg2_1 at tt (2026-12-21, 17:39 to 17:41 UTC), es_fah10r_1 at tt (17:47 to 17:56 UTC) and es_xor2m_1 and es_and2m_1 at ss (18:07 to 18:08 UTC). Each row of the table below is a run of the row sessions with `python3 -m eslice.characterise` and only the settings changed, into a private folder on six workers of the eight-core machine. The figures are the largest difference from the reference over every entry of the delay and slew tables, in % and in ps; the times are the sums of the cell's seven sessions, run beside other sessions.
+
+| settings (largest step 1 ns, Gear) | cells and corner | delay | slew | es_fah10r_1 sessions at tt |
+|---|---|---|---|---|
+| reltol 1e-3, trtol 1, one session of 49 instances (the old Liberty) | three small cells, tt | 0.67 %, 4.9 ps | 1.9 %, 9.2 ps | 390 s |
+| the same, three small cells at ss | xor2m, and2m, ss | 0.70 %, 8.0 ps | 1.9 %, 31 ps | |
+| reltol 1e-3, trtol 1, rows | three small cells, tt | 9.8 %, 13 ps | 2.7 %, 11 ps | 77 s |
+| reltol 1e-3, trtol 0.1, rows | three small cells, tt | 1.7 %, 2.1 ps | 0.4 %, 3.4 ps | 177 s |
+| the same | xor2m, and2m, ss | 2.2 %, 7.6 ps | 0.5 %, 6.9 ps | |
+| reltol 1e-4, trtol 0.1, rows | xor2m, and2m, ss | 0.5 %, 1.9 ps | 0.1 %, 1.6 ps | 313 s |
+| reltol 3e-4, trtol 0.1, rows (the settings now) | three small cells, tt | 0.8 %, 1.0 ps | 0.2 %, 1.7 ps | 220 s |
+| the same | xor2m, and2m, ss | 1.1 %, 3.6 ps | 0.2 %, 3.3 ps | |
+| the same | es_fah10r_1, tt | 0.12 %, 1.8 ps | 0.15 %, 0.9 ps | |
+
+At the settings now, energies lie within 0.13 % of the reference on es_fah10r_1 at tt and pin capacitances within 0.07 % on every cell compared. The small cells' energies differ by up to 2.5 %, on entries below 0.002 pJ. `make views` with six workers (2026-12-21, 18:12 to 18:17 UTC) took 8 to 22 s for a two-input cell or the mux and 179 to 249 s for a three-input cell at each corner, 1355 s of sessions in all, against 2472 s in the CI run above. es_fatg_1 and es_slice_ripple_1 were not compared with a 5 ps reference.
 
 ## Side states
 
-Every side state is simulated over the whole table, since the instances make a side state cost one transient. Each timing group then takes, at each table point, the slowest side state that its sense allows, for delays and slews alike. A non-unate arc gets two groups per related pin, one positive_unate and one negative_unate, as the kit's xor2_1 has. For example, A to S of es_fah10r_1 is positive_unate with B = CI and negative_unate with B ≠ CI, and each group takes the slower of its two side states point by point.
+Every side state is simulated over the whole row, since the instances make a side state cost one transient. Each timing group then takes, at each table point, the slowest side state that its sense allows, for delays and slews alike. A non-unate arc gets two groups per related pin, one positive_unate and one negative_unate, as the kit's xor2_1 has. For example, A to S of es_fah10r_1 is positive_unate with B = CI and negative_unate with B ≠ CI, and each group takes the slower of its two side states point by point.
 
 ## Complementary inputs
 
@@ -96,7 +116,7 @@ The committed Liberty was made by `make lib` and `make views` on 2026-12-20 at 0
 
 es_fatg_1 joined the Liberty through `make JOBS=4 views` on 2026-12-20 (10:43 to 10:50 UTC), and `make JOBS=4` then rebuilt both files identical to lib/. Its sessions are the longest of the library. A run of the characteriser on that cell alone, `python3 -m eslice.characterise --cells es_fatg_1 --jobs 2` into a private folder (11:11 UTC, on the 8-core machine shared with other work, load average 0.6 at the start and 4.5 at the end), took 352 s at tt and 389 s at ss. Inside the two make runs above, with four workers beside other jobs, it took 394 to 449 s at tt and 425 to 460 s at ss, against 308 to 385 s and 362 to 411 s for es_fah10r_1 in the same runs. We did not measure it on two cores.
 
-es_slice_ripple_1 joined the Liberty through `make views JOBS=3` on 2026-12-20 (15:35 to 15:47 UTC), with the other cells' groups unchanged. Its sessions are now the longest, 12 runs of 49 instances with three outputs each. Inside that run, with three workers on the shared 8-core machine, it took 333 s at tt and 383 s at ss, and the whole characterisation 685 s. A run on that cell alone, `python3 -m eslice.characterise --cells es_slice_ripple_1 --jobs 2` into a private folder (16:02 to 16:08 UTC, load average 1.9 at the start), took 293 s at tt and 320 s at ss and wrote the slice's groups identical to lib/ in both files.
+es_slice_ripple_1 joined the Liberty through `make views JOBS=3` on 2026-12-20 (15:35 to 15:47 UTC), with the other cells' groups unchanged. Its sessions were then the longest, 12 runs of 49 instances with three outputs each. Inside that run, with three workers on the shared 8-core machine, it took 333 s at tt and 383 s at ss, and the whole characterisation 685 s. A run on that cell alone, `python3 -m eslice.characterise --cells es_slice_ripple_1 --jobs 2` into a private folder (16:02 to 16:08 UTC, load average 1.9 at the start), took 293 s at tt and 320 s at ss and wrote the slice's groups identical to lib/ in both files.
 
 ## Second opinion on the figures
 
