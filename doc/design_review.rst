@@ -118,9 +118,9 @@ First review
        took 113 s under ``taskset -c 0,1`` (2026-12-19, 23:28 UTC): install
        11 s, unit tests 2 s, build 7 s, signoff with three faults 93 s.
        The characteriser runs each side state of each input as one
-       transient of 49 instances, so a cell and corner is one session of 4
-       or 12 transients. Its 2-core time is under CI times in the closing
-       note of each landing.
+       transient of 7 instances, one slew row of the table, so a cell and
+       corner is seven sessions of 4 or 12 transients. doc/ci.md keeps each
+       step's time in the CI runs on two cores (34 minutes for 00f50ee).
    * - R7
      - es_muxg2_1 inverts, so a skip mux copied from it returns the
        complement of the block carry (0x0F + 0x00 + 1 gave 0x00, not 0x10).

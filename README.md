@@ -55,7 +55,7 @@ On a fresh machine:
 
 `.ci/run` does the same from a clean clone, installing any missing Debian package, and
 prints the wall time of each step and the pending list. doc/ci.md keeps the times of the
-last run on two cores against CI's 60 minutes, which the run of 2026-12-21 overran.
+runs on two cores against CI's 60 minutes; the last, of commit 00f50ee, took 34 minutes.
 
 After changing a cell, `make views` copies the rebuilt Liberty, LEF and Verilog over the
 committed ones. The Verilog models take their specify delays from the committed typical

@@ -112,7 +112,7 @@ The tables drive every input from an ideal ramp, and signoff's arcs check re-sim
 
 `make` extracts the netlists and writes build/lib/eslice__*.lib and build/lib/loaded_capacitance.csv, and prints the characteriser's wall time. `make views` copies the Liberty into lib/ and then makes the Verilog models again, whose specify blocks take the middle entry (slew and load index 3) of the typical Liberty's tables. `make JOBS=N` sets the number of workers, which is otherwise the number of cores that make may use. The planted faults rebuild with `make drawn`, which leaves the Liberty alone, because a broken cell cannot be characterised.
 
-The committed Liberty was made by `make lib` and `make views` on 2026-12-20 at 02:00 UTC, with eight workers. A rebuild gives the same files byte for byte, and on two cores in CI the characterisation of the four cells at both corners takes 80 to 85 s (the closing note of each landing gives the time). `signoff run signoff/eslice.toml -j 4` on that build (ended 02:04 UTC) passed liberty and arcs. The worst arcs entry whose ngspice figure came from one side state was 2.5% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns, 165 ps against 160.9 ps).
+The committed Liberty was made by `make lib` and `make views` on 2026-12-20 at 02:00 UTC, with eight workers. A rebuild then gave the same files byte for byte, and on two cores in CI the characterisation of those four cells at both corners took 80 to 85 s. doc/ci.md keeps the step times of the later CI runs. `signoff run signoff/eslice.toml -j 4` on that build (ended 02:04 UTC) passed liberty and arcs. The worst arcs entry whose ngspice figure came from one side state was 2.5% from ngspice (es_xor2m_1 at ss, A to X falling, slew 1.78 ns, 165 ps against 160.9 ps).
 
 es_fatg_1 joined the Liberty through `make JOBS=4 views` on 2026-12-20 (10:43 to 10:50 UTC), and `make JOBS=4` then rebuilt both files identical to lib/. Its sessions are the longest of the library. A run of the characteriser on that cell alone, `python3 -m eslice.characterise --cells es_fatg_1 --jobs 2` into a private folder (11:11 UTC, on the 8-core machine shared with other work, load average 0.6 at the start and 4.5 at the end), took 352 s at tt and 389 s at ss. Inside the two make runs above, with four workers beside other jobs, it took 394 to 449 s at tt and 425 to 460 s at ss, against 308 to 385 s and 362 to 411 s for es_fah10r_1 in the same runs. We did not measure it on two cores.
 

@@ -585,6 +585,25 @@ energy, where the bench and the deck reach the same CI edge from different vecto
 its own direction, and a factor of 2 in an energy or a ratio would stand out. The same deck
 on the schematics of the run at 14:52 UTC agreed within 0.7 %.
 
+### At the present settings
+
+The tables above come from runs at the 10 ps step. The CI run of commit 00f50ee (2026-12-21, on two cores from a clean clone) ran the bench with reltol 1e-4, trtol 1 and a 250 ps step, and `python3 -m eslice.peers post` read every pair's worst arc as below. Delays are in ps and energies in fJ. Every ratio that the tables above also give rounds to the same two decimals, except es_muxg2_1's delay at ss (3.26 against 3.25). The slice_ripple rows are its worst arc over every output; the arc table above splits carry and sum.
+
+| key | corner | delay ours (ps) | delay kit (ps) | delay ratio | energy ours (fJ) | energy kit (fJ) | energy ratio |
+|---|---|---|---|---|---|---|---|
+| fah10r | tt | 2186.6 | 748.8 | 2.92 | 166.51 | 63.45 | 2.62 |
+| fatg | tt | 554.6 | 748.8 | 0.74 | 75.52 | 63.45 | 1.19 |
+| xor2m | tt | 338.9 | 365.0 | 0.93 | 35.28 | 43.05 | 0.82 |
+| muxg2 | tt | 1159.6 | 387.1 | 3.00 | 29.11 | 27.82 | 1.05 |
+| and2m | tt | 265.7 | 254.2 | 1.05 | 24.33 | 24.35 | 1.00 |
+| slice_ripple | tt | 671.2 | 748.8 | 0.90 | 93.94 | 63.45 | 1.48 |
+| fah10r | ss | 2908.5 | 1264.1 | 2.30 | 114.24 | 49.96 | 2.29 |
+| fatg | ss | 878.8 | 1264.1 | 0.70 | 59.95 | 49.96 | 1.20 |
+| xor2m | ss | 467.4 | 531.9 | 0.88 | 28.16 | 34.28 | 0.82 |
+| muxg2 | ss | 1827.8 | 561.4 | 3.26 | 24.26 | 22.20 | 1.09 |
+| and2m | ss | 390.6 | 401.6 | 0.97 | 19.47 | 19.43 | 1.00 |
+| slice_ripple | ss | 1054.7 | 1264.1 | 0.83 | 74.34 | 49.96 | 1.49 |
+
 ## The chain bench
 
 The chain bench measures es_dp8_ripple as a whole, beside the adder that a synthesised design
