@@ -21,13 +21,13 @@ The settings and the split into rows were chosen together, as described under Se
 
 Until 2026-12-21 each cell and corner was one session of 49 instances, with reltol 1e-3 and trtol 1. In the CI run of commit 6ea71dd on two cores (2026-12-21, 17:05 to 17:58 UTC) such sessions took 346 to 471 s for each three-input cell, and the characteriser 1245 s of the run's 3183 s. All 49 instances switch in the same transient, and the ramps of the seven slews begin and end at 14 different instants around each edge, so every time point near an edge is paid for by all 49 instances. A session of one slew row, 7 instances, needs about half the time points, and its devices are a seventh. On es_fah10r_1 at tt, seven such sessions at the old settings took 76 s on six workers (2026-12-21, 17:36 to 17:38 UTC) against one whole-table session's 390 s in the CI run. With the sessions to themselves, though, the truncation error of a few instances set coarser steps: es_xor2m_1 and es_and2m_1 moved by up to 9.8 % (13 ps) at tt.
 
-The settings were therefore tightened until the rows matched a reference, runs of the same row sessions with 5 ps largest steps, reltol 1e-4 and trtol 0.1: es_xor2m_1, es_and2m_1 and es_muxg2_1 at tt (2026-12-21, 17:39 to 17:41 UTC), es_fah10r_1 at tt (17:47 to 17:56 UTC) and es_xor2m_1 and es_and2m_1 at ss (18:07 to 18:08 UTC). Each row of the table below is a run of the row sessions with `python3 -m eslice.characterise` and only the settings changed, into a private folder on six workers of the eight-core machine. The figures are the largest difference from the reference over every entry of the delay and slew tables, in % and in ps; the times are the sums of the cell's seven sessions, run beside other sessions.
+The settings were therefore tightened until the rows matched a reference, runs of the same row sessions with 5 ps largest steps, reltol 1e-4 and trtol 0.1: es_xor2m_1, es_and2m_1 and es_muxg2_1 at tt (2026-12-21, 17:39 to 17:41 UTC), es_fah10r_1 at tt (17:47 to 17:56 UTC) and es_xor2m_1 and es_and2m_1 at ss (18:07 to 18:08 UTC). The first two rows of the table below compare the Liberty of the 49-instance sessions, as it was committed before. Each other row is a run of the row sessions with `python3 -m eslice.characterise` and only the settings changed, into a private folder on two to six workers of the eight-core machine. The figures are the largest difference from the reference over every entry of the delay and slew tables, in % and in ps; the times are the sums of the cell's seven sessions, run beside other sessions.
 
 | settings (largest step 1 ns, Gear) | cells and corner | delay | slew | es_fah10r_1 sessions at tt |
 |---|---|---|---|---|
 | reltol 1e-3, trtol 1, one session of 49 instances (the old Liberty) | three small cells, tt | 0.67 %, 4.9 ps | 1.9 %, 9.2 ps | 390 s |
-| the same, three small cells at ss | xor2m, and2m, ss | 0.70 %, 8.0 ps | 1.9 %, 31 ps | |
-| reltol 1e-3, trtol 1, rows | three small cells, tt | 9.8 %, 13 ps | 2.7 %, 11 ps | 77 s |
+| the same | xor2m, and2m, ss | 0.70 %, 8.0 ps | 1.9 %, 31 ps | |
+| reltol 1e-3, trtol 1, rows | three small cells, tt | 9.8 %, 13 ps | 2.7 %, 11 ps | 76 s |
 | reltol 1e-3, trtol 0.1, rows | three small cells, tt | 1.7 %, 2.1 ps | 0.4 %, 3.4 ps | 177 s |
 | the same | xor2m, and2m, ss | 2.2 %, 7.6 ps | 0.5 %, 6.9 ps | |
 | reltol 1e-4, trtol 0.1, rows | xor2m, and2m, ss | 0.5 %, 1.9 ps | 0.1 %, 1.6 ps | 313 s |
