@@ -471,7 +471,7 @@ C VDD² gives 17.6 fJ. The simulation drew 8.01 fC over that step, or 14.4 fJ, w
 | es_and2m_1 | A rises from 01, X rises | tt | 266.2 | 265.8 |
 | sky130_fd_sc_hd__and2_1 | B falls from 11, X falls | tt | 254.1 | 254.3 |
 
-Delays are in ps, and every pair agrees within 0.2%. The post-processing on the 2 ps data found the same worst arcs.
+Delays are in ps, and every pair agrees within 0.2%. The post-processing on the 2 ps data found the same worst arcs. At the bench's present settings (At the present settings, below) the same arcs read within 0.4 % of the `meas` column, es_muxg2_1 at tt furthest (1159.6 against 1163.7 ps).
 
 ### Measured peers
 
@@ -751,7 +751,7 @@ direction of both edges given (72 delays, 2026-12-20, 17:34 to 17:40 UTC).
 | fa_1 chain, CI falling (S7, step 5) | 3505.7 | 3505.1 |
 | delay ratio | 0.4523 | 0.4523 |
 
-Every pair agrees within 0.06 %, and `meas` found the same worst output and step for each.
+Every pair agrees within 0.06 %, and `meas` found the same worst output and step for each. The copy of the deck at the present settings (Two transients, above) read 1585.6, 1522.6, 1884.8 and 3505.1 ps, within 0.08 % of the `meas` column.
 Because it takes the first crossing and the bench the last, the two would also part if an output
 glitched across half of VDD.
 
