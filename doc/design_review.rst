@@ -434,11 +434,11 @@ Later findings
      - The README and doc/characterisation.md say both.
      - Documents only; no bench.
    * - R28
-     - The README and doc/spec.md put es_fah10r_1's range under mismatch
-       down to 10 C at tt, where a larger sample gives wrong outputs.
+     - The README and doc/spec.md put es_fah10r_1's mismatch range down to
+       10 C at tt, where more samples give wrong outputs.
      - medium
-     - Both now give 25 C to 100 C at tt and say that 10 C fails.
-     - Documents only; no bench.
+     - Both start it at 25 C and say 10 C fails.
+     - Documents only.
 
 The probe and the cell were run with ``python3 study/fah10r_attempts.py
 probe`` (2026-12-19, 22:08 UTC) on copies of the schematic, through the 56
