@@ -5,7 +5,7 @@ from bisect import bisect_left, bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
-from eslice import add_vectors, levels
+from eslice import add_vectors, levels, peers
 from eslice.levels import LevelsError, sample
 from eslice.peers import last_crossing
 
@@ -115,14 +115,15 @@ START = 1.0
 STEP = 20.0
 
 # Largest simulator step, ps, and each run's options. The carry is timed in a run of its own
-# with the peers bench's tolerances: with ngspice's default reltol of 1e-3, 50 ps moved the
-# datapath's worst carry by 6 % against 10 ps, while reltol 1e-4 and trtol 1 with 250 ps kept every
-# delay of both sides within 0.05 % of the 10 ps run at tt (doc/spec.md, The chain bench). The run
+# with the peers bench's step and tolerances: with ngspice's default reltol of 1e-3, 50 ps moved
+# the datapath's worst carry by 6 % against 10 ps, while the peers bench's reltol 1e-4, trtol 1 and
+# 250 ps kept every delay of both sides within 0.05 % of the 10 ps run at tt (doc/spec.md, The
+# chain bench). The run
 # over every step only reads settled levels and integrates the supplies, so it takes 1 ns steps at
 # the default tolerances, with Gear's method: the trapezoidal rule rings from point to point at
 # such steps, by up to 2.5 % of VDD on a settled output.
-TIMED_MAX_STEP = 250
-TIMED_OPTIONS = "reltol=1e-4 trtol=1"
+TIMED_MAX_STEP = peers.MAX_STEP
+TIMED_OPTIONS = peers.OPTIONS
 SETTLED_MAX_STEP = 1000
 SETTLED_OPTIONS = "method=gear reltol=1e-3 trtol=7"
 

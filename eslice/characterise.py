@@ -620,20 +620,18 @@ def join(plan, measured):
     keys = set(measured[0].records)
     if any(set(part.records) != keys for part in measured):
         raise CharacteriseError(f"{plan.cell} {plan.corner.name}: the sessions ran different edges")
-    records = {}
-    for key in measured[0].records:
-        joined = {kind: {name: table.copy() for name, table in tables.items()} if isinstance(tables, dict) else tables.copy()
-                  for kind, tables in measured[0].records[key].items()}
-        for part in measured[1:]:
-            rows = list(part.rows)
-            for kind, tables in part.records[key].items():
-                if isinstance(tables, dict):
-                    for name, table in tables.items():
-                        joined[kind][name][rows] = table[rows]
-                else:
-                    joined[kind][rows] = tables[rows]
-        records[key] = joined
-    return records
+    rows = [list(part.rows) for part in measured]
+    return {key: _rows_joined([part.records[key] for part in measured], rows) for key in measured[0].records}
+
+
+def _rows_joined(tables, rows):
+    """One table, or a dict of them, taking each session's rows from that session's table."""
+    if isinstance(tables[0], dict):
+        return {name: _rows_joined([table[name] for table in tables], rows) for name in tables[0]}
+    joined = np.zeros_like(tables[0])
+    for table, held in zip(tables, rows):
+        joined[held] = table[held]
+    return joined
 
 
 def figures(plan, measured):
